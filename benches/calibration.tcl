@@ -1,0 +1,272 @@
+# whole receiver with its logic: power-up, search, residual, and at +60 uA a fringe
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root meas]
+package require neebal::meas
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDD SIGNOFF_VDDL} {
+    if {![info exists env($name)]} {
+        puts stderr "calibration: $name is not set"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set imbalance [expr {$env(SIGNOFF_IMBALANCE_UA) * 1e-6}]
+set vdd $env(SIGNOFF_VDD)
+set vddl $env(SIGNOFF_VDDL)
+
+# timeline in seconds
+set clock_period 1e-6
+set reset_release 2.2e-6
+set cal_rise 2.7e-6
+set window_start 12.0e-6
+set window_end 12.5e-6
+set fringe_amplitude 5e-6
+set fringe_frequency 100e6
+set fringe_start 12.5e-6
+set fringe_measure 12.6e-6
+set fringe_end 12.8e-6
+set with_fringe [expr {$imbalance > 50e-6}]
+set stop [expr {$with_fringe ? $fringe_end : $window_end}]
+
+proc fail {message} {
+    puts stderr "calibration: $message"
+    exit 1
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice in batch mode; any error line voids the run
+proc simulate {deck log} {
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        fail "ngspice failed on [file tail $deck]: see $log"
+    }
+    set text [read_file $log]
+    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted}
+                     {(?n)^Undefined parameter} {Unable to open input file} {measure .* failed}} {
+        if {[regexp -nocase -- $pattern $text line]} {
+            fail "[file tail $deck]: '$line' in $log"
+        }
+    }
+    return $text
+}
+
+# the receiver and its surroundings, shared by both decks
+proc circuit {root folder imbalance} {
+    set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]
+    write_file [file join $folder cosim.inc] $cosim
+    return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance] {
+.include @ROOT@/cells/core.spice
+.include @ROOT@/cells/neebal.spice
+
+* photodiode pair on their own rail
+vpd vpd 0 {vdd}
+ipa vpd pa dc {200u + @IMBALANCE@ / 2} ac 1
+cpa vpd pa 50f
+rpa pa in 5
+ipb pb 0 {200u - @IMBALANCE@ / 2}
+cpb pb 0 50f
+rpb in pb 5
+cpad1 in 0 150f
+cpad2 in 0 150f
+
+* load and output pads
+rload outp outn 100
+cpadp outp 0 150f
+cpadn outn 0 150f
+
+* receiver
+xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp vcc vddl 0 neebal
+}]
+}
+
+set common [circuit $root $folder $imbalance]
+set header "* calibration\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+
+# transient deck
+set fringe ""
+if {$with_fringe} {
+    set points {}
+    set step [expr {1.0 / $fringe_frequency / 40}]
+    set count [expr {int(round(($fringe_end - $fringe_start) / $step))}]
+    lappend points 0 0 $fringe_start 0
+    for {set i 1} {$i <= $count} {incr i} {
+        set time [expr {$fringe_start + $i * $step}]
+        set value [expr {$fringe_amplitude * sin(2 * acos(-1) * $fringe_frequency * ($time - $fringe_start))}]
+        lappend points [format %.6e $time] [format %.6e $value]
+    }
+    set fringe "ifringe 0 in pwl([join $points { }])\n"
+}
+set transient [string map [list @COMMON@ $common @FRINGE@ $fringe @FOLDER@ $folder @STOP@ $stop \
+    @RESET@ $reset_release @CAL@ $cal_rise @RESET1@ [expr {$reset_release + 1e-9}] @CAL1@ [expr {$cal_rise + 1e-9}]] {
+@COMMON@
+.include @FOLDER@/cosim.inc
+
+* supplies, VCC first, then VDDL, then the bias reference
+vcc vcc 0 pwl(0 0 0.1u 0 0.6u {vdd})
+vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})
+ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
+
+* clock, reset and start through 100 ohm with 1 ns edges
+vclk clk_source 0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 @RESET@ 0 @RESET1@ {vddl})
+rrst rst_source rst_n 100
+vcal cal_source 0 pwl(0 0 @CAL@ 0 @CAL1@ {vddl})
+rcal cal_source cal 100
+
+* fringe
+@FRINGE@
+xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpclk done vddl 0 cal_cosim
+}]
+
+write_file [file join $folder transient.sp] "$header$transient\n.end\n"
+set devices [netlist::devices [netlist::read [file join $folder transient.sp]] npn13G2]
+if {[llength $devices] < 20} {
+    fail "only [llength $devices] npn13G2 instances found in the netlist"
+}
+set saved {v(outp) v(outn) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)}
+set vce_lines {}
+set nodes {}
+foreach device $devices {
+    lassign $device path terminals
+    lassign $terminals collector base emitter
+    foreach node [list $collector $emitter] {
+        if {$node ne "0" && "v($node)" ni $nodes} {
+            lappend nodes "v($node)"
+        }
+    }
+    set difference [expr {$emitter eq "0" ? "v($collector)" : "v($collector) - v($emitter)"}]
+    if {$collector eq "0"} {
+        set difference "-v($emitter)"
+    }
+    lappend vce_lines "let vce = vecmax($difference)" "echo \"vce $path \$&vce\""
+}
+append transient "
+.control
+set num_threads=1
+save [join [concat $saved $nodes] { }]
+tran 5n $stop 0 5n
+[join $vce_lines \n]
+set filetype=binary
+write $folder/transient.raw [join $saved { }]
+.endc
+.end
+"
+write_file [file join $folder transient.sp] "$header$transient"
+
+set started [clock milliseconds]
+set log [simulate [file join $folder transient.sp] [file join $folder transient.log]]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+
+# highest VCE of any HBT over the whole run
+set vce_max -1
+set vce_device ""
+set vce_count 0
+foreach {-> path value} [regexp -all -inline -line {^vce (\S+) (\S+)$} $log] {
+    incr vce_count
+    if {$value > $vce_max} {
+        set vce_max $value
+        set vce_device $path
+    }
+}
+if {$vce_count != [llength $devices]} {
+    fail "VCE was read for $vce_count of [llength $devices] HBTs"
+}
+
+set plots [raw::read [file join $folder transient.raw]]
+set plot [raw::plot $plots Transient*]
+set time [raw::vector $plot time]
+set outp [raw::vector $plot v(outp)]
+set outn [raw::vector $plot v(outn)]
+set differential [lmap p $outp n $outn {expr {$p - $n}}]
+
+if {[measure::value_at $time [raw::vector $plot v(done)] $window_start] < $vddl / 2} {
+    fail "DONE had not risen by [expr {$window_start * 1e6}] us"
+}
+set code 0
+foreach bit {6 5 4 3 2 1 0} {
+    if {[measure::value_at $time [raw::vector $plot v(code$bit)] $window_start] > $vddl / 2} {
+        incr code [expr {1 << $bit}]
+    }
+}
+set output_dc [measure::mean $time $differential $window_start $window_end]
+if {$with_fringe} {
+    set fringe_output [measure::amplitude $time $differential $fringe_frequency $fringe_measure $fringe_end]
+}
+
+# small-signal and DC deck at the final code
+set sources {}
+foreach bit {6 5 4 3 2 1 0} {
+    set level [expr {($code >> $bit) & 1 ? "{vddl}" : 0}]
+    lappend sources "vcode$bit code${bit}_source 0 $level" "rcode$bit code${bit}_source code$bit 100"
+}
+set small [string map [list @COMMON@ $common @SOURCES@ [join $sources \n] @FOLDER@ $folder] {
+@COMMON@
+
+* supplies and reference
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+ibias vcc ibias 100u
+
+* logic held at the final code, with HALF and EN high and the comparator idle
+@SOURCES@
+vhalf half_source 0 {vddl}
+rhalf half_source half 100
+ven en_source 0 {vddl}
+ren en_source en 100
+vcmpclk cmpclk 0 0
+inull 0 in dc 0
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac dec 10 1e3 1e9
+set filetype=binary
+write @FOLDER@/ac.raw v(outp) v(outn)
+alter ven dc = 0
+dc inull -100u 100u 0.5u
+write @FOLDER@/dc.raw v(outp) v(outn)
+.endc
+.end
+}]
+write_file [file join $folder small.sp] "$header$small"
+simulate [file join $folder small.sp] [file join $folder small.log]
+
+set ac [raw::plot [raw::read [file join $folder ac.raw]] AC*]
+set frequency [lmap value [raw::vector $ac frequency] {lindex $value 0}]
+set response [lmap p [raw::vector $ac v(outp)] n [raw::vector $ac v(outn)] {
+    list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]
+}]
+set zt_dc [measure::magnitude_at $frequency $response 1e3]
+set zt_fringe [measure::magnitude_at $frequency $response $fringe_frequency]
+
+# untrimmed: the input current that nulls the output with the DAC disabled
+set dc [raw::plot [raw::read [file join $folder dc.raw]] DC*]
+set sweep [raw::vector $dc [lindex [dict get $dc names] 0]]
+set untrimmed_output [lmap p [raw::vector $dc v(outp)] n [raw::vector $dc v(outn)] {expr {$p - $n}}]
+set null [measure::crossing $sweep $untrimmed_output 0.0]
+
+set residual [expr {$output_dc / $zt_dc}]
+puts "final_code = $code"
+puts "residual_ua = [format %.4f [expr {abs($residual) * 1e6}]]"
+puts "residual_signed_ua = [format %.4f [expr {$residual * 1e6}]]"
+puts "untrimmed_ua = [format %.3f [expr {abs($null) * 1e6}]]"
+puts "vce_max_v = [format %.4f $vce_max]"
+puts "zt_dc_dbohm = [format %.3f [measure::db20 $zt_dc]]"
+puts "zt_fringe_dbohm = [format %.3f [measure::db20 $zt_fringe]]"
+if {$with_fringe} {
+    set error [measure::db20 [expr {$fringe_output / ($zt_fringe * $fringe_amplitude)}]]
+    puts "fringe_error_db = [format %.4f [expr {abs($error)}]]"
+}
+puts stderr "calibration: highest VCE in $vce_device; transient took $seconds s"

@@ -1,0 +1,181 @@
+.subckt dac B6 B5 B4 B3 B2 B1 B0 HALF EN DACN IBD VCC VSS
+
+* enable
+xmeni enb EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmepi enb EN VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xmoff IBD enb VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* reference
+* eight instances at 1 uA an emitter, 100 mV across each rsil, so one instance spread moves the line by 1/8
+xqref0 IBD IBD eref0 VSS npn13G2 Nx=8
+xrref0 eref0 VSS VSS rsil w=0.5u l=891u
+xqref1 IBD IBD eref1 VSS npn13G2 Nx=8
+xrref1 eref1 VSS VSS rsil w=0.5u l=891u
+xqref2 IBD IBD eref2 VSS npn13G2 Nx=8
+xrref2 eref2 VSS VSS rsil w=0.5u l=891u
+xqref3 IBD IBD eref3 VSS npn13G2 Nx=8
+xrref3 eref3 VSS VSS rsil w=0.5u l=891u
+xqref4 IBD IBD eref4 VSS npn13G2 Nx=8
+xrref4 eref4 VSS VSS rsil w=0.5u l=891u
+xqref5 IBD IBD eref5 VSS npn13G2 Nx=8
+xrref5 eref5 VSS VSS rsil w=0.5u l=891u
+xqref6 IBD IBD eref6 VSS npn13G2 Nx=8
+xrref6 eref6 VSS VSS rsil w=0.5u l=891u
+xqref7 IBD IBD eref7 VSS npn13G2 Nx=8
+xrref7 eref7 VSS VSS rsil w=0.5u l=891u
+
+* fixed 64 uA source
+* an npn copy of the reference, so a common gain error cancels at mid-scale
+xqfix0 cfix IBD efix0 VSS npn13G2 Nx=8
+xrfix0 efix0 VSS VSS rsil w=0.5u l=891u
+xqfix1 cfix IBD efix1 VSS npn13G2 Nx=8
+xrfix1 efix1 VSS VSS rsil w=0.5u l=891u
+xqfix2 cfix IBD efix2 VSS npn13G2 Nx=8
+xrfix2 efix2 VSS VSS rsil w=0.5u l=891u
+xqfix3 cfix IBD efix3 VSS npn13G2 Nx=8
+xrfix3 efix3 VSS VSS rsil w=0.5u l=891u
+xqfix4 cfix IBD efix4 VSS npn13G2 Nx=8
+xrfix4 efix4 VSS VSS rsil w=0.5u l=891u
+xqfix5 cfix IBD efix5 VSS npn13G2 Nx=8
+xrfix5 efix5 VSS VSS rsil w=0.5u l=891u
+xqfix6 cfix IBD efix6 VSS npn13G2 Nx=8
+xrfix6 efix6 VSS VSS rsil w=0.5u l=891u
+xqfix7 cfix IBD efix7 VSS npn13G2 Nx=8
+xrfix7 efix7 VSS VSS rsil w=0.5u l=891u
+* the cascode keeps the copy under 1.5 V VCE while the dac is off
+xmcas dfix vcas cfix VSS sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
+xrcas VCC vcas VSS rppd w=1u l=70u
+xqcas1 vcas vcas vcas2 VSS npn13G2 Nx=1
+xqcas2 vcas2 vcas2 VSS VSS npn13G2 Nx=1
+xmpd dfix dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
+xmpo DACN dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
+
+* bit 6, 8 instances
+xmi6 b6n B6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp6 b6n B6 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms6 IBD B6 vb6 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz6 vb6 b6n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq6_0 DACN vb6 e6_0 VSS npn13G2 Nx=8
+xr6_0 e6_0 VSS VSS rsil w=0.5u l=891u
+xq6_1 DACN vb6 e6_1 VSS npn13G2 Nx=8
+xr6_1 e6_1 VSS VSS rsil w=0.5u l=891u
+xq6_2 DACN vb6 e6_2 VSS npn13G2 Nx=8
+xr6_2 e6_2 VSS VSS rsil w=0.5u l=891u
+xq6_3 DACN vb6 e6_3 VSS npn13G2 Nx=8
+xr6_3 e6_3 VSS VSS rsil w=0.5u l=891u
+xq6_4 DACN vb6 e6_4 VSS npn13G2 Nx=8
+xr6_4 e6_4 VSS VSS rsil w=0.5u l=891u
+xq6_5 DACN vb6 e6_5 VSS npn13G2 Nx=8
+xr6_5 e6_5 VSS VSS rsil w=0.5u l=891u
+xq6_6 DACN vb6 e6_6 VSS npn13G2 Nx=8
+xr6_6 e6_6 VSS VSS rsil w=0.5u l=891u
+xq6_7 DACN vb6 e6_7 VSS npn13G2 Nx=8
+xr6_7 e6_7 VSS VSS rsil w=0.5u l=891u
+
+* bit 5, 8 instances
+xmi5 b5n B5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp5 b5n B5 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms5 IBD B5 vb5 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz5 vb5 b5n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq5_0 DACN vb5 e5_0 VSS npn13G2 Nx=4
+xr5_0 e5_0 VSS VSS rsil w=0.5u l=1783u
+xq5_1 DACN vb5 e5_1 VSS npn13G2 Nx=4
+xr5_1 e5_1 VSS VSS rsil w=0.5u l=1783u
+xq5_2 DACN vb5 e5_2 VSS npn13G2 Nx=4
+xr5_2 e5_2 VSS VSS rsil w=0.5u l=1783u
+xq5_3 DACN vb5 e5_3 VSS npn13G2 Nx=4
+xr5_3 e5_3 VSS VSS rsil w=0.5u l=1783u
+xq5_4 DACN vb5 e5_4 VSS npn13G2 Nx=4
+xr5_4 e5_4 VSS VSS rsil w=0.5u l=1783u
+xq5_5 DACN vb5 e5_5 VSS npn13G2 Nx=4
+xr5_5 e5_5 VSS VSS rsil w=0.5u l=1783u
+xq5_6 DACN vb5 e5_6 VSS npn13G2 Nx=4
+xr5_6 e5_6 VSS VSS rsil w=0.5u l=1783u
+xq5_7 DACN vb5 e5_7 VSS npn13G2 Nx=4
+xr5_7 e5_7 VSS VSS rsil w=0.5u l=1783u
+
+* bit 4, 8 instances
+xmi4 b4n B4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp4 b4n B4 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms4 IBD B4 vb4 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz4 vb4 b4n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq4_0 DACN vb4 e4_0 VSS npn13G2 Nx=2
+xr4_0 e4_0 VSS VSS rsil w=0.5u l=3570u
+xq4_1 DACN vb4 e4_1 VSS npn13G2 Nx=2
+xr4_1 e4_1 VSS VSS rsil w=0.5u l=3570u
+xq4_2 DACN vb4 e4_2 VSS npn13G2 Nx=2
+xr4_2 e4_2 VSS VSS rsil w=0.5u l=3570u
+xq4_3 DACN vb4 e4_3 VSS npn13G2 Nx=2
+xr4_3 e4_3 VSS VSS rsil w=0.5u l=3570u
+xq4_4 DACN vb4 e4_4 VSS npn13G2 Nx=2
+xr4_4 e4_4 VSS VSS rsil w=0.5u l=3570u
+xq4_5 DACN vb4 e4_5 VSS npn13G2 Nx=2
+xr4_5 e4_5 VSS VSS rsil w=0.5u l=3570u
+xq4_6 DACN vb4 e4_6 VSS npn13G2 Nx=2
+xr4_6 e4_6 VSS VSS rsil w=0.5u l=3570u
+xq4_7 DACN vb4 e4_7 VSS npn13G2 Nx=2
+xr4_7 e4_7 VSS VSS rsil w=0.5u l=3570u
+
+* bit 3, 8 instances
+xmi3 b3n B3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp3 b3n B3 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms3 IBD B3 vb3 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz3 vb3 b3n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq3_0 DACN vb3 e3_0 VSS npn13G2 Nx=1
+xr3_0 e3_0 VSS VSS rsil w=0.5u l=7140u
+xq3_1 DACN vb3 e3_1 VSS npn13G2 Nx=1
+xr3_1 e3_1 VSS VSS rsil w=0.5u l=7140u
+xq3_2 DACN vb3 e3_2 VSS npn13G2 Nx=1
+xr3_2 e3_2 VSS VSS rsil w=0.5u l=7140u
+xq3_3 DACN vb3 e3_3 VSS npn13G2 Nx=1
+xr3_3 e3_3 VSS VSS rsil w=0.5u l=7140u
+xq3_4 DACN vb3 e3_4 VSS npn13G2 Nx=1
+xr3_4 e3_4 VSS VSS rsil w=0.5u l=7140u
+xq3_5 DACN vb3 e3_5 VSS npn13G2 Nx=1
+xr3_5 e3_5 VSS VSS rsil w=0.5u l=7140u
+xq3_6 DACN vb3 e3_6 VSS npn13G2 Nx=1
+xr3_6 e3_6 VSS VSS rsil w=0.5u l=7140u
+xq3_7 DACN vb3 e3_7 VSS npn13G2 Nx=1
+xr3_7 e3_7 VSS VSS rsil w=0.5u l=7140u
+
+* bit 2, 4 instances
+xmi2 b2n B2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp2 b2n B2 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms2 IBD B2 vb2 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz2 vb2 b2n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq2_0 DACN vb2 e2_0 VSS npn13G2 Nx=1
+xr2_0 e2_0 VSS VSS rsil w=0.5u l=7140u
+xq2_1 DACN vb2 e2_1 VSS npn13G2 Nx=1
+xr2_1 e2_1 VSS VSS rsil w=0.5u l=7140u
+xq2_2 DACN vb2 e2_2 VSS npn13G2 Nx=1
+xr2_2 e2_2 VSS VSS rsil w=0.5u l=7140u
+xq2_3 DACN vb2 e2_3 VSS npn13G2 Nx=1
+xr2_3 e2_3 VSS VSS rsil w=0.5u l=7140u
+
+* bit 1, 2 instances
+xmi1 b1n B1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp1 b1n B1 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms1 IBD B1 vb1 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz1 vb1 b1n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq1_0 DACN vb1 e1_0 VSS npn13G2 Nx=1
+xr1_0 e1_0 VSS VSS rsil w=0.5u l=7140u
+xq1_1 DACN vb1 e1_1 VSS npn13G2 Nx=1
+xr1_1 e1_1 VSS VSS rsil w=0.5u l=7140u
+
+* bit 0, 1 instance
+xmi0 b0n B0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmp0 b0n B0 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xms0 IBD B0 vb0 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmz0 vb0 b0n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xq0_0 DACN vb0 e0_0 VSS npn13G2 Nx=1
+xr0_0 e0_0 VSS VSS rsil w=0.5u l=7140u
+
+* half step
+* 0.5 uA on a 1 uA device, so its VBE is 18 mV lower and its resistor 2.4 times the unit
+xmih hn HALF VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
+xmph hn HALF VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xmsh IBD HALF vbh VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xmzh vbh hn VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xqh DACN vbh eh VSS npn13G2 Nx=1
+xrh eh VSS VSS rsil w=0.5u l=16850u
+.ends dac

@@ -1,0 +1,6 @@
+package ifneeded neebal::meas 1.0 [list apply {{dir} {
+    source [file join $dir raw.tcl]
+    source [file join $dir measure.tcl]
+    source [file join $dir netlist.tcl]
+    package provide neebal::meas 1.0
+}} $dir]

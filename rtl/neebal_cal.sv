@@ -1,0 +1,70 @@
+`timescale 1ns / 1ps
+
+module neebal_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cal,
+  input  logic       cmp,
+  output logic [6:0] code,
+  output logic       half,
+  output logic       en,
+  output logic       cmp_clk,
+  output logic       done
+);
+
+  logic       cal_sync;
+  logic       cal_last;
+  logic       start;
+  logic [6:0] trial;
+  logic       strobe;
+
+  // cal edge detect
+  // a cal held high through reset counts as a rising edge, so a search starts after release
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_sync <= 1'b0;
+      cal_last <= 1'b0;
+    end else begin
+      cal_sync <= cal;
+      cal_last <= cal_sync;
+    end
+  end
+
+  assign start = cal_sync & ~cal_last;
+
+  // enable
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) en <= 1'b0;
+    else        en <= 1'b1;
+  end
+
+  // successive approximation, msb first
+  // cmp needs no synchronizer because the comparator latches it half a cycle before the edge that samples it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code   <= 7'b1000000;
+      trial  <= 7'b0000000;
+      strobe <= 1'b0;
+      done   <= 1'b0;
+      half   <= 1'b0;
+    end else if (start) begin
+      code   <= 7'b1000000;
+      trial  <= 7'b1000000;
+      strobe <= 1'b1;
+      done   <= 1'b0;
+      half   <= 1'b0;
+    end else if (strobe) begin
+      code   <= (cmp ? code : code & ~trial) | (trial >> 1);
+      trial  <= trial >> 1;
+      strobe <= ~trial[0];
+      done   <= trial[0];
+      half   <= trial[0];
+    end
+  end
+
+  // comparator clock
+  // strobe changes only after a rising clk edge, when ~clk is already low, so the gate stays glitch-free
+  // as long as the inverter on clk is faster than the strobe flop
+  assign cmp_clk = strobe & ~clk;
+
+endmodule
