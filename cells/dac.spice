@@ -6,7 +6,8 @@ xmepi enb EN VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xmoff IBD enb VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * reference
-* eight instances at 1 uA an emitter, 100 mV across each rsil, so one instance spread moves the line by 1/8
+* eight instances at 1 uA an emitter with 100 mV across each rsil, because the kit spreads every instance on its own
+* rsil is 7 ohm a square, so the 1 uA units need 7 mm at 0.5 um; the dac is not drawn yet
 xqref0 IBD IBD eref0 VSS npn13G2 Nx=8
 xrref0 eref0 VSS VSS rsil w=0.5u l=891u
 xqref1 IBD IBD eref1 VSS npn13G2 Nx=8
@@ -42,11 +43,12 @@ xqfix6 cfix IBD efix6 VSS npn13G2 Nx=8
 xrfix6 efix6 VSS VSS rsil w=0.5u l=891u
 xqfix7 cfix IBD efix7 VSS npn13G2 Nx=8
 xrfix7 efix7 VSS VSS rsil w=0.5u l=891u
-* the cascode keeps the copy under 1.5 V VCE while the dac is off
-xmcas dfix vcas cfix VSS sg13_hv_nmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.7u ps=8.7u
-xrcas VCC vcas VSS rppd w=1u l=70u
-xqcas1 vcas vcas vcas2 VSS npn13G2 Nx=1
-xqcas2 vcas2 vcas2 VSS VSS npn13G2 Nx=1
+* the cascode holds the copy's collector near 0.4 V when on and under 1.1 V when off,
+* where it would otherwise float up to the pmos diode's gate
+xmcas dfix vcas cfix VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.2p as=5.6p pd=26u ps=32u
+xrcas1 VCC vcas VSS rppd w=1u l=70u
+xrcas2 vcas vcasd VSS rppd w=1u l=33.6u
+xqcas vcasd vcasd VSS VSS npn13G2 Nx=1
 xmpd dfix dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
 xmpo DACN dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
 

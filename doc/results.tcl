@@ -1,0 +1,74 @@
+# writes the results table of README.md from the values that a signoff run leaves
+# usage: tclsh doc/results.tcl RUN_FOLDER RUN_NAME
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh doc/results.tcl RUN_FOLDER RUN_NAME"
+    exit 2
+}
+lassign $argv folder run
+package require csv
+
+set channel [open [file join $folder spec values.csv] r]
+set header [csv::split [gets $channel]]
+if {$header ne {row where value unit netlist}} {
+    puts stderr "results: unexpected columns in values.csv: $header"
+    exit 1
+}
+set order {}
+set rows [dict create]
+while {[gets $channel line] >= 0} {
+    if {$line eq ""} continue
+    lassign [csv::split $line] row where value unit netlist
+    if {![dict exists $rows $row]} {
+        lappend order $row
+    }
+    dict lappend rows $row [list $value $where $unit $netlist]
+}
+close $channel
+
+# limits from the locked file, read as plain lines
+set limits [dict create]
+set stretch [dict create]
+set channel [open signoff/neebal.limits.toml r]
+set current ""
+while {[gets $channel line] >= 0} {
+    if {[regexp {^name = "(\w+)"} $line -> current]} continue
+    if {$current ne "" && [regexp {^(min|max) = (\S+)} $line -> kind bound]} {
+        dict set limits $current [list $kind $bound]
+    }
+    if {$current ne "" && $line eq "stretch = true"} {
+        dict set stretch $current 1
+    }
+}
+close $channel
+
+set lines [list "Run: $run." "" "| Row | Limit | Worst | Least | Greatest | Unit | Worst at | Netlist |" "|---|---|---|---|---|---|---|---|"]
+foreach row $order {
+    if {![dict exists $limits $row]} {
+        puts stderr "results: no limit for row $row"
+        exit 1
+    }
+    lassign [dict get $limits $row] kind bound
+    set values [dict get $rows $row]
+    set sorted [lsort -real -index 0 $values]
+    set worst [expr {$kind eq "min" ? [lindex $sorted 0] : [lindex $sorted end]}]
+    lassign $worst value where unit netlist
+    set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
+    set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
+    set netlist [string map {configured "RTL in Icarus"} $netlist]
+    lappend lines "| $name | $limit | $value | [lindex $sorted 0 0] | [lindex $sorted end 0] | $unit | $where | $netlist |"
+}
+set table [join $lines \n]
+
+set channel [open README.md r]
+set text [read $channel]
+close $channel
+set start [string first "<!-- results -->\n" $text]
+set end [string first "<!-- end of results -->" $text]
+if {$start < 0 || $end < $start} {
+    puts stderr "results: README.md has no results markers"
+    exit 1
+}
+set text "[string range $text 0 [expr {$start + 16}]]$table\n[string range $text $end end]"
+set channel [open README.md w]
+puts -nonewline $channel $text
+close $channel
