@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading only, in three independent passes: normal operation at typical, limits and mode changes, and the budgets. A second reading of the plan and the specification added two cases. Each case below gives the failing case, its severity, the fix or the reason for none, the run that covers it, and the state of that run. Runs named ``calibration``, ``ac``, ``noise``, ``stability``, ``startup`` and ``power`` are the testbenches of ``signoff/neebal.toml``; their figures are from the schematic unless stated otherwise.
+The plan was reviewed before any circuit existed, by reading only, in three independent passes: normal operation at typical, limits and mode changes, and the budgets. A second reading of the plan and the specification added two cases. Each case below gives the failing case, its severity, the fix or the reason for none, the run that covers it, and the state of that run. Runs named ``calibration``, ``ac``, ``noise``, ``stability``, ``startup`` and ``power`` are the testbenches of ``signoff/neebal.toml``. Their figures are from the signoff run that ``make check`` made in a fresh clone of commit a8d1e9f, on the schematic, at the five corners and with eight mismatch samples of each imbalance at tt. The figures of ``dac_range`` are from ``signoff sim`` of that block testbench with 20 samples at tt, as ``make blocks`` runs it, on commit a8d1e9f.
 
 .. list-table::
    :header-rows: 1
@@ -16,59 +16,59 @@ The plan was reviewed before any circuit existed, by reading only, in three inde
      - Untrimmed +60 uA at code 64: the gain stage steers almost all of its current, the heavy side's load drops 0.75 V, and the follower sees 1.6 V (1.7 V at ss_cold).
      - blocks
      - VCE budgeted for a net input of -64 to +64 uA. The followers' collectors share one rppd R_CC that carries a constant 10 mA, so the follower's VCE is I R_L + VBE - 0.3 V. The pull-down sinks are thick-oxide MOS, so no HBT sits below the followers.
-     - ``calibration`` row vce at -60, +7.5 and +60 uA over the whole run. Met at tt, 1.35 V at most.
+     - ``calibration`` row vce at -60, +7.5 and +60 uA over the whole run. Met at every corner, 1.44 V at most (ff_hot, +60 uA, in the gain pair).
    * - 2
      - Untrimmed -60 uA at ss_cold: X reaches 1.54 V across Q1.
      - blocks
      - Q1 is cascoded by an npn13G2 whose base line comes from VCC alone, so it is present before IBIAS. C_F across R_F sets the damping.
-     - Rows vce, peaking and stability. Met at tt (peaking 0.19 dB, phase margin 115 degrees).
+     - Rows vce, peaking and stability. Met at every corner: 1.40 V at most at ss_cold, peaking 0.24 dB at most, phase margin 112 degrees at least.
    * - 3
      - Power-up with VDDL late: the up shifters settle at random and a full-scale code drives X to 1.65 V.
      - blocks
      - EN holds the DAC off until RST_N is released. The up shifters force their output low while VDDL is absent. The logic's reset is asynchronous.
-     - ``calibration`` ramps VCC first, then VDDL, then IBIAS, and its vce row covers the ramp. Met at tt. Row startup met at tt (2.0 us). The up shifter's clamp is shown in ``benches/blocks/upshift.sp``.
+     - ``calibration`` ramps VCC first, then VDDL, then IBIAS, and its vce row covers the ramp. Met at every corner. Row startup met at every corner (2.0 us at most). The up shifter's clamp is shown in ``benches/blocks/upshift.sp``.
    * - 4
      - A single inverting down shifter makes cmp the inverse of Q, so at +60 uA the search clears every bit.
      - blocks
      - Non-inverting down shifter, and the polarity table of the plan kept in the logic.
-     - Rows residual and fringe_typical at tt (final codes 4, 71 and 123). The Icarus test runs an inverted comparator and requires it to miss.
+     - Rows residual and fringe_typical, met (final codes 4, 71 and 123 at tt; fringe 0.011 dB from the transimpedance). The Icarus test runs an inverted comparator and requires it to miss.
    * - 5
      - The search truncates, so at +60 uA it ends with up to 1 uA left, and with the other terms the budget reaches 2.2 uA.
      - blocks
      - HALF switches in a 0.5 uA sink when DONE rises, which centres the residual.
-     - Rows residual and residual_mismatch. The Icarus test has the exact ties at +60 and -60 uA. Residual met at tt (0.55 uA at most).
+     - Rows residual and residual_mismatch, met at every corner and in every sample (0.55 uA at most). The Icarus test has the exact ties at +60 and -60 uA.
    * - 6
      - The kit spreads each npn13G2 instance by 10 % of area whatever its size, so the DAC's full scale and the amplifier's offset spread too far.
      - blocks
      - Separate instances with emitter degeneration for matching, never larger devices or mm_ok = 0. Four instances for each Q1 and each side of the gain pair. DAC reference, fixed-source copy and upper bits from eight degenerated instances each, with 100 mV across each rsil.
-     - Row residual_mismatch (8 samples at each imbalance) in the full run. The DAC block testbench ``dac_range`` with 20 samples gives 1.24 uA sigma at code 127 with the half step. Open: see case 12.
+     - Row residual_mismatch, met in all 24 samples (0.55 uA at most). The DAC block testbench ``dac_range`` with 20 samples gives 1.10 uA sigma at code 127 with the half step. Open: see case 12.
    * - 7
      - The stability testbench broke the loop at R_F, inside the extracted core.
      - blocks
      - FB and FBR are pins of the core, tied to IN and INR in ``neebal.spice``. The testbench breaks each loop there with a double injection.
-     - Row stability. Met at tt, 115 and 126 degrees.
+     - Row stability, met at every corner (112 degrees at least).
    * - 8
      - The gain pair's base current through R_ref reads as about -1.2 uA at the input and erodes the untrimmed figure at +7.5 uA.
      - costs margin
      - A replica of one pair device returns four base currents into INP. The untrimmed figure is taken with the DAC disabled.
-     - Row untrimmed. Met at tt, 7.61 uA at +7.5 uA.
+     - Row untrimmed, met at every corner (7.55 uA at least, at +7.5 uA). Under mismatch, which the row does not sample, the figure at +7.5 uA ranged from 5.1 to 9.9 uA, so the receiver's own offset reaches about 2.4 uA in one sample of eight.
    * - 9
      - 39 calibration runs at up to 3 minutes exceed the CPU budget, and CI takes over an hour on 2 cores.
      - costs margin
      - Run time measured on the first cut. The fringe is applied only at +60 uA, and the other runs end once DONE has settled.
-     - One calibration run took 106 to 161 s at tt. See the design notes for ss_cold.
+     - Measured, and over the target: 114 to 194 s a run with eight runs sharing eight cores, and ``make check`` took 14 minutes. See the design note on calibration run time.
    * - 10
      - Arithmetic slips in the transimpedance, the reference filter corner and the capacitor areas.
      - minor
      - Corrected in the plan.
-     - Rows transimpedance and noise. Met at tt (73.8 dBohm, 99.8 nA).
+     - Rows transimpedance and noise, met at every corner (72.9 dBohm and 112 nA at worst).
    * - 11
      - With VCC up and IBIAS absent, nothing holds the follower emitters down, and HBT pull-down sinks would see about 2 V.
      - blocks
      - The pull-down sinks are thick-oxide MOS, and both cascode lines come from VCC alone, so every HBT stays below 1.5 V with IBIAS absent.
-     - ``calibration`` starts IBIAS 0.6 us after VCC reaches its final value, and its vce row covers that window. Met at tt, 1.35 V at most.
+     - ``calibration`` starts IBIAS 0.6 us after VCC reaches its final value, and its vce row covers that window. Met at every corner, 1.44 V at most.
    * - 12
      - The DAC range at +60 uA leaves out the receiver's own offset. With 3 sigma of DAC error and 1 uA of offset, the search ends at code 127 with more than 2 uA left.
      - blocks
-     - Open. The spread at code 127 was reduced from 2.0 to 1.24 uA sigma, which leaves 0.8 uA at 3 sigma for the receiver's own offset. More instances for the upper bits and the fixed source are planned.
+     - Open. The spread at code 127 was reduced from 2.0 to 1.10 uA sigma, which leaves 0.9 uA at 3 sigma for the receiver's own offset. More instances for the upper bits and the fixed source are planned.
      - ``dac_range`` with 20 samples at tt, and row residual_mismatch. Listed in ``signoff/pending``.

@@ -4,4 +4,4 @@ A 20-sample mismatch run of the DAC block bench (`dac_range`, tt, schematic) gav
 
 Three sources dominated: the 60 mV of degeneration on each sink instance (2.9% of current per instance for the kit's 10% area spread), the small PMOS mirror of the fixed source (8 um by 2 um), and the bias block's small mirrors that set IBD, which scale every DAC current.
 
-The degeneration was raised to 100 mV, the fixed-source mirror to 32 um by 4 um, and the bias block's mirrors to four times their area. The same run then gave 1.24 uA sigma at code 127 with the half step and 0.86 uA at code 64. The nominal end of range is -64.5 uA, so 3 sigma still leaves 0.8 uA for the receiver's own offset at +60 uA, which is not enough (see the pending list).
+The degeneration was raised to 100 mV, the fixed-source mirror to 32 um by 4 um, and the bias block's mirrors to four times their area. The same run then gave 1.10 uA sigma at code 127 with the half step and 0.86 uA at code 64. The nominal end of range is -64.5 uA, so 3 sigma still leaves 0.9 uA for the receiver's own offset at +60 uA, which is not enough (see the pending list).
