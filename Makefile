@@ -11,7 +11,7 @@ include mk/logic.mk
 
 # the whole receiver at typical: power-up, search under +60 uA, then the fringe
 sim: rtl
-	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60
+	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0
 
 # block testbenches at typical, with 20 mismatch samples where matching matters
 BLOCKS := dac_range comparator_offset comparator_delay comparator_input upshift downshift

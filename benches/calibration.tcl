@@ -3,7 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root meas]
 package require neebal::meas
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDD SIGNOFF_VDDL} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDDL} {
     if {![info exists env($name)]} {
         puts stderr "calibration: $name is not set"
         exit 2
@@ -11,11 +11,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SI
 }
 set folder $env(SIGNOFF_DIR)
 set imbalance [expr {$env(SIGNOFF_IMBALANCE_UA) * 1e-6}]
-set vdd $env(SIGNOFF_VDD)
 set vddl $env(SIGNOFF_VDDL)
 
 # timeline in seconds
-set clock_period 1e-6
 set reset_release 2.2e-6
 set cal_rise 2.7e-6
 set window_start 12.0e-6
@@ -170,19 +168,17 @@ set log [simulate [file join $folder transient.sp] [file join $folder transient.
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # highest VCE of any HBT over the whole run
-set vce_max -1
-set vce_device ""
-set vce_count 0
+set vce_paths {}
+set vce_values {}
 foreach {-> path value} [regexp -all -inline -line {^vce (\S+) (\S+)$} $log] {
-    incr vce_count
-    if {$value > $vce_max} {
-        set vce_max $value
-        set vce_device $path
-    }
+    lappend vce_paths $path
+    lappend vce_values $value
 }
-if {$vce_count != [llength $devices]} {
-    fail "VCE was read for $vce_count of [llength $devices] HBTs"
+if {[llength $vce_values] != [llength $devices]} {
+    fail "VCE was read for [llength $vce_values] of [llength $devices] HBTs"
 }
+lassign [measure::worst $vce_values max] vce_index vce_max
+set vce_device [lindex $vce_paths $vce_index]
 
 set plots [raw::read [file join $folder transient.raw]]
 set plot [raw::plot $plots Transient*]
