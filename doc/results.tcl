@@ -6,6 +6,8 @@ if {[llength $argv] != 2} {
 }
 lassign $argv folder run
 package require csv
+lappend auto_path [file join [file dirname [info script]] .. meas]
+package require neebal::meas
 
 set channel [open [file join $folder spec values.csv] r]
 set header [csv::split [gets $channel]]
@@ -49,13 +51,13 @@ foreach row $order {
     }
     lassign [dict get $limits $row] kind bound
     set values [dict get $rows $row]
-    set sorted [lsort -real -index 0 $values]
-    set worst [expr {$kind eq "min" ? [lindex $sorted 0] : [lindex $sorted end]}]
-    lassign $worst value where unit netlist
+    set figures [lmap entry $values {lindex $entry 0}]
+    lassign [measure::worst $figures $kind] index
+    lassign [lindex $values $index] value where unit netlist
     set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
     set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
     set netlist [string map {configured "RTL in Icarus"} $netlist]
-    lappend lines "| $name | $limit | $value | [lindex $sorted 0 0] | [lindex $sorted end 0] | $unit | $where | $netlist |"
+    lappend lines "| $name | $limit | $value | [measure::minimum $figures] | [measure::maximum $figures] | $unit | $where | $netlist |"
 }
 set table [join $lines \n]
 
