@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 all: rtl
 
-include mk/logic.mk
+include $(sort $(wildcard mk/*.mk))
 
 # the whole receiver at typical: power-up, search under +60 uA, then the fringe
 sim: rtl
