@@ -28,7 +28,7 @@ test: rtl
 	@mkdir -p build
 	@tclsh tests/summary.tcl "tclsh tests/all.tcl" "tclsh tests/logic/run.tcl"
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
