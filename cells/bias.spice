@@ -19,9 +19,13 @@ xrcasc2 VCASC VSS VSS rppd w=1u l=76.6u
 xccasc VCASC VSS cap_cmim w=30u l=30u
 
 * input-stage cascode line
-* one VBE plus a share of VCC, fed from VCC alone so that Q1 and its cascode are safe before IBIAS starts
-xrcb1 VCC VCB VSS rppd w=1u l=25.8u
-xrcb2 VCB vcbd VSS rppd w=1u l=14u
-xqcb vcbd vcbd VSS VSS npn13G2 Nx=1
+* a VBE multiplier at 1.78 VBE, fed from VCC alone so that it stands before IBIAS starts
+* it tracks Q1 at 1 VBE and X at 1.55 VBE over temperature
+xrcb VCC VCB VSS rppd w=1u l=17.4u
+* the diode keeps the multiplier's VCE near 0.65 V, because VCB reaches 1.52 V at ss_cold
+xqcbd VCB VCB ncbc VSS npn13G2 Nx=1
+xqcb ncbc ncbb VSS VSS npn13G2 Nx=1
+xrcba VCB ncbb VSS rppd w=1u l=83u
+xrcbb ncbb VSS VSS rppd w=1u l=105u
 xccb VCB VSS cap_cmim w=30u l=30u
 .ends bias

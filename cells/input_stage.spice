@@ -11,14 +11,16 @@ xq1d c1 IN VSS VSS npn13G2 Nx=2
 xq2 X VCB c1 VSS npn13G2 Nx=4
 
 * load and bias
-* 610 ohm sets about 2 mA in Q1 with X held at 1.22 V by the feedback
-xrc VCC X VSS rppd w=4u l=8.96u
-* r_b makes X a VBE multiplier, X = VBE (1 + R_F/R_B)
-xrb IN VSS VSS rppd w=1u l=35.5u
+* 560 ohm sets about 2 mA in Q1 with X held at 1.27 V by the feedback
+xrc VCC X VSS rppd w=4u l=8.42u
+* r_b makes X a VBE multiplier, X = VBE (1 + R_F/R_B), about 1.55 VBE
+* so that Q1 and its cascode each keep under 0.25 V of forward base-collector bias
+xrb IN VSS VSS rppd w=1u l=28.6u
 
 * feedback
+* no capacitor across r_f: the cascode leaves the loop damped without one, and any
+* capacitance from X to FB costs bandwidth (20 fF held it near 1 GHz), so keep those wires apart
 xrf X FB VSS rppd w=2u l=30.5u
-xcf X FB cap_cmim w=3.6u l=3.6u
 
 * wiring estimate
 cw1 c1 VSS 5f
