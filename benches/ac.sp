@@ -1,5 +1,4 @@
 * neebal small-signal transimpedance, differential at the 100 ohm load
-.include $ROOT/cells/core.spice
 
 * supplies and reference
 vcc vcc 0 {vdd}

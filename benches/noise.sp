@@ -1,5 +1,4 @@
 * neebal input-referred noise current, 1 MHz to 800 MHz
-.include $ROOT/cells/core.spice
 
 * imbalance that the code cancels
 .param imbalance = {(code - 64) * 1u}

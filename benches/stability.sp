@@ -1,5 +1,4 @@
 * neebal loop gain of the input stage and its dummy, each loop broken between FB and IN
-.include $ROOT/cells/core.spice
 
 * supplies and reference
 vcc vcc 0 {vdd}

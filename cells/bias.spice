@@ -1,10 +1,10 @@
 .subckt bias IBIAS VCB VCASC IBG IBO IBD VCC VSS
 
 * reference
-xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 ad=3.4p as=4.4p pd=24u ps=28u
+xmn0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 ad=6.8p as=8.8p pd=44u ps=52u
 
 * current mirrors
-xmn1 vbp IBIAS VSS VSS sg13_hv_nmos w=20u l=2u ng=4 ad=3.4p as=4.4p pd=24u ps=28u
+xmn1 vbp IBIAS VSS VSS sg13_hv_nmos w=40u l=4u ng=4 ad=6.8p as=8.8p pd=44u ps=52u
 xmp0 vbp vbp VCC VCC sg13_hv_pmos w=40u l=2u ng=8 ad=6.8p as=8.8p pd=48u ps=56u
 xmp1 IBG vbp VCC VCC sg13_hv_pmos w=40u l=2u ng=8 ad=6.8p as=8.8p pd=48u ps=56u
 xmp2 IBO vbp VCC VCC sg13_hv_pmos w=40u l=2u ng=8 ad=6.8p as=8.8p pd=48u ps=56u

@@ -28,8 +28,4 @@ xcref7 XF VSS cap_cmim w=70u l=70u
 * gain stage
 * X drives INN, so OUTP - OUTN rises for current into IN
 xgain XF X GP GN VCASC IBG VCC VSS gain_stage
-
-* wiring estimate
-cw1 IN VSS 20f
-cw2 INR VSS 20f
 .ends core

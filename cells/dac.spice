@@ -6,24 +6,40 @@ xmepi enb EN VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xmoff IBD enb VSS VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * reference
-* eight instances at 1 uA an emitter with 100 mV across each rsil, because the kit spreads every instance on its own
-* rsil is 7 ohm a square, so the 1 uA units need 7 mm at 0.5 um; the dac is not drawn yet
-xqref0 IBD IBD eref0 VSS npn13G2 Nx=8
-xrref0 eref0 VSS VSS rsil w=0.5u l=891u
-xqref1 IBD IBD eref1 VSS npn13G2 Nx=8
-xrref1 eref1 VSS VSS rsil w=0.5u l=891u
-xqref2 IBD IBD eref2 VSS npn13G2 Nx=8
-xrref2 eref2 VSS VSS rsil w=0.5u l=891u
-xqref3 IBD IBD eref3 VSS npn13G2 Nx=8
-xrref3 eref3 VSS VSS rsil w=0.5u l=891u
-xqref4 IBD IBD eref4 VSS npn13G2 Nx=8
-xrref4 eref4 VSS VSS rsil w=0.5u l=891u
-xqref5 IBD IBD eref5 VSS npn13G2 Nx=8
-xrref5 eref5 VSS VSS rsil w=0.5u l=891u
-xqref6 IBD IBD eref6 VSS npn13G2 Nx=8
-xrref6 eref6 VSS VSS rsil w=0.5u l=891u
-xqref7 IBD IBD eref7 VSS npn13G2 Nx=8
-xrref7 eref7 VSS VSS rsil w=0.5u l=891u
+* sixteen instances at 4 uA with 100 mV across each rsil: the kit spreads every instance on its own,
+* and the reference sets the gain of every sink
+xqref0 IBD IBD eref0 VSS npn13G2 Nx=4
+xrref0 eref0 VSS VSS rsil w=0.5u l=1783u
+xqref1 IBD IBD eref1 VSS npn13G2 Nx=4
+xrref1 eref1 VSS VSS rsil w=0.5u l=1783u
+xqref2 IBD IBD eref2 VSS npn13G2 Nx=4
+xrref2 eref2 VSS VSS rsil w=0.5u l=1783u
+xqref3 IBD IBD eref3 VSS npn13G2 Nx=4
+xrref3 eref3 VSS VSS rsil w=0.5u l=1783u
+xqref4 IBD IBD eref4 VSS npn13G2 Nx=4
+xrref4 eref4 VSS VSS rsil w=0.5u l=1783u
+xqref5 IBD IBD eref5 VSS npn13G2 Nx=4
+xrref5 eref5 VSS VSS rsil w=0.5u l=1783u
+xqref6 IBD IBD eref6 VSS npn13G2 Nx=4
+xrref6 eref6 VSS VSS rsil w=0.5u l=1783u
+xqref7 IBD IBD eref7 VSS npn13G2 Nx=4
+xrref7 eref7 VSS VSS rsil w=0.5u l=1783u
+xqref8 IBD IBD eref8 VSS npn13G2 Nx=4
+xrref8 eref8 VSS VSS rsil w=0.5u l=1783u
+xqref9 IBD IBD eref9 VSS npn13G2 Nx=4
+xrref9 eref9 VSS VSS rsil w=0.5u l=1783u
+xqref10 IBD IBD eref10 VSS npn13G2 Nx=4
+xrref10 eref10 VSS VSS rsil w=0.5u l=1783u
+xqref11 IBD IBD eref11 VSS npn13G2 Nx=4
+xrref11 eref11 VSS VSS rsil w=0.5u l=1783u
+xqref12 IBD IBD eref12 VSS npn13G2 Nx=4
+xrref12 eref12 VSS VSS rsil w=0.5u l=1783u
+xqref13 IBD IBD eref13 VSS npn13G2 Nx=4
+xrref13 eref13 VSS VSS rsil w=0.5u l=1783u
+xqref14 IBD IBD eref14 VSS npn13G2 Nx=4
+xrref14 eref14 VSS VSS rsil w=0.5u l=1783u
+xqref15 IBD IBD eref15 VSS npn13G2 Nx=4
+xrref15 eref15 VSS VSS rsil w=0.5u l=1783u
 
 * fixed 64 uA source
 * an npn copy of the reference, so a common gain error cancels at mid-scale
@@ -43,12 +59,15 @@ xqfix6 cfix IBD efix6 VSS npn13G2 Nx=8
 xrfix6 efix6 VSS VSS rsil w=0.5u l=891u
 xqfix7 cfix IBD efix7 VSS npn13G2 Nx=8
 xrfix7 efix7 VSS VSS rsil w=0.5u l=891u
-* the cascode holds the copy's collector near 0.4 V when on and under 1.1 V when off,
-* where it would otherwise float up to the pmos diode's gate
+* the cascode gate sits one VGS above a replica of the copy's base, so the copy keeps
+* its collector near its base at every corner; EN low grounds the gate and the collector
 xmcas dfix vcas cfix VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.2p as=5.6p pd=26u ps=32u
-xrcas1 VCC vcas VSS rppd w=1u l=70u
-xrcas2 vcas vcasd VSS rppd w=1u l=33.6u
-xqcas vcasd vcasd VSS VSS npn13G2 Nx=1
+xrcas VCC vcas VSS rppd w=1u l=180u
+xmcasr vcas vcas vcasm VSS sg13_hv_nmos w=4u l=0.45u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xrcasr vcasm vcasd VSS rppd w=1u l=40u
+xqcas vcasd vcasd VSS VSS npn13G2 Nx=8
+xmcoff vcas enb VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+xmfoff cfix enb VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xmpd dfix dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
 xmpo DACN dfix VCC VCC sg13_hv_pmos w=32u l=4u ng=4 ad=5.4p as=7p pd=38u ps=44u
 
@@ -74,95 +93,53 @@ xr6_6 e6_6 VSS VSS rsil w=0.5u l=891u
 xq6_7 DACN vb6 e6_7 VSS npn13G2 Nx=8
 xr6_7 e6_7 VSS VSS rsil w=0.5u l=891u
 
-* bit 5, 8 instances
+* bit 5, 4 instances
 xmi5 b5n B5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp5 b5n B5 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xms5 IBD B5 vb5 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmz5 vb5 b5n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xq5_0 DACN vb5 e5_0 VSS npn13G2 Nx=4
-xr5_0 e5_0 VSS VSS rsil w=0.5u l=1783u
-xq5_1 DACN vb5 e5_1 VSS npn13G2 Nx=4
-xr5_1 e5_1 VSS VSS rsil w=0.5u l=1783u
-xq5_2 DACN vb5 e5_2 VSS npn13G2 Nx=4
-xr5_2 e5_2 VSS VSS rsil w=0.5u l=1783u
-xq5_3 DACN vb5 e5_3 VSS npn13G2 Nx=4
-xr5_3 e5_3 VSS VSS rsil w=0.5u l=1783u
-xq5_4 DACN vb5 e5_4 VSS npn13G2 Nx=4
-xr5_4 e5_4 VSS VSS rsil w=0.5u l=1783u
-xq5_5 DACN vb5 e5_5 VSS npn13G2 Nx=4
-xr5_5 e5_5 VSS VSS rsil w=0.5u l=1783u
-xq5_6 DACN vb5 e5_6 VSS npn13G2 Nx=4
-xr5_6 e5_6 VSS VSS rsil w=0.5u l=1783u
-xq5_7 DACN vb5 e5_7 VSS npn13G2 Nx=4
-xr5_7 e5_7 VSS VSS rsil w=0.5u l=1783u
+xq5_0 DACN vb5 e5_0 VSS npn13G2 Nx=8
+xr5_0 e5_0 VSS VSS rsil w=0.5u l=891u
+xq5_1 DACN vb5 e5_1 VSS npn13G2 Nx=8
+xr5_1 e5_1 VSS VSS rsil w=0.5u l=891u
+xq5_2 DACN vb5 e5_2 VSS npn13G2 Nx=8
+xr5_2 e5_2 VSS VSS rsil w=0.5u l=891u
+xq5_3 DACN vb5 e5_3 VSS npn13G2 Nx=8
+xr5_3 e5_3 VSS VSS rsil w=0.5u l=891u
 
-* bit 4, 8 instances
+* bit 4, 2 instances
 xmi4 b4n B4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp4 b4n B4 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xms4 IBD B4 vb4 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmz4 vb4 b4n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xq4_0 DACN vb4 e4_0 VSS npn13G2 Nx=2
-xr4_0 e4_0 VSS VSS rsil w=0.5u l=3570u
-xq4_1 DACN vb4 e4_1 VSS npn13G2 Nx=2
-xr4_1 e4_1 VSS VSS rsil w=0.5u l=3570u
-xq4_2 DACN vb4 e4_2 VSS npn13G2 Nx=2
-xr4_2 e4_2 VSS VSS rsil w=0.5u l=3570u
-xq4_3 DACN vb4 e4_3 VSS npn13G2 Nx=2
-xr4_3 e4_3 VSS VSS rsil w=0.5u l=3570u
-xq4_4 DACN vb4 e4_4 VSS npn13G2 Nx=2
-xr4_4 e4_4 VSS VSS rsil w=0.5u l=3570u
-xq4_5 DACN vb4 e4_5 VSS npn13G2 Nx=2
-xr4_5 e4_5 VSS VSS rsil w=0.5u l=3570u
-xq4_6 DACN vb4 e4_6 VSS npn13G2 Nx=2
-xr4_6 e4_6 VSS VSS rsil w=0.5u l=3570u
-xq4_7 DACN vb4 e4_7 VSS npn13G2 Nx=2
-xr4_7 e4_7 VSS VSS rsil w=0.5u l=3570u
+xq4_0 DACN vb4 e4_0 VSS npn13G2 Nx=8
+xr4_0 e4_0 VSS VSS rsil w=0.5u l=891u
+xq4_1 DACN vb4 e4_1 VSS npn13G2 Nx=8
+xr4_1 e4_1 VSS VSS rsil w=0.5u l=891u
 
-* bit 3, 8 instances
+* bit 3, 1 instance
 xmi3 b3n B3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp3 b3n B3 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xms3 IBD B3 vb3 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmz3 vb3 b3n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xq3_0 DACN vb3 e3_0 VSS npn13G2 Nx=1
-xr3_0 e3_0 VSS VSS rsil w=0.5u l=7140u
-xq3_1 DACN vb3 e3_1 VSS npn13G2 Nx=1
-xr3_1 e3_1 VSS VSS rsil w=0.5u l=7140u
-xq3_2 DACN vb3 e3_2 VSS npn13G2 Nx=1
-xr3_2 e3_2 VSS VSS rsil w=0.5u l=7140u
-xq3_3 DACN vb3 e3_3 VSS npn13G2 Nx=1
-xr3_3 e3_3 VSS VSS rsil w=0.5u l=7140u
-xq3_4 DACN vb3 e3_4 VSS npn13G2 Nx=1
-xr3_4 e3_4 VSS VSS rsil w=0.5u l=7140u
-xq3_5 DACN vb3 e3_5 VSS npn13G2 Nx=1
-xr3_5 e3_5 VSS VSS rsil w=0.5u l=7140u
-xq3_6 DACN vb3 e3_6 VSS npn13G2 Nx=1
-xr3_6 e3_6 VSS VSS rsil w=0.5u l=7140u
-xq3_7 DACN vb3 e3_7 VSS npn13G2 Nx=1
-xr3_7 e3_7 VSS VSS rsil w=0.5u l=7140u
+xq3_0 DACN vb3 e3_0 VSS npn13G2 Nx=8
+xr3_0 e3_0 VSS VSS rsil w=0.5u l=891u
 
-* bit 2, 4 instances
+* bit 2, 1 instance
 xmi2 b2n B2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp2 b2n B2 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xms2 IBD B2 vb2 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmz2 vb2 b2n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xq2_0 DACN vb2 e2_0 VSS npn13G2 Nx=1
-xr2_0 e2_0 VSS VSS rsil w=0.5u l=7140u
-xq2_1 DACN vb2 e2_1 VSS npn13G2 Nx=1
-xr2_1 e2_1 VSS VSS rsil w=0.5u l=7140u
-xq2_2 DACN vb2 e2_2 VSS npn13G2 Nx=1
-xr2_2 e2_2 VSS VSS rsil w=0.5u l=7140u
-xq2_3 DACN vb2 e2_3 VSS npn13G2 Nx=1
-xr2_3 e2_3 VSS VSS rsil w=0.5u l=7140u
+xq2_0 DACN vb2 e2_0 VSS npn13G2 Nx=4
+xr2_0 e2_0 VSS VSS rsil w=0.5u l=1783u
 
-* bit 1, 2 instances
+* bit 1, 1 instance
 xmi1 b1n B1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp1 b1n B1 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xms1 IBD B1 vb1 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xmz1 vb1 b1n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xq1_0 DACN vb1 e1_0 VSS npn13G2 Nx=1
-xr1_0 e1_0 VSS VSS rsil w=0.5u l=7140u
-xq1_1 DACN vb1 e1_1 VSS npn13G2 Nx=1
-xr1_1 e1_1 VSS VSS rsil w=0.5u l=7140u
+xq1_0 DACN vb1 e1_0 VSS npn13G2 Nx=2
+xr1_0 e1_0 VSS VSS rsil w=0.5u l=3570u
 
 * bit 0, 1 instance
 xmi0 b0n B0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u

@@ -1,10 +1,15 @@
 .subckt input_stage IN FB X VCB VCC VSS
 
 * common emitter
-xq1a c1 IN VSS VSS npn13G2 Nx=2
-xq1b c1 IN VSS VSS npn13G2 Nx=2
-xq1c c1 IN VSS VSS npn13G2 Nx=2
-xq1d c1 IN VSS VSS npn13G2 Nx=2
+* eight instances: the kit spreads each npn13G2 instance on its own
+xq1a c1 IN VSS VSS npn13G2 Nx=1
+xq1b c1 IN VSS VSS npn13G2 Nx=1
+xq1c c1 IN VSS VSS npn13G2 Nx=1
+xq1d c1 IN VSS VSS npn13G2 Nx=1
+xq1e c1 IN VSS VSS npn13G2 Nx=1
+xq1f c1 IN VSS VSS npn13G2 Nx=1
+xq1g c1 IN VSS VSS npn13G2 Nx=1
+xq1h c1 IN VSS VSS npn13G2 Nx=1
 
 * cascode
 * takes Q1's collector-base capacitance out of the feedback path
@@ -15,14 +20,10 @@ xq2 X VCB c1 VSS npn13G2 Nx=4
 xrc VCC X VSS rppd w=4u l=8.42u
 * r_b makes X a VBE multiplier, X = VBE (1 + R_F/R_B), about 1.55 VBE
 * so that Q1 and its cascode each keep under 0.25 V of forward base-collector bias
-xrb IN VSS VSS rppd w=1u l=28.6u
+xrb IN VSS VSS rppd w=2u l=57.2u
 
 * feedback
 * no capacitor across r_f: the cascode leaves the loop damped without one, and any
 * capacitance from X to FB costs bandwidth (20 fF held it near 1 GHz), so keep those wires apart
-xrf X FB VSS rppd w=2u l=30.5u
-
-* wiring estimate
-cw1 c1 VSS 5f
-cw2 X VSS 10f
+xrf X FB VSS rppd w=4u l=61u
 .ends input_stage

@@ -1,8 +1,15 @@
 .subckt output_stage INP INN OUTP OUTN IBO VCC VSS
 
 * emitter followers
-xq1 vcf INP ep VSS npn13G2 Nx=4
-xq2 vcf INN en VSS npn13G2 Nx=4
+* four instances a side, because the followers' own spread reaches the input as offset
+xq1a vcf INP ep VSS npn13G2 Nx=1
+xq1b vcf INP ep VSS npn13G2 Nx=1
+xq1c vcf INP ep VSS npn13G2 Nx=1
+xq1d vcf INP ep VSS npn13G2 Nx=1
+xq2a vcf INN en VSS npn13G2 Nx=1
+xq2b vcf INN en VSS npn13G2 Nx=1
+xq2c vcf INN en VSS npn13G2 Nx=1
+xq2d vcf INN en VSS npn13G2 Nx=1
 * shared collector resistor carries a constant 10 mA, so the followers' VCE stays low when the gain stage is fully steered
 xrcc VCC vcf VSS rppd w=20u l=2.04u
 

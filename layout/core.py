@@ -155,23 +155,23 @@ def pair(w, l, first, second, sides="bt"):
 
 
 advance(tap(cursor, "ptap1", "VSS"))
-pair(1, 35.5, ("INR", "VSS"), ("IN", "VSS"))
+pair(2, 57.2, ("INR", "VSS"), ("IN", "VSS"))
 advance(rppd(cursor, 1, 17.0, "IN", "DACN", rotate=True, sides="bb"), 1.5)
 
-for stage in "sddssdds":
+for stage in "sddssdds" * 2:
     collector, base = ("c1", "IN") if stage == "s" else ("c1r", "INR")
-    advance(npn(cursor, 2, collector, base, "VSS", sides="tbb"), 0.0)
+    advance(npn(cursor, 1, collector, base, "VSS", sides="tbb"), 0.0)
 advance(tap(cursor, "ptap1", "VSS"), 1.0)
 
 advance(npn(cursor, 4, "X", "VCB", "c1", sides="tbt"), 0.0)
 advance(npn(cursor, 4, "XR", "VCB", "c1r", sides="tbt"), 1.5)
 
-pair(2, 30.5, ("FB", "X"), ("FBR", "XR"))
-pair(4, 8.96, ("VCC", "X"), ("VCC", "XR"))
+pair(4, 61, ("FB", "X"), ("FBR", "XR"))
+pair(4, 8.42, ("VCC", "X"), ("VCC", "XR"))
 advance(rppd(cursor, 2, 7.4, "XF", "XR"), 1.5)
 advance(tap(cursor, "ptap1", "VSS"), 1.0)
 
-for side in "abbaabba":
+for side in "abba" * 4:
     collector, base, emitter = ("cn", "XF", "ep") if side == "a" else ("cp", "X", "en")
     advance(npn(cursor, 1, collector, base, emitter, sides="tbt"), 0.0)
 advance(tap(cursor, "ptap1", "VSS"), 1.0)
@@ -180,19 +180,20 @@ advance(rppd(cursor, 4, 1.3, "ep", "en", rotate=True, sides="tt"), 1.5)
 advance(mos(cursor, "nmos", 150, 0.5, 30, "ep", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 150, 0.5, 30, "en", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 10, 0.5, 2, "IBG", "IBG", "VSS"), 1.0)
-advance(mos(cursor, "nmos", 37.5, 0.5, 6, "er", "IBG", "VSS"), 1.0)
+advance(mos(cursor, "nmos", 18.75, 0.5, 3, "er", "IBG", "VSS"), 1.0)
 advance(tap(cursor, "ptap1", "VSS"), 1.5)
 
 advance(npn(cursor, 4, "GN", "VCASC", "cn", sides="tbt"), 0.0)
 advance(npn(cursor, 4, "GP", "VCASC", "cp", sides="tbt"), 1.5)
-pair(4, 3.42, ("VCC", "GN"), ("VCC", "GP"))
+pair(6, 5.13, ("VCC", "GN"), ("VCC", "GP"))
 advance(npn(cursor, 1, "vcr", "vrb", "er", sides="tbt"), 1.5)
-advance(rppd(cursor, 1, 5.4, "VCC", "vcr"), 3.0)
+advance(rppd(cursor, 1, 10.8, "VCC", "vcr"), 3.0)
 
 # one well for both PMOS and its tie
 well_left = cursor
+advance(tap(cursor, "ntap1", "VCC"), 1.0)
 advance(mos(cursor, "pmosHV", 1, 2, 1, "vrb", "vrb", "VCC"), 1.0)
-advance(mos(cursor, "pmosHV", 4, 2, 4, "XF", "vrb", "VCC"), 1.0)
+advance(mos(cursor, "pmosHV", 8, 2, 8, "XF", "vrb", "VCC"), 1.0)
 well = tap(cursor, "ntap1", "VCC")
 advance(well, 3.0)
 box("NWell", well_left, well.frame.bottom, well.frame.right, well.frame.top)
@@ -210,7 +211,7 @@ row_bottom = min(frame.bottom for frame in frames) - 2.0
 PITCH = 1.2
 ORDER = {
     "t": ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "GN", "GP", "vcr", "IBG", "vrb", "XF", "VSS", "VCC"],
-    "b": ["IN", "INR", "FB", "FBR", "VCB", "XF", "X", "DACN", "IBG", "VCASC", "vrb", "VCC", "VSS"],
+    "b": ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "VCC", "VSS"],
 }
 
 
@@ -283,20 +284,6 @@ def capacitor(x, y, size, plate, bottom, side):
     reach(plate, side, cx)
     return device
 
-
-# feedback capacitors above the upper channel, bottom plates down to FB and FBR
-cf_y = track_y(ORDER["t"][-1], "t") + 6.0
-for plate, bottom in (("X", "FB"), ("XR", "FBR")):
-    x = strap_x(plate, "t")[-1] + (4.0 if plate == "X" else 12.0)
-    device = Device("cmim", {"w": "3.6u", "l": "3.6u"}, x, cf_y)
-    mim = device.frame
-    plate_box = device.boxes("TopMetal1")[0]
-    tm_x = plate_box.center().x
-    riser_x.append(tm_x)
-    box("TopMetal1", plate_box.left, plate_box.bottom + 1.0, plate_box.right, track_y(plate, "t"))
-    stack(tm_x, track_y(plate, "t"), "Metal4", "TopMetal1")
-    reach(plate, "t", tm_x)
-    riser(bottom, mim.right - 0.9, y_from=mim.bottom + 1.0, side_from="t", side_to="b")
 
 # filter and bypass capacitors below the lower channel, bottom plates to VSS
 cap_y = track_y(ORDER["b"][-1], "b") - 6.0

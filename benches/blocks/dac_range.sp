@@ -2,7 +2,6 @@
 .param dacn_level = 0.85
 
 vcc vcc 0 {vdd}
-vlevel level 0 {vdd}
 ibias vcc ibias 100u
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
@@ -19,33 +18,46 @@ vhalf half 0 0
 
 .control
 set num_threads=1
+save i(vout) v(vcc)
 op
-let current = i(vout) * 1e6
-set zero = "$&current"
-let high = v(level)
-set highlevel = "$&high"
-foreach bit vb6 vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = $highlevel
+let supply = v(vcc)
+set highlevel = "$&supply"
+
+* current at each code, half step off and on
+foreach code 0 3 4 64 71 72 123 124 127
+  let rest = $code
+  foreach bit 6 5 4 3 2 1 0
+    let weight = 2 ^ $bit
+    let level = floor(rest / weight)
+    let rest = rest - level * weight
+    alter vb$bit dc = $&level * $highlevel
+  end
+  alter vhalf dc = 0
+  op
+  let current = i(vout) * 1e6
+  set off$code = "$&current"
+  alter vhalf dc = $highlevel
+  op
+  let current = i(vout) * 1e6
+  set on$code = "$&current"
 end
-op
-let current = i(vout) * 1e6
-set full = "$&current"
-alter vhalf dc = $highlevel
-op
-let current = i(vout) * 1e6
-set full_half = "$&current"
-alter vhalf dc = 0
-foreach bit vb5 vb4 vb3 vb2 vb1 vb0
-  alter $bit dc = 0
-end
-op
-let current = i(vout) * 1e6
-set mid = "$&current"
-let gain_error_pct = 100 * (($zero - $full) / 127 - 1)
-echo "code0_ua = $zero"
-echo "code64_ua = $mid"
-echo "code127_ua = $full"
-echo "code127_half_ua = $full_half"
+
+* figures
+let step4 = $on3 - $on4
+let step72 = $on71 - $on72
+let step124 = $on123 - $on124
+let gain_error_pct = 100 * (($off0 - $off127) / 127 - 1)
+echo "code0_ua = $off0"
+echo "code0_half_ua = $on0"
+echo "code4_half_ua = $on4"
+echo "code64_ua = $off64"
+echo "code72_half_ua = $on72"
+echo "code124_half_ua = $on124"
+echo "code127_ua = $off127"
+echo "code127_half_ua = $on127"
+echo "step4_ua = $&step4"
+echo "step72_ua = $&step72"
+echo "step124_ua = $&step124"
 echo "gain_error_pct = $&gain_error_pct"
 .endc
 .end

@@ -1,5 +1,4 @@
 * neebal input-stage and dac fixed-source bias at balance and at 64 uA net input either way
-.include $ROOT/cells/core.spice
 
 * supplies and reference
 vcc vcc 0 {vdd}

@@ -1,0 +1,10 @@
+.PHONY: mismatch
+
+# the receiver's offset and the dac's range under 30 fixed-seed mismatch samples at typical
+MISMATCH_BENCHES := offset_input dac_range
+mismatch:
+	@mkdir -p build/mismatch
+	@set -o pipefail; for bench in $(MISMATCH_BENCHES); do \
+	  $(SIGNOFF) sim signoff/neebal.toml $$bench --corner tt --samples 30 -j 3 \
+	    --out build/mismatch/$$bench | tee build/mismatch/$$bench.txt || exit 1; \
+	done
