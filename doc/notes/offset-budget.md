@@ -52,8 +52,9 @@ Every figure is from the schematic at tt with 30 fixed-seed samples. The margin 
 | first cut | 1.54 uA | 0.90 uA | 1.17 uA | 3.99, 5.81 uA | 4.62, 5.35 uA | 1.26%, 5.35% |
 | `make mismatch` on the cells | 1.24 uA | 0.89 uA | 1.18 uA | 3.97, 5.14 uA | 4.64, 4.59 uA | 1.27%, 5.44% |
 | a copy with the changes outside the gain stage and DAC | 0.93 uA | 0.79 uA | 1.01 uA | 4.22, 4.12 uA | 4.11, 3.66 uA | 1.04%, 4.43% |
+| `make mismatch` on the cells with those changes, core drawn and extracted | 0.92 uA | 0.79 uA | 1.01 uA | 3.97, 4.09 uA | 4.35, 3.63 uA | 1.04%, 4.40% |
 
-On the cells the range is not met at +60 uA (1.2 uA short at 3 sigma), and the DAC's gain error reaches 5.4% at 3 sigma against 3%. The copy in the last row also held Q1 as eight instances, R_F and R_B at four times their area, four-instance output followers and larger bias mirrors. It meets the range at both ends, the +60 uA end by 0.1 uA only, and still misses the gain error at 4.4%. Its bandwidth and peaking were not run. The records are under `runs/dac-range-offset/`.
+The second row is the first `make mismatch` on the cells, with the gain stage and DAC changed and the rest as in the first cut. The range was not met at +60 uA (1.2 uA short at 3 sigma), and the DAC's gain error reached 5.4% at 3 sigma against 3%. The third row is a copy that also held Q1 as eight instances, R_F and R_B at four times their area, four-instance output followers and larger bias mirrors (xmn0 and xmn1 at 40 um by 4 um). Those changes were then taken into the cells, and the core was drawn. On the extracted core the range is met at -60 uA with 0.72 uA to spare and missed at +60 uA by 0.12 uA, and the gain error reaches 4.4% at 3 sigma. The records of the three attempts are under `runs/dac-range-offset/`.
 
 The gain error has a systematic part. IBD is 65.3 uA at tt rather than 64 uA, because the bias block's xmp3 and xmp0 work at different drain voltages, and every DAC current scales with it. The same 2% helps the range, so closing the gain error without losing range margin needs the spreads cut as well.
 
@@ -67,4 +68,4 @@ The steps that end the search were measured in the same run on the cells.
 
 ## Open
 
-The range at +60 uA and the DAC's gain error are not met on the cells. Closing them needs the changes of the last row in the input stage, output stage and bias block, and then more separate instances for the DAC's fixed copy and bit 6 (about 21 mm of rsil each for sixteen instances) or a correction of IBD's level. The corners were not run under mismatch.
+The range at +60 uA (0.12 uA short at 3 sigma) and the DAC's gain error (4.4% at 3 sigma against 3%) are not met, and both stand in `signoff/pending`. The next step is more separate instances for the DAC's fixed copy and bit 6 (about 21 mm of rsil each for sixteen instances), or a correction of IBD's level. The corners were not run under mismatch.
