@@ -72,3 +72,43 @@ The plan was reviewed before any circuit existed, by reading only, in three inde
      - blocks
      - Open. The spread at code 127 was reduced from 2.0 to 1.10 uA sigma, which leaves 0.9 uA at 3 sigma for the receiver's own offset. More instances for the upper bits and the fixed source are planned.
      - ``dac_range`` with 20 samples at tt, and row residual_mismatch. Listed in ``signoff/pending``.
+
+Review of the first landing
+---------------------------
+
+The first whole receiver was reviewed by reading its netlists and the calibration waveform, and by short runs of its own testbenches with extra probes, operating points at the corners, and calibration runs outside the tested imbalances and with another mismatch draw. The figures in the last column are from the runs named there, on the commit that draws the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 13
+     - ``ac`` at ss_hot gave 1041 MHz, set by the input stage alone. The loop's phase margin was 112 to 129 degrees, and the peaking figure was the low-frequency shelf. Drawn wires at IN, FB and X would take more.
+     - costs margin
+     - C_F removed, because the cascode damps the loop alone. R_B and R_C resized with the cascode line of case 14. The layout keeps FB several tracks away from X, because capacitance from X to FB acts as C_F.
+     - Rows bandwidth, bandwidth_stretch, peaking and stability on the extracted core. @BANDWIDTH@
+   * - 14
+     - At ff_hot the input cascode's base sat at 1.40 V with X at 1.11 V, so its base-collector junction was forward biased by 0.29 V at balance and it neared saturation at +64 uA. The DAC's fixed-source copy had 0.30 V of VCE at ss_cold.
+     - costs margin
+     - VCB comes from a VBE multiplier at about 1.78 VBE, fed from VCC alone, and X sits at about 1.55 VBE, so Q1 and its cascode share the headroom at every corner. The DAC's copy takes its cascode gate from a replica of its own base.
+     - ``benches/blocks/operating_point.sp`` at the five corners, schematic: at balance Q1 at most 0.216 V and the cascode at most 0.201 V forward, the DAC's copy 0.59 to 0.85 V of VCE. At +64 uA the cascode is 0.40 to 0.45 V forward with 0.40 to 0.46 V of VCE, and the output keeps the sign of the input. See the note on the input cascode's headroom.
+   * - 15
+     - Over the eight residual_mismatch samples the untrimmed figure at +7.5 uA spanned 5.1 to 9.9 uA, about 1.5 uA sigma of own offset against 1 uA budgeted. With the DAC's spread the range at +/-60 uA was nearly used.
+     - costs margin
+     - Offset cut at its contributors: Q1 of both stages as eight instances each, the gain pair as eight a side, four-instance followers, R_F and R_B at four times their area, larger gain loads and bias mirrors.
+     - ``make mismatch`` (30 fixed-seed samples at tt, extracted core): 0.92 uA sigma of offset. The range is met at -60 uA with 0.72 uA to spare at 3 sigma and missed at +60 uA by 0.12 uA. Three attempts are recorded under ``runs/dac-range-offset/``, and the row stays in ``signoff/pending``. @MISMATCH@
+   * - 16
+     - The DAC's rsil degeneration added up to about 188 mm at 0.5 um, more than the core.
+     - costs margin
+     - The reference as sixteen instances, the upper bits as eight or fewer, and one instance as large as its weight allows for each of bits 3 to 0.
+     - 78 mm of rsil and about 81,000 um2 estimated from device sizes (note on the DAC's area). The DAC's gain error reaches 4.4% at 3 sigma against 3%, listed in ``signoff/pending``. ``dac_range`` is not drawn.
+   * - 17
+     - CI took 71 CPU minutes before the core was drawn, and a two-core machine with extraction, model, flow and faults would reach the 120-minute limit. Most of a calibration run went into the kit buffers.
+     - costs margin
+     - @RUNTIME_FIX@
+     - @RUNTIME@

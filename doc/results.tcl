@@ -56,7 +56,7 @@ foreach row $order {
     lassign [lindex $values $index] value where unit netlist
     set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
     set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
-    set netlist [string map {configured "RTL in Icarus"} $netlist]
+    set netlist [string map {configured "RTL in Icarus" layout "extracted core"} $netlist]
     lappend lines "| $name | $limit | $value | [measure::minimum $figures] | [measure::maximum $figures] | $unit | $where | $netlist |"
 }
 set table [join $lines \n]
