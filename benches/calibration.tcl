@@ -14,15 +14,15 @@ set imbalance [expr {$env(SIGNOFF_IMBALANCE_UA) * 1e-6}]
 set vddl $env(SIGNOFF_VDDL)
 
 # timeline in seconds
-set reset_release 2.2e-6
-set cal_rise 2.7e-6
-set window_start 12.0e-6
-set window_end 12.5e-6
+set reset_release 1.45e-6
+set cal_rise 1.46e-6
+set window_start 10.0e-6
+set window_end 10.5e-6
 set fringe_amplitude 5e-6
 set fringe_frequency 100e6
-set fringe_start 12.5e-6
-set fringe_measure 12.6e-6
-set fringe_end 12.8e-6
+set fringe_start 10.5e-6
+set fringe_measure 10.53e-6
+set fringe_end 10.61e-6
 set with_fringe [expr {$imbalance > 50e-6}]
 set stop [expr {$with_fringe ? $fringe_end : $window_end}]
 
@@ -64,7 +64,6 @@ proc circuit {root folder imbalance} {
     set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]
     write_file [file join $folder cosim.inc] $cosim
     return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance] {
-.include @ROOT@/cells/core.spice
 .include @ROOT@/cells/neebal.spice
 
 * photodiode pair on their own rail
@@ -92,18 +91,17 @@ set common [circuit $root $folder $imbalance]
 set header "* calibration\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 
 # transient deck
+# the sine sets no breakpoints and gets about 11 points a cycle, too few for the amplitude measure,
+# so a marker on a lone resistor puts a breakpoint every 0.5 ns during the fringe
 set fringe ""
 if {$with_fringe} {
-    set points {}
-    set step [expr {1.0 / $fringe_frequency / 40}]
-    set count [expr {int(round(($fringe_end - $fringe_start) / $step))}]
-    lappend points 0 0 $fringe_start 0
-    for {set i 1} {$i <= $count} {incr i} {
-        set time [expr {$fringe_start + $i * $step}]
-        set value [expr {$fringe_amplitude * sin(2 * acos(-1) * $fringe_frequency * ($time - $fringe_start))}]
-        lappend points [format %.6e $time] [format %.6e $value]
+    set marks {}
+    set count [expr {int(round(($fringe_end - $fringe_start) / 0.5e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend marks [format %.6e [expr {$fringe_start + $i * 0.5e-9}]] [expr {$i % 2 ? "1m" : 0}]
     }
-    set fringe "ifringe 0 in pwl([join $points { }])\n"
+    append fringe "ifringe 0 in sin(0 $fringe_amplitude $fringe_frequency $fringe_start)\n"
+    append fringe "vmark mark 0 pwl(0 0 [join $marks { }])\nrmark mark 0 1k\n"
 }
 set transient [string map [list @COMMON@ $common @FRINGE@ $fringe @FOLDER@ $folder @STOP@ $stop \
     @RESET@ $reset_release @CAL@ $cal_rise @RESET1@ [expr {$reset_release + 1e-9}] @CAL1@ [expr {$cal_rise + 1e-9}]] {
@@ -150,11 +148,15 @@ foreach device $devices {
     }
     lappend vce_lines "let vce = vecmax($difference)" "echo \"vce $path \$&vce\""
 }
+# ngspice drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which doubles
+# the iterations, so xtrtol restores the default that every other bench runs with
 append transient "
 .control
 set num_threads=1
+set xtrtol=7
+option klu
 save [join [concat $saved $nodes] { }]
-tran 5n $stop 0 5n
+tran 10n $stop 0 10n
 [join $vce_lines \n]
 set filetype=binary
 write $folder/transient.raw [join $saved { }]
@@ -231,7 +233,7 @@ ac dec 10 1e3 1e9
 set filetype=binary
 write @FOLDER@/ac.raw v(outp) v(outn)
 alter ven dc = 0
-dc inull -100u 100u 0.5u
+dc inull -100u 100u 2u
 write @FOLDER@/dc.raw v(outp) v(outn)
 .endc
 .end

@@ -1,5 +1,4 @@
 * neebal power from both supplies, clock running after reset
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/neebal.spice
 .include $ROOT/benches/cosim.inc
 
@@ -36,7 +35,10 @@ cpadn outn 0 150f
 .control
 set num_threads=1
 save i(vcc) i(vddl) v(vcc) v(vddl)
-tran 5n 9u 0 5n
+* ngspice drops trtol from 7 to 1 once any XSPICE device is present, which doubles the iterations
+set xtrtol=7
+option klu
+tran 10n 9u 0 10n
 let analog = -i(vcc) * v(vcc)
 let logic = -i(vddl) * v(vddl)
 meas tran analog_w avg analog from=3u to=9u

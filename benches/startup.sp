@@ -1,5 +1,4 @@
 * neebal start-up from a supply ramp, logic held in reset
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/neebal.spice
 .include $ROOT/benches/cosim.inc
 
@@ -34,7 +33,10 @@ cpadn outn 0 150f
 .control
 set num_threads=1
 save i(vcc) i(vddl) v(outp) v(outn)
-tran 5n 20u 0 5n
+* ngspice drops trtol from 7 to 1 once any XSPICE device is present, which doubles the iterations
+set xtrtol=7
+option klu
+tran 10n 20u 0 10n
 let common = (v(outp) + v(outn)) / 2
 let supply = -i(vcc)
 let logic = -i(vddl)

@@ -1,13 +1,34 @@
 # Calibration run time
 
-One calibration run simulates 12.5 us (12.8 us with the fringe): the supply ramps, reset, the seven-bit search, the settled residual and, at +60 uA, 30 cycles of a 100 MHz fringe. The logic runs as RTL in Icarus through d_cosim, and ngspice solves every transistor of the receiver and the twelve kit buffers. The time below is the wall time of the transient's ngspice process, single-threaded, as the calibration bench prints it on its standard error. It comes from the `signoff run` that `make check` made in a fresh clone of commit a8d1e9f, on the schematic, with up to eight runs sharing the eight cores of the machine.
+One calibration run simulates 10.5 us (10.61 us with the fringe): the supply ramps, reset, the seven-bit search, the settled residual and, at +60 uA, 11 cycles of a 100 MHz fringe. The logic runs as RTL in Icarus through d_cosim, and ngspice solves every transistor of the receiver and the twelve kit buffers. The run was 12.5 us (12.8 us) before, and took about twice the CPU time.
 
-| Corner | -60 uA | +7.5 uA | +60 uA, with the fringe |
+## Where the time went
+
+A run of the earlier testbench at tt and +60 uA, with ngspice's own statistics added, took 11,281 time points and 35,942 Newton iterations, and 76 % of its time was spent loading the devices. The fringe's piecewise-linear source, with 40 corners a cycle for 30 cycles, took 4,422 of those points, because ngspice cuts the step to a tenth of the gap after every breakpoint. The 5 ns step cap took about 50 points in each quiet quarter microsecond, and 3.1 us passed between the end of the supply ramp at 1.4 us and the first trial. The fringe is now a sine source for 11 cycles, the cap is 10 ns, and reset is released 50 ns before the clock edge that follows the ramp, with CAL 10 ns later, so the first trial comes at 2.5 us instead of 4.5 us.
+
+ngspice also drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present. `set xtrtol=7` restores the default that every bench without d_cosim runs with, and roughly halves the iterations of each clock edge. KLU in place of the default sparse solver saves about 7 % more. The DC sweep that finds the untrimmed figure steps 2 uA instead of 0.5 uA, which saves about 5 s and gave the same null to 0.0001 uA. The search itself (14 clock edges, each with the buffers, up shifters, comparator and DAC switching) now takes most of the points.
+
+The kit buffers are not the main cost. With all twelve replaced by resistors in a probe copy, the load time fell by 16 % and the iterations by 2 %, because an idle device costs as much to load as a switching one. The sg13g2_inv_1 cell with inverted bridges would halve their devices, but it is not a listed cell of the configuration, so the buffers stay.
+
+## Hazards met
+
+A sine source sets no breakpoints, so the fringe got about 11 points a cycle, and the amplitude measure, which interpolates linearly, read 0.17 dB low. A marker on a lone resistor now puts a breakpoint every 0.5 ns during the fringe. With a second marker at 400 MHz (157 points a cycle) the same fringe read 0.029 dB above the small-signal transimpedance, the 0.5 ns marker reads 0.020 dB, and the old 40-point source read 0.011 dB, because its corners cut the fundamental by 0.018 dB. These runs were on the schematic of the earlier receiver at tt.
+
+Moving VDDL and IBIAS earlier shortened the window in which VCC is up and IBIAS is absent, and the highest VCE at tt fell from 1.298 to 1.289 V. That window is where the gain pair once reached 1.61 V (see the note on the gain pair without IBIAS), so the supply ramp is kept exactly as before (VCC from 0.1 to 0.6 us, VDDL from 0.8 to 1.0 us, IBIAS from 1.2 to 1.4 us) and only the reset and CAL edges moved, to 1.45 and 1.46 us.
+
+## Results
+
+Each pair below is the earlier testbench and the new one on the same netlists, with the user CPU time of the whole command and the transient's wall time as the testbench prints it. The figures are unchanged to the printed digit except the fringe error, the residual at ss_cold by 0.0001 uA, and the highest VCE, by 0.0002 V at tt, 0.0007 V at ss_cold and 0.0067 V at ff_hot (1.4364 V before and 1.4297 V after). The cause of the last was not traced. The supply ramp is the same, but the untrimmed state now lasts 1.1 us instead of 3.1 us before the first decision.
+
+| Run | Before | After | Iterations |
 |---|---|---|---|
-| tt | 130 s | 121 s | 184 s |
-| ss_cold | 132 s | 114 s | 192 s |
-| ff_cold | 129 s | 127 s | 194 s |
+| tt, +60 uA, extracted core, `signoff sim` | 220.7 s, transient 208.7 s | 101.7 s, transient 98.4 s | |
+| tt, +60 uA, schematic core of the earlier cells | 175.0 s, transient 168.4 s | 81.0 s, transient 77.5 s | |
+| ss_cold, +60 uA, schematic core of the earlier cells | 194.2 s, transient 200.4 s | 80.2 s, transient 87.7 s | 36,148 and 15,774 |
+| ff_hot, +60 uA, schematic core of the earlier cells | 176.9 s, transient 169.5 s | 67.7 s, transient 61.8 s | 35,744 and 16,075 |
 
-Run alone with `signoff sim`, the +60 uA run at ss_cold took 162 s. The 24 mismatch samples at tt took 104 to 161 s each. The small-signal and DC deck that follows each transient takes about 10 s more.
+The first row is `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1` for the new testbench, and the earlier testbench run by hand on the header and netlist that this command wrote. The other rows ran both testbenches by hand on the netlist that signoff wrote for the cells before the core was drawn. On the first row the figures were final code 123, residual 0.2552 uA, untrimmed 60.131 uA, highest VCE 1.3545 V, and fringe error 0.0004 dB after and 0.0100 dB before. Before any change, `signoff sim` of the earlier testbench on the earlier cells took 169.0 s of user CPU time, with the transient at 158 s. The machine ran other simulations at the same time, so the wall times vary by about 10 %, and the iteration counts are the steadier measure.
 
-The whole of `make check` took 14 minutes of wall time and 103 minutes of CPU on eight cores. Every calibration run is close to or over the two minutes that the plan allowed, and the fringe runs are over it by about 60 %. The time step is capped at 5 ns, and the fringe's piecewise-linear source forces 40 points a cycle. In a run of the logic harness alone with a 1 ns cap, 85 % of the time went into the twelve kit buffers, so they are the first place to look for a shorter run.
+At the end, `signoff sim signoff/neebal.toml calibration --corner ss_cold,ff_hot --at imbalance_ua=60 --samples 0 -j 1` with the extracted core took 82.4 and 96.4 s of transient, with final codes 124 and 123, residuals 0.467 and 0.0118 uA, untrimmed 60.105 and 60.136 uA, highest VCE 1.4221 and 1.2963 V and fringe errors 0.0015 and 0.0006 dB. No run of the earlier testbench was made on that netlist.
+
+The start-up and power testbenches, which also run the logic through d_cosim, got the same xtrtol, KLU and 10 ns cap. At tt, start-up went from 65.1 to 35.9 s of user CPU time (settle 2.0003 and 2.001 us), and power from 72.0 to 52.3 s (44.7617 mW both), with the extracted core.
