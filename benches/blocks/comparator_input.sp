@@ -12,6 +12,8 @@ Xclk clk_log clk vddl vcc 0 upshift
 Vp inp 0 dc 1.3 ac 1
 Vn inn 0 dc 1.3
 Xdut inp inn clk q qb vcc 0 comparator
+* the latch starts in one stable state, because at ss, -10 C and high VCC the solver diverged from the default guess
+.nodeset v(xdut.state)=0 v(xdut.state_b)={vdd} v(clk)=0 v(q)=0 v(qb)={vdd}
 
 * next stage
 Xdown q cmp vddl 0 downshift

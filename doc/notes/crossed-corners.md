@@ -32,7 +32,7 @@ Every figure is from one run of `make crossed` in its first form (`signoff sim b
 | DAC gain error | | 1.01 % | 1.10 % | -0.29 % | 2.01 % |
 | comparator offset, nominal | | -0.0024 mV | -0.0024 mV | -0.0024 mV | -0.0024 mV |
 | comparator delay at 2 mV | | 89.4 ns | 91.0 ns | 111.9 ns | 70.4 ns |
-| comparator input, 1 MHz | | no operating point | 632.9 fF | 626.8 fF | 620.4 fF |
+| comparator input, 1 MHz | | no operating point (614.7 fF after the fix below) | 632.9 fF | 626.8 fF | 620.4 fF |
 | up shifter delay, rise and fall | | 0.76, 3.08 ns | 0.43, 3.72 ns | 0.61, 4.43 ns | 0.46, 2.52 ns |
 | up shifter output without VDDL | | 0.024 V | 0.105 V | 0.054 V | 0.033 V |
 | down shifter delay, rise and fall | | 0.39, 1.08 ns | 0.17, 0.54 ns | 0.25, 0.71 ns | 0.22, 0.69 ns |
@@ -41,10 +41,10 @@ Every copied row is met at every crossing. The comparator offset is the nominal 
 
 ## What failed or came close
 
-The comparator's input-load testbench found no operating point at ss_cold_high, so the comparator's input load is not measured there (see the note on that testbench). The comparator itself worked at that corner in its offset and delay testbenches and in both calibration runs.
+The comparator's input-load testbench found no operating point at ss_cold_high (see the note on that testbench). With a `.nodeset` on the comparator's latch and outputs it now converges there and gives 614.7 fF at 1 MHz (`signoff sim benches/crossed/crossed.toml comparator_input --corner ss_cold_high`), and its figures at tt are unchanged to the last digit. The comparator itself worked at that corner in its offset and delay testbenches and in both calibration runs.
 
 The highest VCE at ss_cold_high is 1.489 V at -60 uA, 11 mV under the specification's 1.5 V, in the gain stage's base-current replica (`xcore.xgain_xqr`). At +60 uA it is 1.478 V, against 1.422 V at the locked ss_cold corner in the same testbench (`signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=60`, extracted core), so VCC at its top end with slow, cold HBTs adds about 55 mV there. A change that raises that replica's collector will break the vce row at this crossing first.
 
-At ss_hot_bcs the DAC's full scale is the smallest: code 127 with the half step sinks 62.97 uA, 2.97 uA beyond the +60 uA case, against 3.90 to 4.63 uA elsewhere. The receiver's own offset at 3 sigma must fit inside that margin, and the mismatch runs that judge it are made at tt only.
+At ss_hot_bcs the DAC's full scale is the smallest: code 127 with the half step sinks 62.97 uA, 2.97 uA beyond the +60 uA case, against 3.90 to 4.63 uA elsewhere. The receiver's own offset at 3 sigma must fit inside that margin, and the mismatch runs that judge it are made at tt only. That margin is part of the open item dac-range-offset in `signoff/pending`.
 
 The first run of the calibration testbench at the crossings gave every figure, but the fringe row was then judged at -60 uA too, where the testbench applies no fringe, because the imbalances were forced on the command line. `make crossed` now leaves them to the rows.
