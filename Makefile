@@ -10,12 +10,12 @@ all: rtl
 include $(sort $(wildcard mk/*.mk))
 
 # the whole receiver at typical: power-up, search under +60 uA, then the fringe
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0
 
 # block testbenches at typical, with 20 mismatch samples where matching matters
 BLOCKS := dac_range comparator_offset comparator_delay comparator_input upshift downshift
-blocks:
+blocks: layout
 	@for bench in $(BLOCKS); do \
 	  $(SIGNOFF) sim signoff/neebal.toml $$bench --corner tt || exit 1; \
 	done

@@ -150,11 +150,12 @@ foreach device $devices {
 }
 # ngspice drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which doubles
 # the iterations, so xtrtol restores the default that every other bench runs with
+# gear, because with trapezoidal steps two of 16 mismatch samples stalled with 'timestep too small'
 append transient "
 .control
 set num_threads=1
 set xtrtol=7
-option klu
+option klu method=gear
 save [join [concat $saved $nodes] { }]
 tran 10n $stop 0 10n
 [join $vce_lines \n]

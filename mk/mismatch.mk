@@ -2,7 +2,7 @@
 
 # the receiver's offset and the dac's range under 30 fixed-seed mismatch samples at typical
 MISMATCH_BENCHES := offset_input dac_range
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
 	@set -o pipefail; for bench in $(MISMATCH_BENCHES); do \
 	  $(SIGNOFF) sim signoff/neebal.toml $$bench --corner tt --samples 30 -j 3 \
