@@ -148,14 +148,12 @@ foreach device $devices {
     }
     lappend vce_lines "let vce = vecmax($difference)" "echo \"vce $path \$&vce\""
 }
-# ngspice drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present, which doubles
-# the iterations, so xtrtol restores the default that every other bench runs with
-# gear, because with trapezoidal steps two of 16 mismatch samples stalled with 'timestep too small'
+# trtol stays at the 1 that ngspice sets once XSPICE devices are present, because with 7
+# three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated
 append transient "
 .control
 set num_threads=1
-set xtrtol=7
-option klu method=gear
+option klu
 save [join [concat $saved $nodes] { }]
 tran 10n $stop 0 10n
 [join $vce_lines \n]

@@ -35,8 +35,6 @@ cpadn outn 0 150f
 .control
 set num_threads=1
 save i(vcc) i(vddl) v(vcc) v(vddl)
-* ngspice drops trtol from 7 to 1 once any XSPICE device is present, which doubles the iterations
-set xtrtol=7
 option klu
 tran 10n 9u 0 10n
 let analog = -i(vcc) * v(vcc)

@@ -6,7 +6,7 @@ One calibration run simulates 10.5 us (10.61 us with the fringe): the supply ram
 
 A run of the earlier testbench at tt and +60 uA, with ngspice's own statistics added, took 11,281 time points and 35,942 Newton iterations, and 76 % of its time was spent loading the devices. The fringe's piecewise-linear source, with 40 corners a cycle for 30 cycles, took 4,422 of those points, because ngspice cuts the step to a tenth of the gap after every breakpoint. The 5 ns step cap took about 50 points in each quiet quarter microsecond, and 3.1 us passed between the end of the supply ramp at 1.4 us and the first trial. The fringe is now a sine source for 11 cycles, the cap is 10 ns, and reset is released 50 ns before the clock edge that follows the ramp, with CAL 10 ns later, so the first trial comes at 2.5 us instead of 4.5 us.
 
-ngspice also drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present. `set xtrtol=7` restores the default that every bench without d_cosim runs with, and roughly halves the iterations of each clock edge. KLU in place of the default sparse solver saves about 7 % more. The DC sweep that finds the untrimmed figure steps 2 uA instead of 0.5 uA, which saves about 5 s and gave the same null to 0.0001 uA. The search itself (14 clock edges, each with the buffers, up shifters, comparator and DAC switching) now takes most of the points.
+ngspice also drops trtol from 7 to 1 for the whole circuit once any XSPICE device is present. Restoring 7 with `set xtrtol=7` roughly halved the iterations of each clock edge, but it made the transient stall in three of 24 mismatch samples and was dropped again (see the note on the calibration time step). The figures in the table below were taken with it. KLU in place of the default sparse solver saves about 7 %. The DC sweep that finds the untrimmed figure steps 2 uA instead of 0.5 uA, which saves about 5 s and gave the same null to 0.0001 uA. The search itself (14 clock edges, each with the buffers, up shifters, comparator and DAC switching) now takes most of the points.
 
 The kit buffers are not the main cost. With all twelve replaced by resistors in a probe copy, the load time fell by 16 % and the iterations by 2 %, because an idle device costs as much to load as a switching one. The sg13g2_inv_1 cell with inverted bridges would halve their devices, but it is not a listed cell of the configuration, so the buffers stay.
 
@@ -31,4 +31,8 @@ The first row is `signoff sim signoff/neebal.toml calibration --corner tt --at i
 
 At the end, `signoff sim signoff/neebal.toml calibration --corner ss_cold,ff_hot --at imbalance_ua=60 --samples 0 -j 1` with the extracted core took 82.4 and 96.4 s of transient, with final codes 124 and 123, residuals 0.467 and 0.0118 uA, untrimmed 60.105 and 60.136 uA, highest VCE 1.4221 and 1.2963 V and fringe errors 0.0015 and 0.0006 dB. No run of the earlier testbench was made on that netlist.
 
-The start-up and power testbenches, which also run the logic through d_cosim, got the same xtrtol, KLU and 10 ns cap. At tt, start-up went from 65.1 to 35.9 s of user CPU time (settle 2.0003 and 2.001 us), and power from 72.0 to 52.3 s (44.7617 mW both), with the extracted core.
+The start-up and power testbenches, which also run the logic through d_cosim, got the same KLU and 10 ns cap, and for a while the same xtrtol. At tt, start-up went from 65.1 to 35.9 s of user CPU time (settle 2.0003 and 2.001 us), and power from 72.0 to 52.3 s (44.7617 mW both), with the extracted core.
+
+## Final settings
+
+With trtol back at 1 and everything else as above, `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1`, alone on the machine, took 88.9 s of user CPU time with the transient at 80.6 s, against 220.7 s for the earlier testbench on the same extracted core. It gave final code 123, residual 0.2552 uA, untrimmed 60.131 uA, highest VCE 1.3545 V and fringe error 0.0004 dB, the same as with xtrtol.

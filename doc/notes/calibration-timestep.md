@@ -1,7 +1,7 @@
 # Calibration transient stalls under mismatch
 
-The first signoff run with the drawn core and the shortened calibration transient (10 ns step cap, trtol restored to 7, KLU) stopped with "timestep too small" in two of the 24 mismatch runs of residual_mismatch: sample 3 at -60 uA at 9.10 us and sample 7 at +60 uA at 0.28 us, during the supply ramp. A second run with self-heating switched off in the VCB line's diode stopped at the same two instants and named other HBTs, so no single device was the cause. The nominal runs at every corner finished.
+The first signoff runs with the drawn core and the shortened calibration transient (10 ns step cap, KLU, and trtol raised from the 1 that ngspice sets with XSPICE devices back to 7) stopped with "timestep too small" in some mismatch runs of residual_mismatch. Sample 3 at -60 uA stopped at 9.10 us and sample 7 at +60 uA at 0.28 us, during the supply ramp. With gear integration added, sample 6 at +60 uA stopped at 8.07 us. Two of the three instants fall about 70 to 100 ns after a falling clock edge, while the comparator regenerates, and each run named a different HBT. Switching off self-heating in the VCB line's diode, the first device named, changed nothing. The nominal runs at every corner finished.
 
-The same two decks finished with gear integration, with trtol left at 1, with a 5 ns cap and with the sparse solver in place of KLU, so the stall sits on a narrow path of trapezoidal steps. The transient now uses gear integration, which the calibration testbench adds to its own analysis. The two decks took 110 and 93 s of CPU with it, against about 100 s for a nominal run with trapezoidal steps.
+All three decks finished with trtol left at 1, with trapezoidal or gear integration, and two of them also with a 5 ns cap or the sparse solver. The raised trtol let the steps grow too long for the regenerating latch, so it was dropped from the calibration, start-up and power testbenches. The other savings stay, and a nominal calibration run at tt and +60 uA now takes 89 s of CPU time alone on the machine.
 
-These runs were `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=-60,60 --samples 7` and direct ngspice runs of the two failing decks with each change, on the extracted core.
+These runs were `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=-60,60 --samples 7`, the residual_mismatch runs of a clean-clone `make check`, and direct ngspice runs of the three failing decks with each change, on the extracted core.
