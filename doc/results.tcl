@@ -43,6 +43,20 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
+# drawn cells of the configuration
+# signoff calls a row "schematic" whenever any block in it is, so the drawn ones are named here
+set drawn {}
+set channel [open signoff/neebal.toml r]
+set current ""
+while {[gets $channel line] >= 0} {
+    if {[regexp {^name = "(\w+)"} $line -> current]} continue
+    if {$current ne "" && [regexp {^layout = "} $line]} {
+        lappend drawn $current
+    }
+}
+close $channel
+set mixed [expr {[llength $drawn] ? "extracted [join $drawn {, }], schematic elsewhere" : "schematic"}]
+
 set lines [list "Run: $run." "" "| Row | Limit | Worst | Least | Greatest | Unit | Worst at | Netlist |" "|---|---|---|---|---|---|---|---|"]
 foreach row $order {
     if {![dict exists $limits $row]} {
@@ -56,7 +70,7 @@ foreach row $order {
     lassign [lindex $values $index] value where unit netlist
     set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
     set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
-    set netlist [string map {configured "RTL in Icarus" layout "extracted core"} $netlist]
+    set netlist [string map [list configured "RTL in Icarus" schematic $mixed] $netlist]
     lappend lines "| $name | $limit | $value | [measure::minimum $figures] | [measure::maximum $figures] | $unit | $where | $netlist |"
 }
 set table [join $lines \n]

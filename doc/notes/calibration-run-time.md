@@ -36,3 +36,7 @@ The start-up and power testbenches, which also run the logic through d_cosim, go
 ## Final settings
 
 With trtol back at 1 and everything else as above, `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1`, alone on the machine, took 88.9 s of user CPU time with the transient at 80.6 s, against 220.7 s for the earlier testbench on the same extracted core. It gave final code 123, residual 0.2552 uA, untrimmed 60.131 uA, highest VCE 1.3545 V and fringe error 0.0004 dB, the same as with xtrtol.
+
+## Whole CI
+
+The clean-clone run of `.ci/run` on commit d4df3f5 (empty HOME, `make check` with every configuration) took 11 minutes 19 seconds of wall time and 4,676 s of user plus 29 s of system CPU, about 78 CPU-minutes, on eight cores. It includes the core's layout, DRC, LVS and extraction, all calibration runs on the extracted core, and both planted faults. On two cores the same work would take about 40 minutes.
