@@ -20,7 +20,7 @@ The plan was reviewed before any circuit existed, by reading only, in three inde
    * - 2
      - Untrimmed -60 uA at ss_cold: X reaches 1.54 V across Q1.
      - blocks
-     - Q1 is cascoded by an npn13G2 whose base line comes from VCC alone, so it is present before IBIAS. C_F across R_F sets the damping.
+     - Q1 is cascoded by an npn13G2 whose base line comes from VCC alone, so it is present before IBIAS. C_F across R_F set the damping in the first cut and was removed later (case 13).
      - Rows vce, peaking and stability. Met at every corner: 1.40 V at most at ss_cold, peaking 0.24 dB at most, phase margin 112 degrees at least.
    * - 3
      - Power-up with VDDL late: the up shifters settle at random and a full-scale code drives X to 1.65 V.
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by reading only, in three inde
      - The DAC range at +60 uA leaves out the receiver's own offset. With 3 sigma of DAC error and 1 uA of offset, the search ends at code 127 with more than 2 uA left.
      - blocks
      - Open. The spread at code 127 was reduced from 2.0 to 1.10 uA sigma, which leaves 0.9 uA at 3 sigma for the receiver's own offset. More instances for the upper bits and the fixed source are planned.
-     - ``dac_range`` with 20 samples at tt, and row residual_mismatch. Listed in ``signoff/pending``.
+     - ``dac_range`` with 20 samples at tt, and row residual_mismatch. Taken further in cases 15 and 16.
 
 Review of the first landing
 ---------------------------
