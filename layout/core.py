@@ -148,6 +148,7 @@ def advance(device, gap=0.6):
 
 
 def pair(w, l, first, second, sides="bt"):
+    """Two matched resistors with a shorted dummy of the same size at each edge."""
     advance(rppd(cursor, w, l, "VSS", "VSS"))
     for ends in (first, second):
         advance(rppd(cursor, w, l, *ends, sides=sides))
@@ -200,11 +201,10 @@ box("NWell", well_left, well.frame.bottom, well.frame.right, well.frame.top)
 advance(tap(cursor, "ptap1", "VSS"))
 row_right = cursor
 
-print("row", row_right)
-
 
 # channels above and below the row, one Metal4 track a net
-# the sensitive nets take the tracks next to the row
+# the sensitive nets take the tracks next to the row, and FB stays well away from X,
+# because capacitance between them acts as a feedback capacitor
 frames = [instance.dbbox() for instance in top.each_inst()]
 row_top = max(frame.top for frame in frames) + 2.0
 row_bottom = min(frame.bottom for frame in frames) - 2.0
@@ -238,18 +238,15 @@ for net, side, x, y in straps:
 riser_x = []
 
 
-def riser(net, x, y_from=None, side_from="t", side_to="b"):
+def riser(net, x):
     for other in riser_x:
         if abs(other - x) < 1.2:
             raise RuntimeError(f"riser of {net} at {x} is too close to another at {other}")
     riser_x.append(x)
-    y1 = track_y(net, side_from) if y_from is None else y_from
-    y2 = track_y(net, side_to)
-    box("Metal5", x - 0.3, y1, x + 0.3, y2)
-    for side, y in ((side_from, y1), (side_to, y2)):
-        if y_from is None or side == side_to:
-            via(3, x, y)
-            reach(net, side, x)
+    box("Metal5", x - 0.3, track_y(net, "t"), x + 0.3, track_y(net, "b"))
+    for side in "tb":
+        via(3, x, track_y(net, side))
+        reach(net, side, x)
 
 
 def clear_x(x):
@@ -272,16 +269,16 @@ for x in (row_right * 0.25, row_right * 0.75):
     riser("VCC", clear_x(x))
 
 
-# capacitors, top plates on TopMetal1 down to their tracks
-def capacitor(x, y, size, plate, bottom, side):
+# capacitors below the lower channel, top plates up to their tracks on TopMetal1
+def capacitor(x, y, size, plate):
     device = Device("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
     plate_box = device.boxes("TopMetal1")[0]
-    ty = track_y(plate, side)
+    ty = track_y(plate, "b")
     cx = clear_x(plate_box.center().x)
     riser_x.append(cx)
     box("TopMetal1", cx - 0.82, plate_box.top - 1.0, cx + 0.82, ty)
     stack(cx, ty, "Metal4", "TopMetal1")
-    reach(plate, side, cx)
+    reach(plate, "b", cx)
     return device
 
 
@@ -289,8 +286,8 @@ def capacitor(x, y, size, plate, bottom, side):
 cap_y = track_y(ORDER["b"][-1], "b") - 6.0
 cursor = 2.0
 for plate, size, count in (("INR", 16.3, 1), ("DACN", 60, 3), ("XF", 70, 7)):
-    for index in range(count):
-        device = capacitor(cursor, cap_y - size / 2 - 0.6, size, plate, "VSS", "b")
+    for _ in range(count):
+        device = capacitor(cursor, cap_y - size / 2 - 0.6, size, plate)
         plate_top = device.frame.top
         for x in (device.frame.left + 1.0, device.frame.right - 1.0):
             box("Metal5", x - 0.3, plate_top - 0.5, x + 0.3, track_y("VSS", "b"))
