@@ -27,34 +27,41 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
-# limits from the locked file, read as plain lines
+# a TOML file read as plain lines, each paired with the name of the table above it
+proc named_lines {path} {
+    set channel [open $path r]
+    set pairs {}
+    set current ""
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^name = "(\w+)"} $line -> current]} continue
+        if {$current ne ""} {
+            lappend pairs $current $line
+        }
+    }
+    close $channel
+    return $pairs
+}
+
+# limits from the locked file
 set limits [dict create]
 set stretch [dict create]
-set channel [open signoff/neebal.limits.toml r]
-set current ""
-while {[gets $channel line] >= 0} {
-    if {[regexp {^name = "(\w+)"} $line -> current]} continue
-    if {$current ne "" && [regexp {^(min|max) = (\S+)} $line -> kind bound]} {
-        dict set limits $current [list $kind $bound]
+foreach {name line} [named_lines signoff/neebal.limits.toml] {
+    if {[regexp {^(min|max) = (\S+)} $line -> kind bound]} {
+        dict set limits $name [list $kind $bound]
     }
-    if {$current ne "" && $line eq "stretch = true"} {
-        dict set stretch $current 1
+    if {$line eq "stretch = true"} {
+        dict set stretch $name 1
     }
 }
-close $channel
 
 # drawn cells of the configuration
 # signoff calls a row "schematic" whenever any block in it is, so the drawn ones are named here
 set drawn {}
-set channel [open signoff/neebal.toml r]
-set current ""
-while {[gets $channel line] >= 0} {
-    if {[regexp {^name = "(\w+)"} $line -> current]} continue
-    if {$current ne "" && [regexp {^layout = "} $line]} {
-        lappend drawn $current
+foreach {name line} [named_lines benches/receiver.toml] {
+    if {[regexp {^layout = "} $line]} {
+        lappend drawn $name
     }
 }
-close $channel
 set mixed [expr {[llength $drawn] ? "extracted [join $drawn {, }], schematic elsewhere" : "schematic"}]
 
 set lines [list "Run: $run." "" "| Row | Limit | Worst | Least | Greatest | Unit | Worst at | Netlist |" "|---|---|---|---|---|---|---|---|"]

@@ -110,7 +110,7 @@ Until RST_N is released with VDDL present, EN is low and the DAC injects nothing
 |---|---|
 | `cells/` | one subcircuit a block: `bias`, `dac`, `input_stage`, `gain_stage`, `output_stage`, `comparator`, `upshift`, `downshift`, and the levels above them, `core` and `neebal` |
 | `rtl/` | the search logic and its d_cosim wrapper |
-| `benches/` | testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `cosim.inc` (the logic in ngspice), the core-alone stability testbench in `core/`, block testbenches in `blocks/`, and the crossed corners in `crossed/` |
+| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `cosim.inc` (the logic in ngspice), the core-alone stability testbench in `core/`, block testbenches in `blocks/`, and the crossed corners in `crossed/` |
 | `layout/` | the core's layout script and the script that renders its picture |
 | `meas/` | the Tcl package that reads ngspice raw files and netlists and measures waveforms |
 | `tests/` | tcltest tests of the package, the Icarus test of the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
