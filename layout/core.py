@@ -1,7 +1,8 @@
 import os
+
 import pya
 
-output = os.environ.get("CORE_GDS", "build/gds/core.gds")
+output = "build/gds/core.gds"
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -12,6 +13,7 @@ LAYERS = {
     "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal4.text": (50, 25),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -60,19 +62,17 @@ class Device:
     def __init__(self, pcell, params, x, y=0.0, rotate=False):
         self.cell = layout.create_cell(pcell, "SG13_dev", params)
         frame = self.cell.dbbox()
-        self.rotation = pya.DTrans.R90 if rotate else pya.DTrans.R0
-        turned = frame.transformed(pya.DTrans(self.rotation, pya.DVector()))
-        self.shift = pya.DVector(x - turned.left, y - turned.center().y)
-        self.trans = pya.DTrans(self.rotation, self.shift)
+        rotation = pya.DTrans.R90 if rotate else pya.DTrans.R0
+        turned = frame.transformed(pya.DTrans(rotation, pya.DVector()))
+        self.trans = pya.DTrans(rotation, pya.DVector(x - turned.left, y - turned.center().y))
         top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
         self.frame = frame.transformed(self.trans)
 
     def boxes(self, layer):
-        return [found.transformed(self.trans) for found in shapes_of(self.cell, LAYERS.get(layer, layer))]
+        return [found.transformed(self.trans) for found in shapes_of(self.cell, LAYERS[layer])]
 
 
 straps = []
-risers = []
 
 
 def strap(net, side, x, y, layer):
@@ -83,9 +83,9 @@ def strap(net, side, x, y, layer):
 
 def npn(x, nx, collector, base, emitter, sides="ttb"):
     device = Device("npn13G2", {"Nx": nx}, x)
-    bars = device.boxes((8, 2))
+    bars = device.boxes("Metal1.pin")
     upper, lower = max(bars, key=lambda b: b.top), min(bars, key=lambda b: b.top)
-    emitter_box = device.boxes((10, 2))[0]
+    emitter_box = device.boxes("Metal2.pin")[0]
     left = upper.left + 0.45
     right = upper.right - 0.45
     strap(collector, sides[0], left, upper.center().y, "Metal1")
@@ -96,7 +96,7 @@ def npn(x, nx, collector, base, emitter, sides="ttb"):
 
 def rppd(x, w, l, first, second, rotate=False, sides="bt"):
     device = Device("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, rotate=rotate)
-    ends = sorted(device.boxes((8, 2)), key=lambda b: (b.left, b.bottom))
+    ends = sorted(device.boxes("Metal1.pin"), key=lambda b: (b.left, b.bottom))
     for end, net, side in zip(ends, (first, second), sides):
         strap(net, side, end.center().x, end.center().y, "Metal1")
     return device
@@ -137,7 +137,7 @@ def tap(x, pcell, net, side="b"):
 
 
 # device row, left to right
-# resistor pairs side by side in one orientation with a dummy at each edge;
+# resistor pairs side by side in one orientation with a dummy at each edge,
 # Q1 of both stages in one common-centroid group, the gain pair in another
 cursor = 0.0
 
