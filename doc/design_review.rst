@@ -91,7 +91,7 @@ The first whole receiver was reviewed by reading its netlists and the calibratio
      - ``ac`` at ss_hot gave 1041 MHz, set by the input stage alone. The loop's phase margin was 112 to 129 degrees, and the peaking figure was the low-frequency shelf. Drawn wires at IN, FB and X would take more.
      - costs margin
      - C_F removed, because the cascode damps the loop alone. R_B and R_C resized with the cascode line of case 14. The layout keeps FB several tracks away from X, because capacitance from X to FB acts as C_F.
-     - Rows bandwidth, bandwidth_stretch, peaking and stability on the extracted core. Met at every corner in the clean-clone signoff run of commit ed54830, extracted core: 2296 MHz at ss_hot at least, peaking 0.70 dB at most (ff_cold, now a high-frequency peak rather than the shelf), phase margin 61.2 degrees at least (ff_cold) in the receiver and in ``signoff/core.toml`` with the core alone. The crossed corners gave 2662 MHz, 0.78 dB and 59.9 degrees at their worst (note on the crossed corners).
+     - Rows bandwidth, bandwidth_stretch, peaking and stability on the extracted core. Met at every corner in the clean-clone signoff run of commit 57e8639, extracted core: 2296 MHz at ss_hot at least, peaking 0.70 dB at most (ff_cold, now a high-frequency peak rather than the shelf), phase margin 61.2 degrees at least (ff_cold) in the receiver and in ``signoff/core.toml`` with the core alone. The crossed corners gave 2662 MHz, 0.78 dB and 59.9 degrees at their worst (note on the crossed corners).
    * - 14
      - At ff_hot the input cascode's base sat at 1.40 V with X at 1.11 V, so its base-collector junction was forward biased by 0.29 V at balance and it neared saturation at +64 uA. The DAC's fixed-source copy had 0.30 V of VCE at ss_cold.
      - costs margin
@@ -111,4 +111,4 @@ The first whole receiver was reviewed by reading its netlists and the calibratio
      - CI took 71 CPU minutes before the core was drawn, and a two-core machine with extraction, model, flow and faults would reach the 120-minute limit. Most of a calibration run went into the kit buffers.
      - costs margin
      - The calibration transient reaches its first trial 2 us sooner, drives the fringe from a sine source for 11 cycles with breakpoints every 0.5 ns, caps the step at 10 ns and uses KLU. The kit buffers stay, because replacing all of them cut the load time by only 16 %. Both planted faults aim at short checks, the ac testbench and LVS.
-     - A calibration run at tt and +60 uA takes 88.9 s of CPU against 220.7 s (note on the calibration run time). The clean-clone ``make check`` of commit ed54830 took 12 minutes of wall time and 84 CPU-minutes on eight cores, with the core's DRC, LVS, extraction and both faults included.
+     - A calibration run at tt and +60 uA takes 88.9 s of CPU against 220.7 s (note on the calibration run time). The clean-clone ``make check`` of commit 57e8639 took 12 minutes of wall time and 84 CPU-minutes on eight cores, with the core's DRC, LVS, extraction and both faults included.

@@ -39,4 +39,4 @@ With trtol back at 1 and everything else as above, `signoff sim signoff/neebal.t
 
 ## Whole CI
 
-The clean-clone run of `.ci/run` on commit ed54830 (empty HOME, `make check` with every configuration) took 11 minutes 51 seconds of wall time and 4,989 s of user plus 31 s of system CPU, about 84 CPU-minutes, on eight cores. It includes the core's layout, DRC, LVS and extraction, all calibration runs on the extracted core, and both planted faults. The same run on commit d4df3f5, with the same testbenches, took 78 CPU-minutes. Spread over two cores, 84 CPU-minutes would take at least 42 minutes.
+The clean-clone run of `.ci/run` on commit 57e8639 (empty HOME, `make check` with every configuration) took 11 minutes 59 seconds of wall time and 5,005 s of user plus 32 s of system CPU, about 84 CPU-minutes, on eight cores. It includes the core's layout, DRC, LVS and extraction, all calibration runs on the extracted core, and both planted faults. Earlier runs on commits d4df3f5 and ed54830, with the same testbenches, took 78 and 84 CPU-minutes. Spread over two cores, 84 CPU-minutes would take at least 42 minutes.
