@@ -16,13 +16,13 @@ set vddl $env(SIGNOFF_VDDL)
 # timeline in seconds
 set reset_release 1.45e-6
 set cal_rise 1.46e-6
-set window_start 10.0e-6
-set window_end 10.5e-6
+set window_start 11.0e-6
+set window_end 11.5e-6
 set fringe_amplitude 5e-6
 set fringe_frequency 100e6
-set fringe_start 10.5e-6
-set fringe_measure 10.53e-6
-set fringe_end 10.61e-6
+set fringe_start 11.5e-6
+set fringe_measure 11.53e-6
+set fringe_end 11.61e-6
 set with_fringe [expr {$imbalance > 50e-6}]
 set stop [expr {$with_fringe ? $fringe_end : $window_end}]
 

@@ -12,20 +12,23 @@ module neebal_cal (
   output logic       done
 );
 
+  logic       cal_meta;
   logic       cal_sync;
   logic       cal_last;
   logic       start;
   logic [6:0] trial;
   logic       strobe;
 
-  // cal edge detect
+  // cal synchroniser and edge detect
   // a cal held high through reset counts as a rising edge, so a search starts after release
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      cal_meta <= 1'b0;
       cal_sync <= 1'b0;
       cal_last <= 1'b0;
     end else begin
-      cal_sync <= cal;
+      cal_meta <= cal;
+      cal_sync <= cal_meta;
       cal_last <= cal_sync;
     end
   end
@@ -63,8 +66,12 @@ module neebal_cal (
   end
 
   // comparator clock
-  // strobe changes only after a rising clk edge, when ~clk is already low, so the gate stays glitch-free
-  // as long as the inverter on clk is faster than the strobe flop
-  assign cmp_clk = strobe & ~clk;
+  // the kit's latch-based gate passes the low phases of clk while strobe is set, and its latch is
+  // open while clk is high, when strobe changes; reset holds the latch open with strobe cleared,
+  // so the comparator clock is stopped in reset whether clk runs or not
+  logic gate_clk;
+
+  sg13g2_nor2b_1 clock_invert (.Y(gate_clk), .A(clk), .B_N(rst_n));
+  sg13g2_lgcp_1  clock_gate   (.GCLK(cmp_clk), .CLK(gate_clk), .GATE(strobe));
 
 endmodule

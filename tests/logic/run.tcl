@@ -4,6 +4,14 @@ cd [file join [file dirname [info script]] .. ..]
 
 set build build/logic
 set design rtl/neebal_cal.sv
+if {![info exists env(PDK_ROOT)]} {
+    puts "FAIL PDK_ROOT is not set"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set cell_models [lmap name {sg13g2_udp.v sg13g2_stdcell.v} {
+    file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog $name
+}]
 set passed 0
 set failed 0
 
@@ -39,7 +47,7 @@ foreach bench $benches {
 
     # compile
     file delete -force $image
-    if {[catch {exec iverilog -g2012 -o $image $design $bench 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s [file rootname [file tail $bench]] -o $image $design $bench {*}$cell_models 2>@1} message]} {
         puts $message
         fail "$name does not compile"
         continue
