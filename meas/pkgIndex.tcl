@@ -2,5 +2,7 @@ package ifneeded neebal::meas 1.0 [list apply {{dir} {
     source [file join $dir raw.tcl]
     source [file join $dir measure.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir fit.tcl]
+    source [file join $dir spectrum.tcl]
     package provide neebal::meas 1.0
 }} $dir]
