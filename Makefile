@@ -26,7 +26,7 @@ check: test signoff pending
 
 test: rtl
 	@mkdir -p build
-	@tclsh tests/summary.tcl "tclsh tests/all.tcl" "tclsh tests/logic/run.tcl"
+	@tclsh tests/summary.tcl "tclsh tests/all.tcl"
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

@@ -30,13 +30,15 @@ module neebal_model #(
   real comparator_offset;
 
   // state
-  real injected;
-  real noise;
-  real net;
-  real limited;
-  real slope;
-  int  seed = SEED;
-  bit  loaded = 1'b0;
+  real  injected;
+  real  noise;
+  real  net;
+  real  limited;
+  real  slope;
+  real  decay [2][2];
+  int   seed = SEED;
+  bit   loaded = 1'b0;
+  event plant_changed;
 
   localparam real pi = 3.141592653589793;
 
@@ -59,12 +61,11 @@ module neebal_model #(
     return current;
   endfunction
 
-  always @(code or half or en or loaded) injected = dac_current();
+  // a bench that edits the parameters in place raises plant_changed
+  always @(code or half or en or plant_changed) injected = dac_current();
 
   // two poles, v'' = w0^2 (u - v) - (w0 / q) v', stepped exactly for an input u held over the step:
   // (v - u, v') <- exp(A dt) (v - u, v') with A = [0 1; -w0^2 -w0/q]
-  real decay [2][2];
-
   function automatic void discretise();
     real dt;
     real w0;
@@ -98,7 +99,7 @@ module neebal_model #(
 
   // chain
   // white input noise over the step's Nyquist band, then the static limit of the gain stage, then the poles
-  always #(STEP) begin
+  always #(STEP) if (loaded) begin
     real error;
 
     if (NOISE) noise = noise_density * $sqrt(0.5e9 / STEP) * $dist_normal(seed, 0, 1000000) / 1.0e6;
@@ -197,7 +198,8 @@ module neebal_model #(
     $fclose(file);
     if (found !== '1) $fatal(1, "neebal_model: %s lacks parameters (found %b)", path, found);
     discretise();
-    loaded = ~loaded;
+    loaded = 1'b1;
+    -> plant_changed;
   endtask
 
 endmodule

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module neebal_cal_tb;
+module ideal_plant_tb;
 
   logic       clk = 1'b0;
   logic       rst_n;

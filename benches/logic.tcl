@@ -1,0 +1,119 @@
+# calibration logic: the search around the real-number model, and the reset test on the RTL
+# and on a netlist synthesised here in the kit's cells
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root meas]
+package require neebal::meas
+set bench logic
+source [file join $root benches bench.tcl]
+
+foreach name {SIGNOFF_DIR PDK_ROOT} {
+    if {![info exists env($name)]} {
+        puts stderr "logic: $name is not set"
+        exit 2
+    }
+}
+foreach tool {iverilog vvp yosys} {
+    if {[auto_execok $tool] eq ""} {
+        fail "$tool is not on PATH"
+    }
+}
+set folder [file normalize $env(SIGNOFF_DIR)]
+cd $folder
+
+set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+set liberty [file join $library lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set cell_models [list [file join $library verilog sg13g2_udp.v] [file join $library verilog sg13g2_stdcell.v]]
+set rtl [file join $root rtl neebal_cal.sv]
+set model [file join $root model neebal_model.sv]
+foreach path [concat $liberty $cell_models $rtl $model] {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+}
+
+# plants: the parameter files of the five corners, tt alone with noise
+set plants [lsort [glob -nocomplain -directory [file join $root tests cases] model_*.par]]
+if {[llength $plants] != 5} {
+    fail "expected the parameter files of five corners in tests/cases, found [llength $plants]"
+}
+write_file plants.txt "[join $plants \n]\n"
+set typical [file join $root tests cases model_tt.par]
+if {$typical ni $plants} {
+    fail "tests/cases/model_tt.par is missing"
+}
+write_file plants_noise.txt "$typical\n"
+
+# netlist in the kit's cells
+write_file synthesis.ys [string map [list @LIBERTY@ $liberty @RTL@ $rtl] {
+read_liberty -lib @LIBERTY@
+read_slang @RTL@ --top neebal_cal
+synth -top neebal_cal -flatten
+dfflibmap -liberty @LIBERTY@
+abc -liberty @LIBERTY@
+opt_clean
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+write_verilog -noattr netlist.v
+}]
+if {[catch {exec yosys -q -l synthesis.log synthesis.ys 2>@1} message]} {
+    fail "synthesis failed: $message"
+}
+set netlist [read_file netlist.v]
+if {[regexp {\\\$_\w+} $netlist generic]} {
+    fail "the netlist still holds the generic cell $generic"
+}
+
+# compile and run one testbench; its own totals close its output
+proc run_testbench {name top sources {options {}} {arguments {}}} {
+    global cell_models
+    if {[catch {exec iverilog -g2012 -Wno-timescale -s $top {*}$options -o $name.vvp {*}$sources {*}$cell_models \
+            >& $name.compile.log} message]} {
+        fail "$name does not compile: see [file join [pwd] $name.compile.log]"
+    }
+    if {[catch {exec vvp -n $name.vvp {*}$arguments >& $name.log} message]} {
+        fail "$name exited with an error: see [file join [pwd] $name.log]"
+    }
+    set output [read_file $name.log]
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> passed failed]} {
+        fail "$name did not finish: see [file join [pwd] $name.log]"
+    }
+    foreach line [split $output \n] {
+        if {[string match "FAIL *" $line]} {
+            puts stderr "logic: $name: $line"
+        }
+    }
+    return [list $passed $failed $output]
+}
+
+proc unknowns {name output} {
+    if {![regexp -line {^unknowns = (\d+)$} $output -> count]} {
+        fail "$name printed no count of unknown outputs"
+    }
+    return $count
+}
+
+# reset and search against an ideal plant, on the RTL and on the netlist
+lassign [run_testbench ideal_rtl ideal_plant_tb [list $rtl [file join $root benches logic ideal_plant_tb.sv]]] \
+    ideal_rtl_passed ideal_rtl_failed ideal_rtl_output
+lassign [run_testbench ideal_netlist ideal_plant_tb [list netlist.v [file join $root benches logic ideal_plant_tb.sv]]] \
+    ideal_netlist_passed ideal_netlist_failed ideal_netlist_output
+set unknowns_rtl [unknowns ideal_rtl $ideal_rtl_output]
+set unknowns_netlist [unknowns ideal_netlist $ideal_netlist_output]
+
+# search around the model, without noise over every plant, with noise at tt
+set sources [list $rtl $model [file join $root benches logic model_plant_tb.sv]]
+lassign [run_testbench model_plant model_plant_tb $sources {} [list +plants=plants.txt]] \
+    model_passed model_failed
+lassign [run_testbench model_plant_noise model_plant_tb $sources [list -Pmodel_plant_tb.NOISE=1] \
+    [list +plants=plants_noise.txt]] noise_passed noise_failed
+
+set checks [expr {$ideal_rtl_passed + $ideal_netlist_passed + $model_passed + $noise_passed +
+                  $ideal_rtl_failed + $ideal_netlist_failed + $model_failed + $noise_failed}]
+puts "failures = [expr {$ideal_rtl_failed + $ideal_netlist_failed + $model_failed + $noise_failed}]"
+puts "unknowns = [expr {$unknowns_rtl + $unknowns_netlist}]"
+puts "checks = $checks"
+puts "ideal_rtl_failures = $ideal_rtl_failed"
+puts "ideal_netlist_failures = $ideal_netlist_failed"
+puts "model_failures = $model_failed"
+puts "model_noise_failures = $noise_failed"
+puts "rtl_unknowns = $unknowns_rtl"
+puts "netlist_unknowns = $unknowns_netlist"

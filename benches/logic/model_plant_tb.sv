@@ -1,0 +1,165 @@
+`timescale 1ns / 1ps
+
+// the search RTL calibrating the real-number model, over the corners' parameter files, drawn
+// mismatch and imbalances across the dac range; each search is checked against the same search
+// carried out on the plant's own numbers
+module model_plant_tb #(
+  parameter bit NOISE = 1'b0
+);
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       cal = 1'b0;
+  logic       cmp;
+  logic [6:0] code;
+  logic       half;
+  logic       en;
+  logic       cmp_clk;
+  logic       done;
+  real        photocurrent = 0.0;
+  real        differential;
+
+  int passed = 0;
+  int failed = 0;
+  int strobes = 0;
+  int seed = 11;
+
+  // spreads of the tt mismatch runs, drawn around each corner: dac gain, bit weight (code 64),
+  // receiver offset and comparator offset
+  localparam real gain_sigma = 0.0112;
+  localparam real weight_sigma = 0.013;
+  localparam real offset_sigma = 0.92e-6;
+  localparam real comparator_sigma = 0.36e-3;
+  localparam int  draws = 4;
+
+  real imbalances [13] = '{-63.0e-6, -60.0e-6, -45.0e-6, -30.0e-6, -15.0e-6, -7.5e-6, 0.0,
+                           7.5e-6, 15.0e-6, 30.0e-6, 45.0e-6, 60.0e-6, 63.0e-6};
+
+  neebal_cal search (.*);
+  neebal_model #(.NOISE(NOISE), .STEP(0.5), .SEED(5)) model (.*);
+
+  always #500 clk = ~clk;
+  always @(posedge cmp_clk) strobes++;
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s", name);
+    end else begin
+      failed++;
+      $display("FAIL %s %s", name, detail);
+    end
+  endtask
+
+  function automatic real normal();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // net input current at a code, before the half step
+  function automatic real net_at(input int trial);
+    real current;
+
+    current = photocurrent + model.input_offset + model.fixed_source;
+    for (int bit_index = 0; bit_index < 7; bit_index++)
+      if (trial[bit_index]) current -= model.weight[bit_index];
+    return current;
+  endfunction
+
+  // input current at which the comparator flips, through the tanh of the chain
+  function automatic real threshold();
+    real ratio;
+
+    ratio = model.comparator_offset / model.saturation;
+    return model.saturation / model.transimpedance * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
+  endfunction
+
+  function automatic int expected_code();
+    int trial;
+    int kept;
+
+    kept = 0;
+    for (int bit_index = 6; bit_index >= 0; bit_index--) begin
+      trial = kept | (1 << bit_index);
+      if (net_at(trial) > threshold()) kept = trial;
+    end
+    return kept;
+  endfunction
+
+  task automatic calibrate(input string name, input real imbalance);
+    int  cycles;
+    int  expected;
+    real residual;
+    bit  ok;
+
+    photocurrent = imbalance;
+    @(negedge clk);
+    strobes = 0;
+    cal = 1'b1;
+    repeat (2) @(negedge clk);
+    cal = 1'b0;
+
+    // cycles from the end of the pulse until done rises again, once it has dropped
+    cycles = 0;
+    while (done !== 1'b0 && cycles < 20) begin
+      @(posedge clk);
+      #1 cycles++;
+    end
+    while (done !== 1'b1 && cycles < 20) begin
+      @(posedge clk);
+      #1 cycles++;
+    end
+    repeat (2) @(posedge clk);
+    #1;
+
+    expected = expected_code();
+    residual = net_at(int'(code)) - model.half_step;
+    ok = done === 1'b1 && half === 1'b1 && en === 1'b1 && strobes == 7 && cycles <= 11;
+    if (!NOISE) ok &= int'(code) == expected;
+    if (expected > 0 && expected < 127) ok &= residual < 2.0e-6 && residual > -2.0e-6;
+    report(name, ok, $sformatf("code %0d, expected %0d, residual %.3f uA, %0d strobes, %0d cycles, done %b half %b",
+                               code, expected, residual * 1e6, strobes, cycles, done, half));
+  endtask
+
+  initial begin
+    int    list;
+    string path;
+    int    plants;
+
+    if (!$value$plusargs("plants=%s", path)) $fatal(1, "model_plant_tb: needs +plants=FILE");
+    list = $fopen(path, "r");
+    if (list == 0) $fatal(1, "model_plant_tb: cannot open %s", path);
+
+    #1 rst_n = 1'b0;
+    #200 rst_n = 1'b1;
+    plants = 0;
+    while ($fgets(path, list)) begin
+      if (path.len() > 0 && path[path.len() - 1] == "\n") path = path.substr(0, path.len() - 2);
+      if (path.len() == 0) continue;
+      plants++;
+      for (int draw = 0; draw <= draws; draw++) begin
+        real gain;
+
+        // draw 0 is the corner as it stands
+        model.read_parameters(path);
+        if (draw > 0) begin
+          gain = 1.0 + gain_sigma * normal();
+          model.fixed_source *= gain;
+          for (int bit_index = 0; bit_index < 7; bit_index++)
+            model.weight[bit_index] *= gain * (1.0 + weight_sigma * normal());
+          model.input_offset += offset_sigma * normal();
+          model.comparator_offset += comparator_sigma * normal();
+          -> model.plant_changed;
+        end
+        foreach (imbalances[index])
+          calibrate($sformatf("%s draw %0d at %.1f uA", path, draw, imbalances[index] * 1e6), imbalances[index]);
+      end
+    end
+    $fclose(list);
+    if (plants == 0) report("plants", 1'b0, "the plant list is empty");
+
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
