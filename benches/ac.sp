@@ -42,6 +42,7 @@ set num_threads=1
 save v(outp) v(outn)
 ac dec 40 1k 20g
 let zdb = db(v(outp) - v(outn))
+wrdata transimpedance.dat zdb
 meas ac zt10 find zdb at=10e6
 meas ac zmax max zdb from=1e3 to=20e9
 meas ac flo min zdb from=10e3 to=100e6

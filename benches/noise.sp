@@ -46,6 +46,7 @@ op
 let offset = (v(outp) - v(outn)) * 1e3
 echo "output_offset_mv = $&offset"
 noise v(outp, outn) ipa dec 40 1e6 800e6
+wrdata input_noise.dat noise1.inoise_spectrum
 setplot noise2
 let total = inoise_total * 1e9
 echo "in_rms_na = $&total"
