@@ -6,3 +6,7 @@ package ifneeded neebal::meas 1.0 [list apply {{dir} {
     source [file join $dir spectrum.tcl]
     package provide neebal::meas 1.0
 }} $dir]
+package ifneeded neebal::flow 1.0 [list apply {{dir} {
+    source [file join $dir flow.tcl]
+    package provide neebal::flow 1.0
+}} $dir]

@@ -73,6 +73,20 @@ Every error message starts with `netlist:`. A missing deck or include file, a fi
 
 The tests hold the reader's node names against those of an ngspice operating point of `tests/cases/netlist_top.sp`, which wraps a plain npn in a subcircuit `npnwrap` and calls it from a stand-in model library the way the kit's libraries are called.
 
+## Flow reports
+
+The package `neebal::flow`, in the same folder, reads the reports of the OpenROAD flow that `benches/flow.tcl` runs. It is loaded with `package require neebal::flow 1.0`. Every error message starts with `flow:`, and a missing file, a missing or repeated section, a path without its type, corner or slack, and a value that is not a number are errors.
+
+| Command | Result |
+|---|---|
+| `flow::slack PATH max\|min` | worst slack over every path of the section `finish report_checks -path_delay max` (or `min`) of a `6_finish.rpt` |
+| `flow::corners PATH` | corners of the section `finish report_power`, in order |
+| `flow::power PATH CORNER` | total power of CORNER in watts, from the `Total` row of that section |
+| `flow::violations PATH` | entries of the detailed router's violation report (`5_route_drc.rpt`), 0 for an empty file |
+| `flow::derate PATH` | `{early late}` factors of the design-wide `set_timing_derate` lines of a written SDC |
+
+report_checks lists the worst path of each path group over all corners, so the least of its slacks is the worst of the session. Every line of the violation report must belong to an entry of a `violation type:`, a `srcs:` and a `bbox =` line.
+
 ## Tests
 
 The tests are run from the repository root with `tclsh tests/all.tcl`. It runs every `tests/*.test` file in its own process, prints each file's result and ends with the line `N passed, N failed`. It exits with 1 when a test fails, is skipped, or a file cannot be loaded. ngspice must be on `PATH`, because the raw files are made at test time from the decks in `tests/cases/`, and without it those tests fail. Temporary files are written under `TMPDIR` (or `/tmp`) and removed afterwards.
