@@ -1,0 +1,164 @@
+# writes the tables of doc/datasheet.md from a signoff run, the model records and the pending list
+# usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME"
+    exit 2
+}
+lassign $argv folder run records records_run
+source [file join [file dirname [info script]] values.tcl]
+set datasheet doc/datasheet.md
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+# specification table
+lassign [read_values $folder] order rows
+lassign [read_limits signoff/neebal.limits.toml] limits stretch about
+set mixed [netlist_words]
+set lines [list "Run: $run." "" \
+    "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |" \
+    "|---|---|---|---|---|---|---|---|"]
+foreach row $order {
+    if {![dict exists $limits $row] || ![dict exists $about $row]} {
+        fail "no limit or description for row $row"
+    }
+    lassign [dict get $limits $row] kind bound
+    set values [dict get $rows $row]
+    set figures [lmap entry $values {lindex $entry 0}]
+
+    # conditions from the places the row was run
+    set places {}
+    set settings [dict create]
+    set samples 0
+    set typical {}
+    foreach entry $values {
+        lassign $entry value where unit netlist
+        set words [split $where]
+        lappend places [lindex $words 0]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key setting]} {
+                dict lappend settings $key $setting
+            }
+        }
+        if {[regexp {sample (\d+)} $where -> sample]} {
+            set samples [expr {max($samples, $sample + 1)}]
+        }
+        if {[lindex $words 0] eq "tt"} {
+            lappend typical $value
+        }
+    }
+    set places [lsort -unique $places]
+    set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
+    dict for {key settings_list} $settings {
+        append conditions ", $key [join [lsort -unique -real $settings_list] {, }]"
+    }
+    if {$samples} {
+        append conditions ", $samples mismatch samples"
+    }
+    set typ [expr {[llength $typical] && !$samples ? [lindex $typical [lindex [measure::worst $typical $kind] 0]] : ""}]
+    set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
+    if {[dict exists $stretch $row]} {
+        append limit " (stretch)"
+    }
+    lappend lines "| [dict get $about $row] | $conditions | [measure::minimum $figures] | $typ |\
+        [measure::maximum $figures] | $unit | $limit | [source_of $row $netlist $mixed] |"
+}
+replace_between $datasheet "<!-- specification table: begin -->" "<!-- specification table: end -->" [join $lines \n]
+
+# model parameters and the figures that the model carries, at each corner
+set model [bench_figures $folder model]
+set names {
+    receiver_zt_dbohm "Transimpedance at 10 MHz, whole receiver" dBohm
+    model_zt_dbohm "Transimpedance at 10 MHz, model" dBohm
+    natural_frequency_mhz "Natural frequency of the two poles" MHz
+    quality "Quality factor of the two poles" ""
+    noise_density_pa "Input noise density, 1 to 800 MHz average" pA/rtHz
+    input_offset_ua "Receiver offset at the input, DAC disabled" uA
+    comparator_offset_mv "Comparator offset at the output pins" mV
+    dac_fixed_ua "DAC current at CODE 0" uA
+    dac_full_scale_ua "DAC current at CODE 127" uA
+    compression_low_ua "Input for 1 dB compression, current out of IN" uA
+    compression_high_ua "Input for 1 dB compression, current into IN" uA
+    fringe_distortion_db "Harmonics of a 5 uA fringe at 10 MHz, model" dBc
+}
+set lines [list "Run: $run, model testbench." "" "| Figure | [join $corners { | }] | Unit |" \
+    "|---|[string repeat ---| [llength $corners]]---|"]
+foreach {name text unit} $names {
+    set cells {}
+    foreach corner $corners {
+        if {![dict exists $model $corner $name]} {
+            fail "the model testbench printed no $name at $corner"
+        }
+        lappend cells [dict get $model $corner $name]
+    }
+    lappend lines "| $text | [join $cells { | }] | $unit |"
+}
+replace_between $datasheet "<!-- model figures: begin -->" "<!-- model figures: end -->" [join $lines \n]
+
+# logic power from the flow
+set flow [bench_figures $folder flow]
+set power {}
+dict for {corner figures} $flow {
+    if {[dict exists $figures logic_power_uw]} {
+        set power [dict get $figures logic_power_uw]
+    }
+}
+if {$power eq ""} {
+    fail "the flow testbench printed no logic_power_uw"
+}
+replace_between $datasheet "<!-- logic power: begin -->" "<!-- logic power: end -->" \
+    "The search logic itself draws an estimated $power uW from VDDL at 1 MHz, from the power report of the OpenROAD flow in the flow testbench of the same run."
+
+# records on the model
+set path [file join $records summary.txt]
+if {![file exists $path]} {
+    fail "$path is missing"
+}
+set channel [open $path r]
+set summary [dict create]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(\w+) (\S+)$} $line -> name value]} {
+        dict set summary $name $value
+    }
+}
+close $channel
+set names {
+    dac_lsb_ua "DAC step, average over 127 codes" uA
+    dac_dnl_lsb "DAC differential nonlinearity, largest" LSB
+    dac_inl_lsb "DAC integral nonlinearity against the end points, largest" LSB
+    dac_monotonic "DAC monotonic (1 for yes)" ""
+    calibration_imbalances "Imbalances calibrated, -64 to +64 uA in 1 uA steps" ""
+    calibration_misses "Imbalances left with more than 2 uA or with no DONE" ""
+    calibration_missed_at_ua "Imbalances missed" uA
+    calibration_worst_within_60_ua "Largest residual within +-60 uA" uA
+    depth_resolution_mhz "Depth profile bin width" MHz
+    depth_dynamic_range_db "Depth profile dynamic range, strongest reflector over the median noise bin" dB
+    depth_largest_other_bin_db "Largest bin away from the reflectors, re the strongest" dB
+}
+set lines [list "Run: $records_run." "" "| Record | Value | Unit |" "|---|---|---|"]
+foreach {name text unit} $names {
+    if {![dict exists $summary $name]} {
+        fail "$path holds no $name"
+    }
+    lappend lines "| $text | [dict get $summary $name] | $unit |"
+}
+replace_between $datasheet "<!-- records: begin -->" "<!-- records: end -->" [join $lines \n]
+
+# open items, as the pending list holds them
+set channel [open signoff/pending r]
+set lines {}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(\S+)\s+(.+)$} $line -> key reason]} {
+        lappend lines "| `$key` | $reason |"
+    }
+}
+close $channel
+if {[llength $lines]} {
+    set lines [linsert $lines 0 "| Item | Reason |" "|---|---|"]
+} else {
+    set lines [list "Nothing is open."]
+}
+replace_between $datasheet "<!-- open items: begin -->" "<!-- open items: end -->" [join $lines \n]

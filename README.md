@@ -72,6 +72,10 @@ Longer runs that CI does not make:
 | `make mismatch` | the receiver's offset and the DAC's range with 30 fixed-seed mismatch samples at typical, into `build/mismatch/` |
 | `make crossed` | every block's shortest testbench at the crossed corners of `benches/crossed/crossed.toml`, into `build/crossed/` |
 | `make layout-picture` | renders `doc/core-layout.png` from the drawn core |
+| `make records` | the long records on the real-number model at tt, into `build/records/`: the DAC over all 128 codes, the calibration from -64 to +64 uA in 1 uA steps, and the depth profile of a fringe record |
+| `make model-parameters` | the model's parameters at the five corners, written to `tests/cases/model_*.par` as the plants of the logic testbench |
+| `make flow` | the search logic through the stock OpenROAD flow for ihp-sg13g2, into `build/flow/` |
+| `make plots` | the datasheet's curves, from their testbenches and records, into `doc/` |
 
 ## Tools
 
@@ -79,7 +83,10 @@ Longer runs that CI does not make:
 |---|---|
 | `signoff` | the project's sign-off: it runs every testbench at every corner and holds each figure to the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every miss stands in `signoff/pending`. |
 | ngspice 45 with XSPICE and d_cosim | all simulation, with the logic as RTL in Icarus during the whole-receiver transients |
-| Icarus Verilog 13 | the logic's image for d_cosim and its test (the Icarus 12 in `/usr/bin` builds images that ngspice 45 refuses) |
+| Icarus Verilog 13 | the logic's image for d_cosim, the logic testbenches and the real-number model (the Icarus 12 in `/usr/bin` builds images that ngspice 45 refuses) |
+| Yosys with read_slang | synthesises the search logic in the kit's cells for its reset test |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | place and route of the search logic, with its timing at the kit's slow and fast corners |
+| gnuplot (Debian package gnuplot-nox) | the datasheet's curves; `.ci/run` installs it |
 | tclsh 8.6 with tcltest | measurement code and its tests |
 | KLayout 0.30 | draws the core from the kit's PCells; `signoff` runs the kit's DRC deck with it |
 | Magic and Netgen | `signoff` extracts the drawn core and matches it to its schematic with them |
@@ -110,10 +117,12 @@ Until RST_N is released with VDDL present, EN is low and the DAC injects nothing
 |---|---|
 | `cells/` | one subcircuit a block: `bias`, `dac`, `input_stage`, `gain_stage`, `output_stage`, `comparator`, `upshift`, `downshift`, and the levels above them, `core` and `neebal` |
 | `rtl/` | the search logic and its d_cosim wrapper |
-| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `cosim.inc` (the logic in ngspice), the core-alone stability testbench in `core/`, block testbenches in `blocks/`, and the crossed corners in `crossed/` |
+| `model/` | the real-number model of the receiver |
+| `flow/` | the search logic's configuration and constraints for the OpenROAD flow |
+| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `model.tcl` (the model's block runs and its agreement), `logic.tcl` (the logic testbenches in `logic/`), `flow.tcl` (the logic's flow), `records.tcl` (the long records on the model, with their testbenches in `model/`), `cosim.inc` (the logic in ngspice), the core-alone stability testbench in `core/`, block testbenches in `blocks/`, and the crossed corners in `crossed/` |
 | `layout/` | the core's layout script and the script that renders its picture |
 | `meas/` | the Tcl package that reads ngspice raw files and netlists and measures waveforms |
-| `tests/` | tcltest tests of the package, the Icarus test of the logic, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | tcltest tests of the package, their inputs and the logic testbench's plants in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the receiver and the drawn core, their locked limits, and the pending list |
 | `runs/` | records of the attempts at rows that are still open |
-| `doc/` | the design review, design notes, and the picture of the layout |
+| `doc/` | the datasheet with its curves and their generators in `doc/plots/`, the design review, design notes, and the document generators `results.tcl` and `datasheet.tcl` |

@@ -1,0 +1,169 @@
+# neebal DC-coupled balanced-detection transimpedance receiver
+
+neebal converts the difference current of a balanced photodiode pair into a differential voltage on a 100 ohm load. It is DC-coupled from its input to its outputs, and the pair's DC imbalance is cancelled at the input node by a current DAC that the receiver trims itself after power-up. It is built on the IHP SG13G2 SiGe BiCMOS kit for a swept-source OCT imaging chip.
+
+## Features
+
+- One input node for the difference current of a balanced photodiode pair
+- DC-coupled, with no coupling capacitor and no low-frequency corner
+- DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
+- On-chip successive-approximation search for the DAC code, started by CAL
+- Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
+- 2.5 V analog supply (VCC) and 1.2 V logic supply (VDDL)
+
+## Functional block diagram
+
+```
+                          +--- R_F ---+
+ PD_A --+                 |           |
+        +-- IN ---+-------+-- input --+-- X ---+
+ PD_B --+         |          stage             |
+                  |                            +-- gain --- emitter ---+-- R_BT -- OUTP
+                R_inj                          |   stage    followers  +-- R_BT -- OUTN
+                  |                     XF ----+                       |
+ VSS -- C_byp -- DACN                    |                          comparator
+                  |                      +-- C_ref -- VSS              |
+     7-bit DAC with HALF and EN          |                        down shifter
+                  ^                    R_ref                           |
+             up shifters                 |                             |
+                  ^                      XR -- dummy input stage      CMP
+                  |                               |                    |
+                  |                      C_dum -- INR                  |
+                  |                                                    |
+                  +---------------- search logic on VDDL <-------------+
+                                     ^     ^     ^     |
+                                    CLK  RST_N  CAL    +--> CODE[6:0], DONE
+
+ IBIAS -- bias -- gain stage, output stage, DAC reference
+```
+
+## Specifications
+
+<!-- specification table: begin -->
+<!-- specification table: end -->
+
+The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
+
+### Power
+
+The power row counts VCC and VDDL at tt with the clock running, from the power testbench, in which the search logic runs as RTL, so VDDL carries the kit buffers and the level shifters but not the logic's own cells.
+
+<!-- logic power: begin -->
+<!-- logic power: end -->
+
+### Real-number model
+
+The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
+
+<!-- model figures: begin -->
+<!-- model figures: end -->
+
+## Pin description
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| IN | input | VCC | Common node of the photodiode pair. Current into IN is positive. |
+| OUTP, OUTN | output | VCC | Differential output, back-terminated in 50 ohm on each side. OUTP - OUTN rises for current into IN. |
+| IBIAS | input | VCC | Bias reference, 100 uA into the pin. |
+| CLK | input | VDDL | Calibration clock, 1 MHz. |
+| RST_N | input | VDDL | Asynchronous reset, active low. Holds CODE at 64, DONE and HALF low and the DAC off. |
+| CAL | input | VDDL | A rising edge starts the search. It is synchronised to CLK on the chip. |
+| CODE[6:0] | output | VDDL | DAC code, the result of the last search. |
+| DONE | output | VDDL | High from the end of a search until the next reset or the start of the next search. |
+| VCC | supply | | Analog supply, 2.5 V. |
+| VDDL | supply | | Logic supply, 1.2 V. |
+| VSS | supply | | Ground of both supplies. |
+
+## Typical performance curves
+
+![Transimpedance against frequency](transimpedance.png)
+
+*Transimpedance at the five corners, from the ac testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
+
+![Input-referred noise current density against frequency](input-noise.png)
+
+*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
+
+![Calibration transient](calibration.png)
+
+*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
+
+![DAC transfer](dac-transfer.png)
+
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+
+![Depth profile](depth-profile.png)
+
+*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+
+### Records on the model
+
+The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
+
+<!-- records: begin -->
+<!-- records: end -->
+
+## Theory of operation
+
+### Input stage and dummy
+
+The input stage is a shunt-feedback transimpedance stage. Its common-emitter transistor Q1 (eight npn13G2 in parallel) takes the input current at its base, and a cascode above Q1 keeps Q1's collector-base capacitance out of the feedback path. The collector load R_C sets Q1 at about 2 mA. R_F returns the stage's output X to IN through the FB pin of the core, which the top level ties to IN. R_B from IN to VSS makes X a VBE multiplier at about 1.55 VBE, so that Q1 and its cascode share the forward base-collector bias. The cascode's base line VCB comes from a VBE multiplier in the bias block at about 1.78 VBE, fed from VCC alone. No capacitor is placed across R_F, because the cascode damps the loop without one, and any capacitance from X to FB costs bandwidth. The layout therefore keeps the X and FB wires apart.
+
+A dummy input stage, identical to the signal stage, has its input INR loaded by C_dum, a cap_cmim that copies the two photodiodes and their pads. Its output XR is filtered by R_ref and C_ref into XF, which follows the quiescent level of X over process, supply and temperature but carries no signal.
+
+### Gain stage
+
+The gain stage is a differential pair of npn13G2 (eight instances a side) with emitter degeneration R_E between split tails, npn cascodes and rppd loads to VCC. X drives one side and XF the other, so the stage amplifies X against its own quiescent level, and OUTP - OUTN rises for current into IN. The cascodes' base line VCASC is a resistor divider from VCC at about VCC - 0.38 V, which stands whether IBIAS is present or not. A replica of one pair device returns the pair's base current into XF, so R_ref carries no DC current.
+
+### Output stage
+
+Emitter followers (four instances a side) drive OUTP and OUTN through the back-termination resistors R_BT. The followers' collectors share one resistor R_CC that carries a constant 10 mA, which keeps the followers' VCE low when the gain stage is fully steered. The pull-down sinks are thick-oxide NMOS with source degeneration, so that no HBT sees the full supply while IBIAS is absent.
+
+### Imbalance cancellation
+
+The DAC adds (64 - CODE) uA into IN. It holds a fixed 64 uA source and seven binary-weighted npn13G2 sinks with rsil emitter degeneration, all set by one reference that the bias block feeds with 64 uA (IBD). HALF adds a 0.5 uA sink, and EN low switches off the reference and the fixed source, so the DAC then injects nothing. The DAC's output DACN reaches IN through R_inj, an rppd resistor, and DACN is bypassed to VSS by C_byp, a cap_cmim. IN therefore sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner.
+
+### Comparator and level shifters
+
+A clocked comparator sits on OUTP and OUTN behind isolation resistors of about 4.9 kohm each. Its thick-oxide input pair runs from a weak clocked tail, so the pair integrates in weak inversion before the regenerative latch engages and the latch's own offsets are reduced. The latch nodes and the tail are precharged to VCC while the comparator's clock is low, and a NOR set-reset latch holds the decision through the precharge. A non-inverting down shifter passes the decision to the logic as CMP. Up shifters carry CODE, HALF, EN and the comparator clock from VDDL to VCC, and each forces its output low while VDDL is absent.
+
+### Search logic
+
+The search logic runs on VDDL. It is written as RTL, with the kit's clock-gating cell and one kit NOR gate instantiated for the comparator clock. CAL passes a two-flop synchroniser and an edge detector, and the search starts on the third rising CLK edge after CAL rises. The search then sets one trial bit per CLK cycle from the most significant. The trial bit is set on a rising CLK edge, the comparator is clocked on the falling edge, and the logic keeps the bit on the next rising edge when OUTP is above OUTN, because more sink is then needed. The comparator latches its decision half a cycle before the edge that samples it, so CMP needs no synchroniser. After the seventh decision DONE and HALF rise. HALF centres the residual, because the search truncates and would otherwise leave up to 1 uA of one sign. The search ends near CODE = 64 plus the imbalance in microamps.
+
+The comparator's clock is the inverted CLK, passed by the kit's latch-based clock-gating cell (sg13g2_lgcp_1) only while a search is running. Its latch is open while CLK is high, when the gate signal changes, so no clock pulse is cut short. RST_N forces the gating cell's clock input low while the gate signal is cleared, so the comparator's clock is stopped in reset whether CLK runs or not, and it stops again after DONE so that the comparator disturbs nothing during imaging.
+
+## Application information
+
+### Supplies
+
+VCC must not come up later than VDDL or IBIAS. The receiver has been simulated with these orders:
+
+- VCC, then VDDL, then IBIAS (the calibration testbench)
+- VCC together with IBIAS, then VDDL (the start-up testbench)
+- all three together (the power testbench)
+
+No order with VDDL or IBIAS ahead of VCC has been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low. Both cascode lines are fed from VCC alone, so they stand before IBIAS starts. The vce row covers the windows of the calibration testbench in which VDDL or IBIAS is still missing.
+
+### Reset and calibration
+
+RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low CODE is 64, DONE and HALF are low, and the DAC injects nothing. EN rises on the first rising CLK edge after RST_N is released. RST_N is released without a synchroniser, so it must not be released close to a rising CLK edge. The calibration testbench releases it 50 ns before one and the power testbench 300 ns before one. Its recovery time against CLK has not been characterised.
+
+A rising edge of CAL then starts the search. CAL may change at any time relative to CLK. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64.
+
+The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
+
+The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's nominal range is +63.5 uA at CODE 0 to -63.5 uA at CODE 127.
+
+### Load
+
+The outputs are meant for a 100 ohm differential load. Only a floating 100 ohm resistor between OUTP and OUTN, with 150 fF from each output pad to VSS, has been simulated. A load that draws common-mode current from the outputs has not been simulated. The comparator stays connected to OUTP and OUTN and loads them during imaging, with its clock stopped.
+
+### IBIAS
+
+IBIAS must be 100 uA into the pin from a reference current source. It feeds the gain stage's tails, the output stage's sinks and the DAC's 64 uA reference, so an error in IBIAS scales the DAC's steps and range. The input stages are biased by their own resistors and do not depend on IBIAS.
+
+## Open items
+
+<!-- open items: begin -->
+<!-- open items: end -->
