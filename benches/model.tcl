@@ -185,13 +185,24 @@ vcmpclk cmpclk 0 0
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(vddl)
 ac lin 1 @FREQUENCY@ @FREQUENCY@
 let zt = mag(v(outp) - v(outn))
 echo "receiver_zt_ohm = $&zt"
+set zt_value = "$&zt"
+op
+let low = v(outp) - v(outn)
+let logic = v(vddl)
+set half_low = "$&low"
+set logic_level = "$&logic"
+alter vhalf dc = $logic_level
+op
+let step = ($half_low - (v(outp) - v(outn))) / $zt_value
+echo "receiver_half_step_a = $&step"
 .endc
 }]]
 set receiver_zt [figure $receiver receiver_zt_ohm]
+set receiver_half_step [figure $receiver receiver_half_step_a]
 
 # parameter file
 set parameters [list \
@@ -213,6 +224,32 @@ foreach {name value} $parameters {
 }
 set parameter_file [file join $folder model.par]
 write_file $parameter_file $text
+
+# the logic testbench's plant for this corner, made by make model-parameters, must still describe the cells
+set plant [file join $root tests cases model_$env(SIGNOFF_CORNER).par]
+if {[file exists $plant]} {
+    set drift 0.0
+    foreach line [split [read_file $plant] \n] {
+        if {$line eq "" || [string match "#*" $line]} continue
+        lassign $line name committed
+        if {![dict exists $parameters $name]} {
+            fail "[file tail $plant] holds an unknown parameter $name"
+        }
+        set value [dict get $parameters $name]
+        switch -- $name {
+            input_offset_a { set error [expr {abs($value - $committed) / 0.1e-6}] }
+            comparator_offset_v { set error [expr {abs($value - $committed) / 0.1e-3}] }
+            default { set error [expr {abs($value / $committed - 1) / 0.01}] }
+        }
+        set drift [expr {max($drift, $error)}]
+    }
+    if {$drift > 1} {
+        fail "[file tail $plant] no longer matches the cells ([format %.1f $drift] times its tolerance of 1%,\
+            0.1 uA or 0.1 mV): run make model-parameters"
+    }
+} else {
+    puts stderr "model: no plant of the logic testbench for corner $env(SIGNOFF_CORNER), so none was compared"
+}
 
 # model in Icarus: a small tone for the transimpedance, then the 5 uA fringe for its distortion
 set image [file join $folder tone.vvp]
@@ -261,3 +298,5 @@ puts "dac_fixed_ua = [format %.3f [expr {$zero * 1e6}]]"
 puts "compression_low_ua = [format %.2f [expr {[dict get $compression low] * 1e6}]]"
 puts "compression_high_ua = [format %.2f [expr {[dict get $compression high] * 1e6}]]"
 puts "fringe_distortion_db = [format %.1f $distortion]"
+puts "half_step_ua = [format %.4f [expr {$half_step * 1e6}]]"
+puts "receiver_half_step_ua = [format %.4f [expr {$receiver_half_step * 1e6}]]"

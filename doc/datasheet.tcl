@@ -52,6 +52,10 @@ foreach row $order {
     }
     set places [lsort -unique $places]
     set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
+    switch -- $row {
+        logic_bench - logic_reset { set conditions "no analog corner" }
+        setup_slack - hold_slack - route { set conditions "the kit's slow and fast Liberty, 5% derate" }
+    }
     dict for {key settings_list} $settings {
         append conditions ", $key [join [lsort -unique -real $settings_list] {, }]"
     }

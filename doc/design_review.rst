@@ -112,3 +112,48 @@ The first whole receiver was reviewed by reading its netlists and the calibratio
      - costs margin
      - The calibration transient reaches its first trial 2 us sooner, drives the fringe from a sine source for 11 cycles with breakpoints every 0.5 ns, caps the step at 10 ns and uses KLU. The kit buffers stay, because replacing all of them cut the load time by only 16 %. Both planted faults aim at short checks, the ac testbench and LVS.
      - A calibration run at tt and +60 uA takes 88.9 s of CPU against 220.7 s (note on the calibration run time). The clean-clone ``make check`` of commit 57e8639 took 12 minutes of wall time and 84 CPU-minutes on eight cores, with the core's DRC, LVS, extraction and both faults included.
+
+Review of the model and the logic
+---------------------------------
+
+The search logic with its CAL synchroniser and clock-gating cell, the real-number model and the logic testbench around it were reviewed against the specification and their plan, by reading and by short runs of copies of the RTL, the testbenches and the comparator's delay testbench outside the project. Six cases were reported. The sequences of the search, the reset with the clock stopped or running, the clock gate at the start and end of a search, the comparator's regeneration against the half cycle, and the logic testbench's response to six planted slips of the search (an inverted CMP, HALF held low, the LSB always kept or always cleared, a plain inverter for the NOR, a one-flop synchroniser) were found sound. The figures in the last column are from the runs named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 18
+     - With rising CLK edges at 1.5 and 2.5 us, a CAL pulse from 1.6 to 2.4 us never reaches the synchroniser's first flop, and no search runs.
+     - minor
+     - The datasheet asks for CAL high for at least two CLK periods. No asynchronous capture of CAL was added, because it would bring a second clock into the logic's timing.
+     - The ideal-plant testbench pulses CAL for two periods in every search case (``logic`` testbench). The lost short pulse is not a test case.
+   * - 19
+     - CAL raised between the eighth and tenth edges of a running search lets the old search raise DONE 1.5 us after the new CAL, with the old code. CAL raised after a finished search leaves DONE high until the third edge.
+     - minor
+     - The datasheet's host rule: after raising CAL, wait for DONE to fall, then to rise.
+     - ``restart_second`` and ``restart_mid_search`` of the ideal-plant testbench check the fall and the final code.
+   * - 20
+     - The DAC's HALF pin tied to VSS in ``neebal.spice`` passes every row: residuals at tt of 0.95, 0.71 and 0.79 uA and at most 1.23 uA over the 24 mismatch samples, against 2 uA. The model takes the half step at the DAC's own pin, so it does not move.
+     - costs margin
+     - The model testbench also takes the half step through the receiver's HALF pin and prints both (``half_step_ua``, ``receiver_half_step_ua``). No locked row fails on the slip, because the residual rows still hold, so no fault is planted for it.
+     - ``signoff sim signoff/neebal.toml model --corner tt`` on the commit that adds this row: 0.5101 uA at the DAC and 0.5419 uA through the receiver, the latter divided by the 10 MHz transimpedance.
+   * - 21
+     - The model testbench held every search to a 2 uA residual, which passes a zero or reversed half step in the plant, and came within 0.08 uA of failing on a drawn plant's own differential nonlinearity at the 63 to 64 carry (ff_hot, draw 3, 0 uA).
+     - minor
+     - Without noise, the final code must equal the plant's own search exactly and no residual bound is applied. With noise the 2 uA bound stays, at tt only.
+     - ``logic`` testbench.
+   * - 22
+     - The flow's input delay on ``cmp`` allowed 100 ns after the falling CLK edge, below the 113.5 ns (2 mV), 129 ns (200 uV) and 145 ns (20 uV) measured at ss_hot from the logic-level clock to ``cmp``.
+     - minor
+     - 200 ns, the comparator's own allowance, with the measured figures in the constraint file.
+     - ``flow`` testbench, setup slack.
+   * - 23
+     - The logic testbench's plants are copies in ``tests/cases/``, and nothing compared them with the cells, so a change to the DAC or the comparator would never reach the logic testbench.
+     - minor
+     - The model testbench compares its fresh parameters with the plant of its corner and fails beyond 1%, 0.1 uA of offset or 0.1 mV of comparator offset, asking for ``make model-parameters``.
+     - ``model`` at the five corners.

@@ -16,9 +16,9 @@ set_load 0.01 [all_outputs]
 set outside [at_mean_arrival clk]
 
 # cmp is launched by the falling clk edge, through the clock gate, the comparator, its level shifter
-# and a kit buffer, and is sampled at the next rising edge. The 100 ns budget is an allowance for a
-# slow decision at small overdrive and for the latency of cmp_clk behind the falling edge.
-set_input_delay {*}$outside -clock_fall -max 100 [get_ports cmp]
+# and a kit buffer, and is sampled at the next rising edge. The 200 ns budget is the comparator's own
+# allowance, and covers the 114 to 145 ns measured at ss_hot for 2 mV down to 20 uV of overdrive.
+set_input_delay {*}$outside -clock_fall -max 200 [get_ports cmp]
 set_input_delay {*}$outside -clock_fall -min 0 [get_ports cmp]
 
 # the dac and its level shifters settle between the rising edge that sets a code and the falling edge

@@ -114,8 +114,12 @@ module model_plant_tb #(
     expected = expected_code();
     residual = net_at(int'(code)) - model.half_step;
     ok = done === 1'b1 && half === 1'b1 && en === 1'b1 && strobes == 7 && cycles <= 11;
+
+    // without noise the code must be exactly the plant's own; with noise, where the noise can turn a
+    // near tie, the residual within range is held to the specification's 2 uA, because a bound of
+    // the plant's own step would fail on a drawn dac's differential nonlinearity rather than on the logic
     if (!NOISE) ok &= int'(code) == expected;
-    if (expected > 0 && expected < 127) ok &= residual < 2.0e-6 && residual > -2.0e-6;
+    else if (expected > 0 && expected < 127) ok &= residual < 2.0e-6 && residual > -2.0e-6;
     report(name, ok, $sformatf("code %0d, expected %0d, residual %.3f uA, %0d strobes, %0d cycles, done %b half %b",
                                code, expected, residual * 1e6, strobes, cycles, done, half));
   endtask

@@ -131,7 +131,7 @@ A clocked comparator sits on OUTP and OUTN behind isolation resistors of about 4
 
 The search logic runs on VDDL. It is written as RTL, with the kit's clock-gating cell and one kit NOR gate instantiated for the comparator clock. CAL passes a two-flop synchroniser and an edge detector, and the search starts on the third rising CLK edge after CAL rises. The search then sets one trial bit per CLK cycle from the most significant. The trial bit is set on a rising CLK edge, the comparator is clocked on the falling edge, and the logic keeps the bit on the next rising edge when OUTP is above OUTN, because more sink is then needed. The comparator latches its decision half a cycle before the edge that samples it, so CMP needs no synchroniser. After the seventh decision DONE and HALF rise. HALF centres the residual, because the search truncates and would otherwise leave up to 1 uA of one sign. The search ends near CODE = 64 plus the imbalance in microamps.
 
-The comparator's clock is the inverted CLK, passed by the kit's latch-based clock-gating cell (sg13g2_lgcp_1) only while a search is running. Its latch is open while CLK is high, when the gate signal changes, so no clock pulse is cut short. RST_N forces the gating cell's clock input low while the gate signal is cleared, so the comparator's clock is stopped in reset whether CLK runs or not, and it stops again after DONE so that the comparator disturbs nothing during imaging.
+The comparator's clock is the inverted CLK, passed by the kit's latch-based clock-gating cell (sg13g2_lgcp_1) only while a search is running. Its latch is open while CLK is high, when the gate signal changes, so the start and the end of a search never cut a clock pulse short. Only an assertion of RST_N during a decision cuts one, which is harmless because the decision is then discarded. RST_N forces the gating cell's clock input low while the gate signal is cleared, so the comparator's clock is stopped in reset whether CLK runs or not, and it stops again after DONE so that the comparator disturbs nothing during imaging.
 
 ## Application information
 
@@ -149,7 +149,7 @@ No order with VDDL or IBIAS ahead of VCC has been simulated. While VDDL is absen
 
 RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low CODE is 64, DONE and HALF are low, and the DAC injects nothing. EN rises on the first rising CLK edge after RST_N is released. RST_N is released without a synchroniser, so it must not be released close to a rising CLK edge. The calibration testbench releases it 50 ns before one and the power testbench 300 ns before one. Its recovery time against CLK has not been characterised.
 
-A rising edge of CAL then starts the search. CAL may change at any time relative to CLK. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64.
+A rising edge of CAL then starts the search. CAL may rise at any time relative to CLK, but it must stay high for at least two CLK periods, because a pulse that falls before the next rising CLK edge never reaches the synchroniser and is lost. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. From idle, DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64, but DONE and CODE of the earlier search stand until the third rising CLK edge after CAL, and a search that was about to end may still raise DONE in that window. After raising CAL, the host must therefore wait for DONE to fall and then to rise again.
 
 The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 

@@ -26,7 +26,7 @@ With pins on all four edges, a run of `make flow` on the same RTL (last changed 
 | Port | Constraint | Reason |
 |---|---|---|
 | `clk` | 1000 ns clock | 1 MHz from the bench |
-| `cmp` | input delay 0 to 100 ns after the falling `clk` edge | The comparator is clocked by the rising edge of `cmp_clk`, which follows the falling `clk` edge by 0.72 ns at the slow corner in the run of the results below. The 100 ns budget is an allowance for the comparator's decision at small overdrive, its level shifter and the kit buffer, not a measured delay. The value is sampled at the next rising edge. |
+| `cmp` | input delay 0 to 200 ns after the falling `clk` edge | The comparator is clocked by the rising edge of `cmp_clk`, which follows the falling `clk` edge by 0.72 ns at the slow corner in the run of the results below. The 200 ns budget is the comparator's own allowance. From the logic-level clock edge to `cmp` (kit buffer, up shifter, comparator, down shifter and kit buffer) the path measured 113.5 ns at 2 mV, 129 ns at 200 uV and 145 ns at 20 uV of overdrive at ss_hot, in a copy of the comparator's delay testbench outside the project. A first budget of 100 ns was below those figures. The value is sampled at the next rising edge. |
 | `code`, `half`, `en`, `done` | output delay 0 to 250 ns before the falling `clk` edge | The DAC and its level shifters settle between the rising edge that sets a code and the falling edge at which the comparator decides, and the logic gets half of those 500 ns |
 | `cal` | false path | It passes a two-flop synchroniser |
 | `rst_n` | false path | See below |
