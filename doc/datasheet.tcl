@@ -32,7 +32,7 @@ foreach row $order {
     # conditions from the places the row was run
     set places {}
     set settings [dict create]
-    set samples 0
+    set samples {}
     set typical {}
     foreach entry $values {
         lassign $entry value where unit netlist
@@ -43,8 +43,8 @@ foreach row $order {
                 dict lappend settings $key $setting
             }
         }
-        if {[regexp {sample (\d+)} $where -> sample]} {
-            set samples [expr {max($samples, $sample + 1)}]
+        if {[regexp {sample (\d+)} $where -> sample] && $sample ni $samples} {
+            lappend samples $sample
         }
         if {[lindex $words 0] eq "tt"} {
             lappend typical $value
@@ -59,10 +59,10 @@ foreach row $order {
     dict for {key settings_list} $settings {
         append conditions ", $key [join [lsort -unique -real $settings_list] {, }]"
     }
-    if {$samples} {
-        append conditions ", $samples mismatch samples"
+    if {[llength $samples]} {
+        append conditions ", [llength $samples] mismatch samples"
     }
-    set typ [expr {[llength $typical] && !$samples ? [lindex $typical [lindex [measure::worst $typical $kind] 0]] : ""}]
+    set typ [expr {[llength $typical] && ![llength $samples] ? [lindex $typical [lindex [measure::worst $typical $kind] 0]] : ""}]
     set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
     if {[dict exists $stretch $row]} {
         append limit " (stretch)"

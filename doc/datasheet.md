@@ -6,6 +6,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 
 - One input node for the difference current of a balanced photodiode pair
 - DC-coupled, with no coupling capacitor and no low-frequency corner
+- At least 73.3 dBohm and 2.3 GHz at every corner, and 116 nA of input noise at most from 1 to 800 MHz, on the extracted core (run of the specification table)
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
@@ -40,6 +41,32 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
+Run: the signoff run that make check made in a fresh clone of commit 87e43d8 (18 minutes of wall time and 106 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 10 MHz (extracted core) | five corners | 73.3064 | 74.2924 | 74.9533 | dBohm | at least 70 | extracted core, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 2295.58 | 3069.34 | 4026.46 | MHz | at least 800 | extracted core, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.13117 | 0.36799 | 0.69544 | dB | at most 1 | extracted core, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.0915 | 0.1177 | 0.13739 | dB | at most 0.5 | extracted core, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.3276 | 102.572 | 115.724 | nA | at most 200 | extracted core, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 2295.58 | 3069.34 | 4026.46 | MHz | at least 1100 (stretch) | extracted core, schematic elsewhere |
+| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.3276 | 102.572 | 115.724 | nA | at most 140 (stretch) | extracted core, schematic elsewhere |
+| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0118 | 0.4112 | 0.4783 | uA | at most 2 | extracted core, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0003 |  | 0.6988 | uA | at most 2 | extracted core, schematic elsewhere |
+| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.566 | 7.631 | 60.235 | uA | at least 6 | extracted core, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0006 | 0.0006 | 0.0006 | dB | at most 1 | extracted core, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0001 | 0.0006 | 0.0032 | dB | at most 1 | extracted core, schematic elsewhere |
+| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1807 | 1.3546 | 1.4423 | V | at most 1.5 | extracted core, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 61.152 | 65.386 | 92.3898 | deg | at least 45 | extracted core, schematic elsewhere |
+| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.5 | us | at most 10 | extracted core, schematic elsewhere |
+| Power from both supplies | tt | 44.7685 | 44.7685 | 44.7685 | mW | at most 95 | extracted core, schematic elsewhere |
+| Model against transistors, transimpedance at 10 MHz | five corners | 0.0003 | 0.0006 | 0.0007 | dB | at most 0.5 | model against transistors, extracted core, schematic elsewhere |
+| Self-checking bench around the model, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | search RTL around the model, Icarus |
+| Reset test, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | RTL and synthesised netlist, Icarus |
+| Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249.45 | 249.45 | 249.45 | ns | at least 0 | routed logic, OpenROAD |
+| Worst hold slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | routed logic, OpenROAD |
+| Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
 <!-- specification table: end -->
 
 The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
@@ -49,6 +76,7 @@ The transistor-level figures are taken at the five corners below, unless a row n
 The power row counts VCC and VDDL at tt with the clock running, from the power testbench, in which the search logic runs as RTL, so VDDL carries the kit buffers and the level shifters but not the logic's own cells.
 
 <!-- logic power: begin -->
+The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the power report of the OpenROAD flow in the flow testbench of the same run.
 <!-- logic power: end -->
 
 ### Real-number model
@@ -56,6 +84,22 @@ The power row counts VCC and VDDL at tt with the clock running, from the power t
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
+Run: the signoff run that make check made in a fresh clone of commit 87e43d8 (18 minutes of wall time and 106 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
+|---|---|---|---|---|---|---|
+| Transimpedance at 10 MHz, whole receiver | 74.292 | 74.100 | 74.953 | 74.119 | 73.306 | dBohm |
+| Transimpedance at 10 MHz, model | 74.292 | 74.100 | 74.953 | 74.119 | 73.306 | dBohm |
+| Natural frequency of the two poles | 2303.8 | 1821.2 | 2025.9 | 2895.0 | 2572.8 | MHz |
+| Quality factor of the two poles | 0.938 | 0.872 | 0.920 | 1.005 | 0.945 |  |
+| Input noise density, 1 to 800 MHz average | 3.617 | 3.930 | 3.302 | 3.483 | 4.079 | pA/rtHz |
+| Receiver offset at the input, DAC disabled | 0.131 | 0.235 | 0.105 | 0.066 | 0.136 | uA |
+| Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
+| DAC current at CODE 0 | 64.878 | 64.191 | 64.552 | 65.417 | 65.127 | uA |
+| DAC current at CODE 127 | -63.742 | -63.055 | -63.475 | -64.224 | -63.911 | uA |
+| Input for 1 dB compression, current out of IN | 57.93 | 58.16 | 56.00 | 58.70 | 60.18 | uA |
+| Input for 1 dB compression, current into IN | 51.79 | 52.09 | 50.30 | 52.71 | 53.75 | uA |
+| Harmonics of a 5 uA fringe at 10 MHz, model | -71.4 | -70.8 | -70.9 | -71.8 | -72.0 | dBc |
 <!-- model figures: end -->
 
 ## Pin description
@@ -90,17 +134,32 @@ The model (`model/neebal_model.sv`) gives the differential output as a two-pole 
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 87e43d8, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit 87e43d8, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
+Run: make records in the same fresh clone of commit 87e43d8, on the real-number model with its parameters from a model testbench run at tt.
+
+| Record | Value | Unit |
+|---|---|---|
+| DAC step, average over 127 codes | 1.0128 | uA |
+| DAC differential nonlinearity, largest | 0.106 | LSB |
+| DAC integral nonlinearity against the end points, largest | 0.053 | LSB |
+| DAC monotonic (1 for yes) | 1 |  |
+| Imbalances calibrated, -64 to +64 uA in 1 uA steps | 129 |  |
+| Imbalances left with more than 2 uA or with no DONE | 0 |  |
+| Imbalances missed | none | uA |
+| Largest residual within +-60 uA | -0.641 | uA |
+| Depth profile bin width | 0.1221 | MHz |
+| Depth profile dynamic range, strongest reflector over the median noise bin | 63.5 | dB |
+| Largest bin away from the reflectors, re the strongest | -52.0 | dB |
 <!-- records: end -->
 
 ## Theory of operation
@@ -166,4 +225,8 @@ IBIAS must be 100 uA into the pin from a reference current source. It feeds the 
 ## Open items
 
 <!-- open items: begin -->
+| Item | Reason |
+|---|---|
+| `dac-range-offset` | at +60 uA the DAC's range and the receiver's own offset miss by 0.12 uA at 3 sigma (make mismatch, tt, 30 samples, extracted core: margin 3.97 uA against 4.09 uA); three attempts in runs/dac-range-offset/; at the crossed corner ss_hot_bcs the nominal DAC leaves only 2.97 uA beyond +60 uA (make crossed) |
+| `dac-gain-error` | the DAC's gain error reaches 4.4% at 3 sigma against the 3% of its budget (make mismatch, tt, 30 samples, schematic of the DAC: 1.04% mean, 1.12% sigma), partly from IBD standing 2% above 64 uA; the same three attempts in runs/dac-range-offset/ record it (1.26%, 1.27% and 1.04% mean) |
 <!-- open items: end -->

@@ -1,6 +1,6 @@
 # Calibration run time
 
-One calibration run simulates 10.5 us (10.61 us with the fringe): the supply ramps, reset, the seven-bit search, the settled residual and, at +60 uA, 11 cycles of a 100 MHz fringe. The logic runs as RTL in Icarus through d_cosim, and ngspice solves every transistor of the receiver and the twelve kit buffers. The run was 12.5 us (12.8 us) before, and took about twice the CPU time.
+One calibration run simulates 11.5 us (11.61 us with the fringe): the supply ramps, reset, the seven-bit search, the settled residual and, at +60 uA, 11 cycles of a 100 MHz fringe. The logic runs as RTL in Icarus through d_cosim, and ngspice solves every transistor of the receiver and the twelve kit buffers. The run was 12.5 us (12.8 us) before the changes below, and took about twice the CPU time. The two-flop synchroniser on CAL later added one clock cycle, so the residual window and the fringe moved from 10.0 and 10.5 us to 11.0 and 11.5 us.
 
 ## Where the time went
 
@@ -40,3 +40,7 @@ With trtol back at 1 and everything else as above, `signoff sim signoff/neebal.t
 ## Whole CI
 
 The clean-clone run of `.ci/run` on commit 57e8639 (empty HOME, `make check` with every configuration) took 11 minutes 59 seconds of wall time and 5,005 s of user plus 32 s of system CPU, about 84 CPU-minutes, on eight cores. It includes the core's layout, DRC, LVS and extraction, all calibration runs on the extracted core, and both planted faults. Earlier runs on commits d4df3f5 and ed54830, with the same testbenches, took 78 and 84 CPU-minutes. Spread over two cores, 84 CPU-minutes would take at least 42 minutes.
+
+The clean-clone run of `.ci/run` on commit 87e43d8, which adds the model testbench at five corners, the logic testbench, the flow testbench and two more planted faults, took 17 minutes 46 seconds of wall time and 6,266 s of user plus 68 s of system CPU, about 106 CPU-minutes, on eight cores. The 39 calibration transients took 4,819 s of that, 124 s each on average with eight runs at once, and the three planted faults of `signoff/neebal.toml` 177 s of wall time. Spread over two cores, 106 CPU-minutes would take at least 53 minutes.
+
+The machine of that run was slower than the one of the earlier figures. Alone on it, `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1` took 146.4 s of user CPU with the transient at 137.4 s on commit 7920a0c (whose testbench and cells are those of 87e43d8), and 147.9 s with the transient at 139.8 s on commit 91cdd60's testbench, which ends 1 us sooner, against 88.9 s and 80.6 s for the same command on the earlier machine. The added cycle therefore costs little, and the figures of different machines are not comparable.
