@@ -3,6 +3,20 @@ proc fail {message} {
     exit 1
 }
 
+# environment and tools that a testbench cannot run without
+proc require {variables tools} {
+    foreach name $variables {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            fail "$name is not set"
+        }
+    }
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+}
+
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text

@@ -5,12 +5,7 @@ package require neebal::meas
 set bench calibration
 source [file join $root benches bench.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDDL} {
-    if {![info exists env($name)]} {
-        puts stderr "calibration: $name is not set"
-        exit 2
-    }
-}
+require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDDL} {ngspice}
 set folder $env(SIGNOFF_DIR)
 set imbalance [expr {$env(SIGNOFF_IMBALANCE_UA) * 1e-6}]
 set vddl $env(SIGNOFF_VDDL)

@@ -5,16 +5,7 @@ package require neebal::flow 1.0
 set bench flow
 source [file join $root benches bench.tcl]
 
-foreach name {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach tool {make yosys openroad klayout} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+require {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {make yosys openroad klayout}
 
 # results of an earlier run in the folder would let make skip the steps
 set work [file join [file normalize $env(SIGNOFF_DIR)] flow]

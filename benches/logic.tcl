@@ -6,17 +6,7 @@ package require neebal::meas
 set bench logic
 source [file join $root benches bench.tcl]
 
-foreach name {SIGNOFF_DIR PDK_ROOT} {
-    if {![info exists env($name)]} {
-        puts stderr "logic: $name is not set"
-        exit 2
-    }
-}
-foreach tool {iverilog vvp yosys} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+require {SIGNOFF_DIR PDK_ROOT} {iverilog vvp yosys}
 set folder [file normalize $env(SIGNOFF_DIR)]
 cd $folder
 

@@ -5,17 +5,7 @@ package require neebal::meas
 set bench model
 source [file join $root benches bench.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts stderr "model: $name is not set"
-        exit 2
-    }
-}
-foreach tool {ngspice iverilog vvp} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
+require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {ngspice iverilog vvp}
 set folder [file normalize $env(SIGNOFF_DIR)]
 set header "* model block runs\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 set reference_frequency 10e6

@@ -10,6 +10,7 @@ package require neebal::meas
 set bench records
 source [file join $root benches bench.tcl]
 
+require {PDK_ROOT} {iverilog vvp}
 lassign $argv parameters folder
 set parameters [file normalize $parameters]
 set folder [file normalize $folder]

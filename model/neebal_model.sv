@@ -115,11 +115,17 @@ module neebal_model #(
 
   // one "name value" pair a line, SI units, '#' starts a comment line
   task automatic read_parameters(input string path);
+    string names [16] = '{"transimpedance_ohm", "natural_frequency_hz", "quality", "saturation_v",
+                          "noise_density_a", "input_offset_a", "fixed_source_a", "half_step_a",
+                          "comparator_offset_v", "weight0_a", "weight1_a", "weight2_a", "weight3_a",
+                          "weight4_a", "weight5_a", "weight6_a"};
+    real         values [16];
+    logic [15:0] found;
     int          file;
+    int          known;
     string       line;
     string       name;
     real         value;
-    logic [15:0] found;
 
     found = '0;
     file = $fopen(path, "r");
@@ -127,76 +133,28 @@ module neebal_model #(
     while ($fgets(line, file)) begin
       if (line.len() < 2 || line[0] == "#") continue;
       if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "neebal_model: unreadable line '%s' in %s", line, path);
-      if (name == "transimpedance_ohm") begin
-        transimpedance = value;
-        found[0] = 1'b1;
-      end
-      else if (name == "natural_frequency_hz") begin
-        natural_frequency = value;
-        found[1] = 1'b1;
-      end
-      else if (name == "quality") begin
-        quality = value;
-        found[2] = 1'b1;
-      end
-      else if (name == "saturation_v") begin
-        saturation = value;
-        found[3] = 1'b1;
-      end
-      else if (name == "noise_density_a") begin
-        noise_density = value;
-        found[4] = 1'b1;
-      end
-      else if (name == "input_offset_a") begin
-        input_offset = value;
-        found[5] = 1'b1;
-      end
-      else if (name == "fixed_source_a") begin
-        fixed_source = value;
-        found[6] = 1'b1;
-      end
-      else if (name == "half_step_a") begin
-        half_step = value;
-        found[7] = 1'b1;
-      end
-      else if (name == "comparator_offset_v") begin
-        comparator_offset = value;
-        found[8] = 1'b1;
-      end
-      else if (name == "weight0_a") begin
-        weight[0] = value;
-        found[9] = 1'b1;
-      end
-      else if (name == "weight1_a") begin
-        weight[1] = value;
-        found[10] = 1'b1;
-      end
-      else if (name == "weight2_a") begin
-        weight[2] = value;
-        found[11] = 1'b1;
-      end
-      else if (name == "weight3_a") begin
-        weight[3] = value;
-        found[12] = 1'b1;
-      end
-      else if (name == "weight4_a") begin
-        weight[4] = value;
-        found[13] = 1'b1;
-      end
-      else if (name == "weight5_a") begin
-        weight[5] = value;
-        found[14] = 1'b1;
-      end
-      else if (name == "weight6_a") begin
-        weight[6] = value;
-        found[15] = 1'b1;
-      end
-      else begin
-        $fatal(1, "neebal_model: unknown parameter %s in %s", name, path);
-      end
+      known = 0;
+      for (int index = 0; index < 16; index++)
+        if (name == names[index]) begin
+          values[index] = value;
+          found[index] = 1'b1;
+          known = 1;
+        end
+      if (!known) $fatal(1, "neebal_model: unknown parameter %s in %s", name, path);
     end
     $fclose(file);
     if (found !== '1) $fatal(1, "neebal_model: %s lacks parameters (found %b)", path, found);
+
+    transimpedance = values[0];
+    natural_frequency = values[1];
+    quality = values[2];
+    saturation = values[3];
+    noise_density = values[4];
+    input_offset = values[5];
+    fixed_source = values[6];
+    half_step = values[7];
+    comparator_offset = values[8];
+    for (int bit_index = 0; bit_index < 7; bit_index++) weight[bit_index] = values[9 + bit_index];
     discretise();
     loaded = 1'b1;
     -> plant_changed;
