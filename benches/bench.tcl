@@ -45,6 +45,33 @@ proc simulate {deck log} {
     return $text
 }
 
+# the kit's standard-cell models, which the search RTL instantiates, for Icarus
+proc cell_models {} {
+    set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set paths [list [file join $library sg13g2_udp.v] [file join $library sg13g2_stdcell.v]]
+    foreach path $paths {
+        if {![file exists $path]} {
+            fail "$path is missing"
+        }
+    }
+    return $paths
+}
+
+# Icarus in the current folder: NAME.vvp from the sources, then runs of it whose output lands in NAME.out
+proc icarus_compile {name top sources {options {}}} {
+    if {[catch {exec iverilog -g2012 -Wno-timescale -s $top {*}$options -o $name.vvp {*}$sources \
+            >& $name.compile.log}]} {
+        fail "$name does not compile: see [file join [pwd] $name.compile.log]"
+    }
+}
+
+proc icarus_run {name arguments} {
+    if {[catch {exec vvp -n $name.vvp {*}$arguments > $name.out 2> $name.log}]} {
+        fail "$name exited with an error: see $name.out and $name.log in [pwd]"
+    }
+    return [read_file $name.out]
+}
+
 # the receiver and its surroundings: photodiodes, pads and the 100 ohm load
 proc circuit {root folder imbalance} {
     set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]

@@ -12,10 +12,10 @@ cd $folder
 
 set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set liberty [file join $library lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set cell_models [list [file join $library verilog sg13g2_udp.v] [file join $library verilog sg13g2_stdcell.v]]
+set cell_models [cell_models]
 set rtl [file join $root rtl neebal_cal.sv]
 set model [file join $root model neebal_model.sv]
-foreach path [concat $liberty $cell_models $rtl $model] {
+foreach path [list $liberty $rtl $model] {
     if {![file exists $path]} {
         fail "$path is missing"
     }
@@ -55,16 +55,10 @@ if {[regexp {\\\$_\w+} $netlist generic]} {
 # compile and run one testbench; its own totals close its output
 proc run_testbench {name top sources {options {}} {arguments {}}} {
     global cell_models
-    if {[catch {exec iverilog -g2012 -Wno-timescale -s $top {*}$options -o $name.vvp {*}$sources {*}$cell_models \
-            >& $name.compile.log} message]} {
-        fail "$name does not compile: see [file join [pwd] $name.compile.log]"
-    }
-    if {[catch {exec vvp -n $name.vvp {*}$arguments >& $name.log} message]} {
-        fail "$name exited with an error: see [file join [pwd] $name.log]"
-    }
-    set output [read_file $name.log]
+    icarus_compile $name $top [concat $sources $cell_models] $options
+    set output [icarus_run $name $arguments]
     if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> passed failed]} {
-        fail "$name did not finish: see [file join [pwd] $name.log]"
+        fail "$name did not finish: see [file join [pwd] $name.out]"
     }
     foreach line [split $output \n] {
         if {[string match "FAIL *" $line]} {

@@ -9,10 +9,10 @@ require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {ngspice ive
 set folder [file normalize $env(SIGNOFF_DIR)]
 set header "* model block runs\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
 set reference_frequency 10e6
+set fringe_amplitude 5e-6
 
 # the block testbenches may write files of their own, so they run in this folder
 cd $folder
-set fringe_amplitude 5e-6
 
 proc run_deck {name body} {
     global folder header
@@ -242,18 +242,12 @@ if {[file exists $plant]} {
 }
 
 # model in Icarus: a small tone for the transimpedance, then the 5 uA fringe for its distortion
-set image [file join $folder tone.vvp]
-if {[catch {exec iverilog -g2012 -o $image [file join $root model neebal_model.sv] \
-        [file join $root benches model tone_tb.sv] 2>@1} message]} {
-    fail "the model does not compile: $message"
-}
+icarus_compile tone tone_tb [list [file join $root model neebal_model.sv] [file join $root benches model tone_tb.sv]]
 proc tone {amplitude} {
-    global image folder parameter_file reference_frequency
+    global folder parameter_file reference_frequency
     set path [file join $folder tone.dat]
-    if {[catch {exec vvp -n $image +parameters=$parameter_file +output=$path +frequency=$reference_frequency \
-            +amplitude=$amplitude +cycles=4 2>@1} message]} {
-        fail "the model run failed: $message"
-    }
+    icarus_run tone [list +parameters=$parameter_file +output=$path +frequency=$reference_frequency \
+        +amplitude=$amplitude +cycles=4]
     set time {}
     set output {}
     foreach line [split [read_file $path] \n] {

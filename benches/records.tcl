@@ -20,21 +20,14 @@ if {![file exists $parameters]} {
 file mkdir $folder
 cd $folder
 
-set library [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
-set cell_models [list [file join $library sg13g2_udp.v] [file join $library sg13g2_stdcell.v]]
+set cell_models [cell_models]
 set model [file join $root model neebal_model.sv]
 
 proc run_model {name sources arguments} {
     global cell_models
-    if {[catch {exec iverilog -g2012 -Wno-timescale -s $name -o $name.vvp {*}$sources {*}$cell_models \
-            >& $name.compile.log}]} {
-        fail "$name does not compile: see [file join [pwd] $name.compile.log]"
-    }
-    if {[catch {exec vvp -n $name.vvp {*}$arguments > $name.out 2> $name.log}]} {
-        fail "$name failed: see [file join [pwd] $name.log]"
-    }
+    icarus_compile $name $name [concat $sources $cell_models]
     set rows {}
-    foreach line [split [read_file $name.out] \n] {
+    foreach line [split [icarus_run $name $arguments] \n] {
         if {$line eq "" || [string match "#*" $line] || [string match "*\$finish*" $line]} continue
         lappend rows $line
     }
