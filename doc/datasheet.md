@@ -41,7 +41,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit f963944 (17 minutes of wall time and 104 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
+Run: the signoff run that make check made in a fresh clone of commit 137d80b (17 minutes of wall time and 107 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit f963944 (17 minutes of wall time and 104 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit 137d80b (17 minutes of wall time and 107 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -134,18 +134,18 @@ Run: the signoff run that make check made in a fresh clone of commit f963944 (17
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit f963944, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 137d80b, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit f963944, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit 137d80b, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in the same fresh clone of commit f963944, on the real-number model with its parameters from a model testbench run at tt.
+Run: make records in the same fresh clone of commit 137d80b, on the real-number model with its parameters from a model testbench run at tt.
 
 | Record | Value | Unit |
 |---|---|---|

@@ -43,6 +43,6 @@ The clean-clone run of `.ci/run` on commit 57e8639 (empty HOME, `make check` wit
 
 The clean-clone run of `.ci/run` on commit 87e43d8, which adds the model testbench at five corners, the logic testbench, the flow testbench and two more planted faults, took 17 minutes 46 seconds of wall time and 6,266 s of user plus 68 s of system CPU, about 106 CPU-minutes, on eight cores. The 39 calibration transients took 4,819 s of that, 124 s each on average with eight runs at once, and the three planted faults of `signoff/neebal.toml` 177 s of wall time. Spread over two cores, 106 CPU-minutes would take at least 53 minutes.
 
-The run on commit f963944, which only restructures how the model reads its parameters and how the testbenches check their environment, took 16 minutes 55 seconds and 6,167 s of user plus 65 s of system CPU, about 104 CPU-minutes, with its 39 calibration transients at 4,638 s, and gave the same figures.
+The run on commit f963944, which only restructures how the model reads its parameters and how the testbenches check their environment, took 16 minutes 55 seconds and 6,167 s of user plus 65 s of system CPU, about 104 CPU-minutes, with its 39 calibration transients at 4,638 s, and gave the same figures. The run on commit 137d80b, in which the logic, model and records testbenches share one Icarus procedure, took 17 minutes 29 seconds and 6,354 s of user plus 66 s of system CPU, about 107 CPU-minutes, with its calibration transients at 4,861 s, and again gave the same figures.
 
 The machine of that run was slower than the one of the earlier figures. Alone on it, `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1` took 146.4 s of user CPU with the transient at 137.4 s on commit 7920a0c (whose testbench and cells are those of 87e43d8), and 147.9 s with the transient at 139.8 s on commit 91cdd60's testbench, which ends 1 us sooner, against 88.9 s and 80.6 s for the same command on the earlier machine. The added cycle therefore costs little, and the figures of different machines are not comparable.

@@ -21,4 +21,4 @@ Not modelled: the DAC's settling through R_inj and C_byp (about 70 ns, against t
 
 ## Agreement
 
-`signoff sim signoff/neebal.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot` on commit 91c01ee (extracted core, schematic elsewhere) gave the model's transimpedance at 10 MHz within 0.0007 dB of the whole receiver's at every corner. The chain and the receiver differ only by the DAC, the comparator and the level shifters on their nodes, which barely load them at 10 MHz. The planted fault that biases the output stage from the DAC's line moves the receiver by 6.2 dB and not the chain, and the model row catches it.
+`make model-parameters` on commit 91c01ee, which runs `signoff sim signoff/neebal.toml model` at each of the five corners (extracted core, schematic elsewhere), gave the model's transimpedance at 10 MHz within 0.0007 dB of the whole receiver's at every corner. The chain and the receiver differ only by the DAC, the comparator and the level shifters on their nodes, which barely load them at 10 MHz. The planted fault that biases the output stage from the DAC's line moves the receiver by 6.2 dB and not the chain, and the model row catches it.
