@@ -30,6 +30,16 @@ proc read_file {path} {
     return $text
 }
 
+# the search logic's image for d_cosim, built by make rtl
+# ngspice only logs that it cannot open a missing image and then waits for the logic forever
+proc logic_image {root} {
+    set image [file join $root build rtl neebal_cal.vvp]
+    if {![file exists $image]} {
+        fail "$image is missing: run make rtl first"
+    }
+    return $image
+}
+
 # ngspice in batch mode; any error line voids the run
 proc simulate {deck log} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {

@@ -6,6 +6,7 @@ set bench calibration
 source [file join $root benches bench.tcl]
 
 require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_IMBALANCE_UA SIGNOFF_VDDL} {ngspice}
+logic_image $root
 set folder $env(SIGNOFF_DIR)
 set imbalance [expr {$env(SIGNOFF_IMBALANCE_UA) * 1e-6}]
 set vddl $env(SIGNOFF_VDDL)

@@ -7,6 +7,10 @@ CELL_MODELS := $(KIT_VERILOG)/sg13g2_udp.v $(KIT_VERILOG)/sg13g2_stdcell.v
 rtl: build/rtl/neebal_cal.vvp
 
 # build with the Icarus release that ngspice's ivlng was linked against, because vvp refuses an image from another release
+# the kit's cell models make Icarus print about a hundred "sorry: ifnone" lines, so its messages go to a log,
+# which is shown in full when the compile fails
 build/rtl/neebal_cal.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s neebal_cal_cosim -o $@ $(RTL_SOURCES) $(CELL_MODELS)
+	@iverilog -g2012 -Wall -Wno-timescale -s neebal_cal_cosim -o $@ $(RTL_SOURCES) $(CELL_MODELS) \
+	  > $(@D)/iverilog.log 2>&1 || { cat $(@D)/iverilog.log; rm -f $@; exit 1; }
+	@echo "rtl: built $@; the compiler's messages are in $(@D)/iverilog.log"
