@@ -84,6 +84,10 @@ Longer runs that CI does not make:
 | `make flow` | the search logic through the stock OpenROAD flow for ihp-sg13g2, into `build/flow/` |
 | `make plots` | the datasheet's curves, from their testbenches and records, into `doc/` |
 
+## Integration
+
+A chip team simulates neebal in its own ngspice deck from the kit's corner libraries, the OSDI models `psp103.osdi` and `r3_cmc.osdi`, the leaf cells, the extracted netlists of the drawn blocks (`signoff extract`), and `cells/neebal.spice` last. The datasheet's section "Simulating neebal in a chip's testbench" gives the include order, and the real-number model `model/neebal_model.sv` serves system simulation.
+
 ## Tools
 
 | Tool | Use |

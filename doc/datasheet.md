@@ -222,6 +222,20 @@ The outputs are meant for a 100 ohm differential load. Only a floating 100 ohm r
 
 IBIAS must be 100 uA into the pin from a reference current source. It feeds the gain stage's tails, the output stage's sinks and the DAC's 64 uA reference, so an error in IBIAS scales the DAC's steps and range. The input stages are biased by their own resistors and do not depend on IBIAS.
 
+### Simulating neebal in a chip's testbench
+
+The receiver is `cells/neebal.spice`, which instantiates one subcircuit a block. A chip's ngspice deck needs the kit's models, the leaf cells and then the levels above them, in this order:
+
+1. The kit's corner libraries, one section each, as `signoff` writes them for a corner: `cornerMOSlv.lib`, `cornerMOShv.lib`, `cornerRES.lib`, `cornerCAP.lib`, `cornerHBT.lib` and `cornerDIO.lib` from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, for example `.lib .../cornerHBT.lib hbt_typ` and `.lib .../cornerRES.lib res_typ` at typical, and `hbt_wcs`, `res_wcs` or `hbt_bcs`, `res_bcs` at the slow and fast corners.
+2. The compiled OSDI models that those libraries call, loaded in `.spiceinit` or the deck's control block before the netlist is read: `psp103.osdi` for every MOS and `r3_cmc.osdi` for rppd and rsil, from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi` (the kit's own `.spiceinit` there loads both).
+3. The leaf blocks that stay schematics: `cells/bias.spice`, `cells/comparator.spice`, `cells/upshift.spice` and `cells/downshift.spice`.
+4. The drawn blocks, either as extracted netlists or as schematics. `signoff extract signoff/core.toml core`, `signoff extract signoff/dac.toml dac` and `signoff extract signoff/output_stage.toml output_stage` write `build/extracted/core.spice`, `dac.spice` and `output_stage.spice`, flat subcircuits with the schematics' ports and capacitance only. The schematics are `cells/core.spice` with `cells/input_stage.spice` and `cells/gain_stage.spice`, `cells/dac.spice` and `cells/output_stage.spice`. Each block is included from one of the two, never both.
+5. `cells/neebal.spice`, the top level.
+
+The logic's ports (CODE6 to CODE0, HALF, EN, CMPCLK and CMP) are 1.2 V CMOS levels. The receiver expects them from the kit's standard cells on VDDL, as `benches/cosim.inc` drives them with sg13g2_buf_1 from the search RTL in d_cosim (`make rtl` builds its image). A chip with its own logic connects its synthesised search there instead.
+
+For system simulation of the calibration and of long fringe records, `model/neebal_model.sv` is a real-number SystemVerilog model of the whole receiver. It reads its parameters at one corner from a file that `make model-parameters` writes (`tests/cases/model_tt.par` and the other four corners), and runs in Icarus with `-g2012`. Its limits are listed under "Real-number model".
+
 ## Open items
 
 <!-- open items: begin -->
