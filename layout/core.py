@@ -2,7 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Device, box, label, mos, npn, rppd, stack, start, straps, tap, via  # noqa: E402
+from draw import (PITCH, Channel, Device, box, clear_x, connect, mos, npn, riser, riser_x, rppd, stack, start,  # noqa: E402
+                  strap_x, tap, tracks, via)
 
 output = "build/gds/core.gds"
 layout, top = start("core")
@@ -79,106 +80,54 @@ row_right = cursor
 frames = [instance.dbbox() for instance in top.each_inst()]
 row_top = max(frame.top for frame in frames) + 2.0
 row_bottom = min(frame.bottom for frame in frames) - 2.0
-PITCH = 1.2
-ORDER = {
-    "t": ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "GN", "GP", "vcr", "IBG", "vrb", "XF", "VSS", "VCC"],
-    "b": ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "VCC", "VSS"],
+channels = {
+    "t": Channel(row_top, ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "GN", "GP", "vcr", "IBG", "vrb",
+                           "XF", "VSS", "VCC"], PITCH),
+    "b": Channel(row_bottom, ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "VCC",
+                              "VSS"], -PITCH),
 }
-
-
-def track_y(net, side):
-    index = ORDER[side].index(net)
-    return row_top + index * PITCH if side == "t" else row_bottom - index * PITCH
-
-
-spans = {}
-
-
-def reach(net, side, x):
-    low, high = spans.get((net, side), (x, x))
-    spans[(net, side)] = (min(low, x), max(high, x))
-
-
-for net, side, x, y in straps:
-    ty = track_y(net, side)
-    box("Metal3", x - 0.15, y, x + 0.15, ty)
-    via(2, x, ty)
-    reach(net, side, x)
+above, below = channels["t"], channels["b"]
+connect(channels)
 
 # Metal5 risers between the channels, clear of every other riser
-riser_x = []
-
-
-def riser(net, x):
-    for other in riser_x:
-        if abs(other - x) < 1.2:
-            raise RuntimeError(f"riser of {net} at {x} is too close to another at {other}")
-    riser_x.append(x)
-    box("Metal5", x - 0.3, track_y(net, "t"), x + 0.3, track_y(net, "b"))
-    for side in "tb":
-        via(3, x, track_y(net, side))
-        reach(net, side, x)
-
-
-def clear_x(x):
-    while any(abs(other - x) < 1.2 for other in riser_x):
-        x += 1.5
-    return x
-
-
-def strap_x(net, side):
-    return sorted(x for name, where, x, y in straps if name == net and where == side)
-
-
-riser("X", strap_x("X", "b")[0] - 1.0)
-riser("XF", strap_x("XF", "t")[0] + 1.0)
-riser("IBG", strap_x("IBG", "t")[0] + 1.0)
-riser("vrb", strap_x("vrb", "t")[0] - 1.0)
+riser("X", strap_x("X", "b")[0] - 1.0, (above, below))
+riser("XF", strap_x("XF", "t")[0] + 1.0, (above, below))
+riser("IBG", strap_x("IBG", "t")[0] + 1.0, (above, below))
+riser("vrb", strap_x("vrb", "t")[0] - 1.0, (above, below))
 for x in (3.0, row_right * 0.5, row_right - 3.0):
-    riser("VSS", clear_x(x))
+    riser("VSS", clear_x(x), (above, below))
 for x in (row_right * 0.25, row_right * 0.75):
-    riser("VCC", clear_x(x))
+    riser("VCC", clear_x(x), (above, below))
 
 
 # capacitors below the lower channel, top plates up to their tracks on TopMetal1
 def capacitor(x, y, size, plate):
     device = Device("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
     plate_box = device.boxes("TopMetal1")[0]
-    ty = track_y(plate, "b")
+    ty = below.y(plate)
     cx = clear_x(plate_box.center().x)
     riser_x.append(cx)
     box("TopMetal1", cx - 0.82, plate_box.top - 1.0, cx + 0.82, ty)
     stack(cx, ty, "Metal4", "TopMetal1")
-    reach(plate, "b", cx)
+    below.reach(plate, cx)
     return device
 
 
 # filter and bypass capacitors below the lower channel, bottom plates to VSS
-cap_y = track_y(ORDER["b"][-1], "b") - 6.0
+cap_y = below.y(below.nets[-1]) - 6.0
 cursor = 2.0
 for plate, size, count in (("INR", 16.3, 1), ("DACN", 60, 3), ("XF", 70, 7)):
     for _ in range(count):
         device = capacitor(cursor, cap_y - size / 2 - 0.6, size, plate)
         plate_top = device.frame.top
         for x in (device.frame.left + 1.0, device.frame.right - 1.0):
-            box("Metal5", x - 0.3, plate_top - 0.5, x + 0.3, track_y("VSS", "b"))
-            via(3, x, track_y("VSS", "b"))
-            reach("VSS", "b", x)
+            box("Metal5", x - 0.3, plate_top - 0.5, x + 0.3, below.y("VSS"))
+            via(3, x, below.y("VSS"))
+            below.reach("VSS", x)
         cursor = device.frame.right + 2.5
 
 # tracks and port labels
-PORTS = ["IN", "FB", "INR", "FBR", "DACN", "GP", "GN", "VCB", "VCASC", "IBG", "VCC", "VSS"]
-labelled = set()
-for (net, side), (low, high) in sorted(spans.items()):
-    y = track_y(net, side)
-    box("Metal4", low - 0.4, y - 0.3, high + 0.4, y + 0.3)
-    if net in PORTS and net not in labelled:
-        label("Metal4.text", net, low, y)
-        labelled.add(net)
-
-missing = set(PORTS) - labelled
-if missing:
-    raise RuntimeError(f"ports without a track: {sorted(missing)}")
+tracks((below, above), ["IN", "FB", "INR", "FBR", "DACN", "GP", "GN", "VCB", "VCASC", "IBG", "VCC", "VSS"])
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 print(f"core: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")

@@ -22,6 +22,7 @@ def start(name):
     layout.dbu = 0.001
     top = layout.create_cell(name)
     straps.clear()
+    riser_x.clear()
     return layout, top
 
 
@@ -141,3 +142,73 @@ def tap(x, pcell, net, side="b"):
     pad = device.boxes("Metal1")[0]
     strap(net, side, pad.center().x, pad.center().y, "Metal1")
     return device
+
+
+# channels: one Metal4 track a net beside a row of devices, reached from the pins by Metal3 straps
+# and joined to the same net's track in another channel by a Metal5 riser
+PITCH = 1.2
+
+
+class Channel:
+    def __init__(self, edge, nets, step):
+        """Tracks from edge outwards, PITCH apart, upwards for a positive step and downwards for a negative one."""
+        self.edge = edge
+        self.nets = nets
+        self.step = step
+        self.spans = {}
+
+    def y(self, net):
+        return self.edge + self.nets.index(net) * self.step
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+
+riser_x = []
+
+
+def connect(channels):
+    """Every strap so far to its net's track in the channel that its side names."""
+    for net, side, x, y in straps:
+        channel = channels[side]
+        box("Metal3", x - 0.15, y, x + 0.15, channel.y(net))
+        via(2, x, channel.y(net))
+        channel.reach(net, x)
+
+
+def riser(net, x, channels):
+    for other in riser_x:
+        if abs(other - x) < 1.2:
+            raise RuntimeError(f"riser of {net} at {x} is too close to another at {other}")
+    riser_x.append(x)
+    ys = [channel.y(net) for channel in channels]
+    box("Metal5", x - 0.3, min(ys), x + 0.3, max(ys))
+    for channel in channels:
+        via(3, x, channel.y(net))
+        channel.reach(net, x)
+
+
+def clear_x(x):
+    while any(abs(other - x) < 1.2 for other in riser_x):
+        x += 1.5
+    return x
+
+
+def strap_x(net, side):
+    return sorted(x for name, where, x, y in straps if name == net and where == side)
+
+
+def tracks(channels, ports):
+    """The Metal4 tracks, with each port labelled once on one of them."""
+    labelled = set()
+    for channel in channels:
+        for net, (low, high) in sorted(channel.spans.items()):
+            y = channel.y(net)
+            box("Metal4", low - 0.4, y - 0.3, high + 0.4, y + 0.3)
+            if net in ports and net not in labelled:
+                label("Metal4.text", net, low, y)
+                labelled.add(net)
+    missing = set(ports) - labelled
+    if missing:
+        raise RuntimeError(f"ports without a track: {sorted(missing)}")
