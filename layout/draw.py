@@ -89,8 +89,8 @@ def strap(net, side, x, y, layer):
     straps.append((net, side, x, y))
 
 
-def npn(x, nx, collector, base, emitter, sides="ttb"):
-    device = Device("npn13G2", {"Nx": nx}, x)
+def npn(x, nx, collector, base, emitter, sides="ttb", y=0.0):
+    device = Device("npn13G2", {"Nx": nx}, x, y)
     bars = device.boxes("Metal1.pin")
     upper, lower = max(bars, key=lambda b: b.top), min(bars, key=lambda b: b.top)
     emitter_box = device.boxes("Metal2.pin")[0]
@@ -102,17 +102,24 @@ def npn(x, nx, collector, base, emitter, sides="ttb"):
     return device
 
 
-def rppd(x, w, l, first, second, rotate=False, sides="bt"):
-    device = Device("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, rotate=rotate)
+def rppd(x, w, l, first, second, rotate=False, sides="bt", bends=0, y=0.0):
+    params = {"w": f"{w}u", "l": f"{l}u"}
+    if bends:
+        params["b"] = str(bends)
+    device = Device("rppd", params, x, y, rotate=rotate)
     ends = sorted(device.boxes("Metal1.pin"), key=lambda b: (b.left, b.bottom))
     for end, net, side in zip(ends, (first, second), sides):
         strap(net, side, end.center().x, end.center().y, "Metal1")
     return device
 
 
-def mos(x, pcell, w, l, fingers, drain, gate, source):
-    """Drains joined on Metal2 above the channel, sources at its bottom, gates by a poly bar below."""
-    device = Device(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)}, x)
+def mos(x, pcell, w, l, fingers, drain, gate, source, gate_right=False, y=0.0):
+    """Drains joined on Metal2 above the channel, sources at its bottom, gates by a poly bar below.
+
+    gate_right runs the bar on under the last drain and straps the gate there, clear of the source's strap,
+    which a single finger needs.
+    """
+    device = Device(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)}, x, y)
     rails = sorted(device.boxes("Metal1"), key=lambda b: b.left)
     poly = sorted(device.boxes("GatPoly"), key=lambda b: b.left)
     bottom, top_edge = rails[0].bottom, rails[0].top
@@ -126,19 +133,20 @@ def mos(x, pcell, w, l, fingers, drain, gate, source):
     box("Metal2", sources[0].left - 0.2, bottom + 0.195, sources[-1].right + 0.2, bottom + 0.405)
     box("Metal2", drains[0].left - 0.2, top_edge + 0.345, drains[-1].right + 0.2, top_edge + 0.555)
     gate_y = poly[0].bottom - 0.22
-    box("GatPoly", poly[0].left, poly[0].bottom - 0.44, poly[-1].right, poly[0].bottom)
-    box("Metal1", poly[0].left, gate_y - 0.11, poly[-1].right, gate_y + 0.11)
+    bar_right = drains[-1].center().x + 0.35 if gate_right else poly[-1].right
+    box("GatPoly", poly[0].left, poly[0].bottom - 0.44, bar_right, poly[0].bottom)
+    box("Metal1", poly[0].left, gate_y - 0.11, bar_right, gate_y + 0.11)
     for finger in poly:
         cx = finger.center().x
         box("Cont", cx - 0.08, gate_y - 0.08, cx + 0.08, gate_y + 0.08)
     strap(drain, "t", drains[0].center().x, top_edge + 0.45, "Metal2")
     strap(source, "b", sources[-1].center().x, bottom + 0.3, "Metal2")
-    strap(gate, "b", poly[0].center().x, gate_y, "Metal1")
+    strap(gate, "b", drains[-1].center().x if gate_right else poly[0].center().x, gate_y, "Metal1")
     return device
 
 
-def tap(x, pcell, net, side="b"):
-    device = Device(pcell, {"w": "1u", "l": "1u"}, x)
+def tap(x, pcell, net, side="b", y=0.0):
+    device = Device(pcell, {"w": "1u", "l": "1u"}, x, y)
     pad = device.boxes("Metal1")[0]
     strap(net, side, pad.center().x, pad.center().y, "Metal1")
     return device
