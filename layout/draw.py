@@ -70,12 +70,15 @@ def shapes_of(cell, layer):
 # placement
 
 class Device:
-    def __init__(self, pcell, params, x, y=0.0, rotate=False):
+    def __init__(self, pcell, params, x, y=0.0, rotate=False, snap=False):
         self.cell = layout.create_cell(pcell, "SG13_dev", params)
         frame = self.cell.dbbox()
         rotation = pya.DTrans.R90 if rotate else pya.DTrans.R0
         turned = frame.transformed(pya.DTrans(rotation, pya.DVector()))
-        self.trans = pya.DTrans(rotation, pya.DVector(x - turned.left, y - turned.center().y))
+        offset = pya.DVector(x - turned.left, y - turned.center().y)
+        if snap:
+            offset = pya.DVector(grid(offset.x), grid(offset.y))
+        self.trans = pya.DTrans(rotation, offset)
         top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
         self.frame = frame.transformed(self.trans)
 

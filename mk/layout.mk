@@ -3,10 +3,13 @@ export KLAYOUT_PATH
 
 .PHONY: layout layout-picture
 
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/dac.gds
 
 build/gds/core.gds: layout/core.py layout/draw.py
 	klayout -zz -r layout/core.py
+
+build/gds/dac.gds: layout/dac.py layout/draw.py
+	klayout -zz -r layout/dac.py
 
 # the picture in doc/ is committed; remake it after the layout changes
 layout-picture: build/gds/core.gds
