@@ -5,7 +5,7 @@ export KLAYOUT_PATH
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py
+build/gds/core.gds: layout/core.py layout/draw.py
 	klayout -zz -r layout/core.py
 
 # the picture in doc/ is committed; remake it after the layout changes

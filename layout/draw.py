@@ -1,0 +1,143 @@
+import pya
+
+LAYERS = {
+    "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal4.text": (50, 25),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+layout = None
+top = None
+straps = []
+
+
+def start(name):
+    """A new layout whose top cell every helper below draws into."""
+    global layout, top
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    straps.clear()
+    return layout, top
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(grid, (x1, y1, x2, y2))
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(*LAYERS[name])).insert(pya.DText(text, x, y))
+
+
+def via(level, x, y):
+    """One cut between METALS[level] and METALS[level + 1], with its landing pads."""
+    x, y = grid(x), grid(y)
+    if VIAS[level] == "TopVia1":
+        box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+        box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+        return
+    box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (level, level + 1):
+        if metal < 2:
+            # wide and low, so that it keeps clear of the emitter's Metal2 and still has its area
+            box(METALS[metal], x - 0.35, y - 0.105, x + 0.35, y + 0.105)
+        else:
+            box(METALS[metal], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def stack(x, y, low, high):
+    for level in range(METALS.index(low), METALS.index(high)):
+        via(level, x, y)
+
+
+def shapes_of(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    region.merge()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+# placement
+
+class Device:
+    def __init__(self, pcell, params, x, y=0.0, rotate=False):
+        self.cell = layout.create_cell(pcell, "SG13_dev", params)
+        frame = self.cell.dbbox()
+        rotation = pya.DTrans.R90 if rotate else pya.DTrans.R0
+        turned = frame.transformed(pya.DTrans(rotation, pya.DVector()))
+        self.trans = pya.DTrans(rotation, pya.DVector(x - turned.left, y - turned.center().y))
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), self.trans))
+        self.frame = frame.transformed(self.trans)
+
+    def boxes(self, layer):
+        return [found.transformed(self.trans) for found in shapes_of(self.cell, LAYERS[layer])]
+
+
+def strap(net, side, x, y, layer):
+    """A Metal3 line from a pin at (x, y) to the net's track in the channel on that side."""
+    stack(x, y, layer, "Metal3")
+    straps.append((net, side, x, y))
+
+
+def npn(x, nx, collector, base, emitter, sides="ttb"):
+    device = Device("npn13G2", {"Nx": nx}, x)
+    bars = device.boxes("Metal1.pin")
+    upper, lower = max(bars, key=lambda b: b.top), min(bars, key=lambda b: b.top)
+    emitter_box = device.boxes("Metal2.pin")[0]
+    left = upper.left + 0.45
+    right = upper.right - 0.45
+    strap(collector, sides[0], left, upper.center().y, "Metal1")
+    strap(base, sides[1], left, lower.center().y, "Metal1")
+    strap(emitter, sides[2], right, emitter_box.center().y, "Metal2")
+    return device
+
+
+def rppd(x, w, l, first, second, rotate=False, sides="bt"):
+    device = Device("rppd", {"w": f"{w}u", "l": f"{l}u"}, x, rotate=rotate)
+    ends = sorted(device.boxes("Metal1.pin"), key=lambda b: (b.left, b.bottom))
+    for end, net, side in zip(ends, (first, second), sides):
+        strap(net, side, end.center().x, end.center().y, "Metal1")
+    return device
+
+
+def mos(x, pcell, w, l, fingers, drain, gate, source):
+    """Drains joined on Metal2 above the channel, sources at its bottom, gates by a poly bar below."""
+    device = Device(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)}, x)
+    rails = sorted(device.boxes("Metal1"), key=lambda b: b.left)
+    poly = sorted(device.boxes("GatPoly"), key=lambda b: b.left)
+    bottom, top_edge = rails[0].bottom, rails[0].top
+    sources, drains = rails[0::2], rails[1::2]
+    for rail in sources:
+        box("Metal1", rail.center().x - 0.145, bottom + 0.1, rail.center().x + 0.145, bottom + 0.5)
+        via(0, rail.center().x, bottom + 0.3)
+    for rail in drains:
+        box("Metal1", rail.center().x - 0.145, top_edge - 0.2, rail.center().x + 0.145, top_edge + 0.65)
+        via(0, rail.center().x, top_edge + 0.45)
+    box("Metal2", sources[0].left - 0.2, bottom + 0.195, sources[-1].right + 0.2, bottom + 0.405)
+    box("Metal2", drains[0].left - 0.2, top_edge + 0.345, drains[-1].right + 0.2, top_edge + 0.555)
+    gate_y = poly[0].bottom - 0.22
+    box("GatPoly", poly[0].left, poly[0].bottom - 0.44, poly[-1].right, poly[0].bottom)
+    box("Metal1", poly[0].left, gate_y - 0.11, poly[-1].right, gate_y + 0.11)
+    for finger in poly:
+        cx = finger.center().x
+        box("Cont", cx - 0.08, gate_y - 0.08, cx + 0.08, gate_y + 0.08)
+    strap(drain, "t", drains[0].center().x, top_edge + 0.45, "Metal2")
+    strap(source, "b", sources[-1].center().x, bottom + 0.3, "Metal2")
+    strap(gate, "b", poly[0].center().x, gate_y, "Metal1")
+    return device
+
+
+def tap(x, pcell, net, side="b"):
+    device = Device(pcell, {"w": "1u", "l": "1u"}, x)
+    pad = device.boxes("Metal1")[0]
+    strap(net, side, pad.center().x, pad.center().y, "Metal1")
+    return device
