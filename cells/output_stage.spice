@@ -24,10 +24,8 @@ xmnd IBO IBO sd VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xrsd sd VSS VSS rppd w=1u l=15.1u
 
 * back-termination
-xrt1 ep OUTP VSS rppd w=10u l=1.5u
-xrt2 en OUTN VSS rppd w=10u l=1.5u
+* 33 ohm, because the followers' own 17 ohm completes each side's 50 ohm
+xrt1 ep OUTP VSS rppd w=10u l=1.03u
+xrt2 en OUTN VSS rppd w=10u l=1.03u
 
-* wiring estimate
-cw1 OUTP VSS 20f
-cw2 OUTN VSS 20f
 .ends output_stage

@@ -3,11 +3,12 @@ import pya
 LAYERS = {
     "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal4.text": (50, 25),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "Metal1.text": (8, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "TopMetal1.text": (126, 25),
+    "TopMetal2.text": (134, 25), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 layout = None
 top = None
@@ -58,6 +59,41 @@ def via(level, x, y):
 def stack(x, y, low, high):
     for level in range(METALS.index(low), METALS.index(high)):
         via(level, x, y)
+
+
+# cut size, space and the enclosure kept all round
+# the wider space of large arrays (V1.b1) is used in both directions
+CUTS = {"Via1": (0.19, 0.29, 0.06), "Via2": (0.19, 0.29, 0.06), "Via3": (0.19, 0.29, 0.06),
+        "Via4": (0.19, 0.29, 0.06), "TopVia1": (0.42, 0.42, 0.42), "TopVia2": (0.9, 1.06, 0.5)}
+
+
+def plate(low, high, x1, y1, x2, y2):
+    """Metal on every level from low to high over one rectangle, joined by as many cuts as fit.
+
+    Returns the number of cuts on each level, for the caller to check against its current.
+    """
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
+    first, last = METALS.index(low), METALS.index(high)
+    for level in range(first, last + 1):
+        box(METALS[level], x1, y1, x2, y2)
+    counts = []
+    for level in range(first, last):
+        name = VIAS[level]
+        size, space, margin = CUTS[name]
+        pitch = size + space
+        columns = int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1
+        rows = int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1
+        if min(x2 - x1, y2 - y1) < size + 2 * margin - 1e-6:
+            raise RuntimeError(f"no room for {name} in {x2 - x1:.2f} by {y2 - y1:.2f} um")
+        left = grid((x1 + x2 - (columns - 1) * pitch - size) / 2)
+        bottom = grid((y1 + y2 - (rows - 1) * pitch - size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                box(name, x, y, x + size, y + size)
+        counts.append(columns * rows)
+    return counts
 
 
 def shapes_of(cell, layer):

@@ -3,11 +3,15 @@ export KLAYOUT_PATH
 
 .PHONY: layout layout-picture
 
-layout: build/gds/core.gds
+layout: build/gds/core.gds build/gds/output_stage.gds
 
 build/gds/core.gds: layout/core.py layout/draw.py
 	klayout -zz -r layout/core.py
 
-# the picture in doc/ is committed; remake it after the layout changes
-layout-picture: build/gds/core.gds
-	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core-layout.png -r layout/picture.py
+build/gds/output_stage.gds: layout/output_stage.py layout/draw.py
+	klayout -zz -r layout/output_stage.py
+
+# the pictures in doc/ are committed; remake them after the layout changes
+layout-picture: build/gds/core.gds build/gds/output_stage.gds
+	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core-layout.png -rd height=360 -r layout/picture.py
+	klayout -zz -rd gds=build/gds/output_stage.gds -rd png=doc/output-stage-layout.png -rd width=800 -r layout/picture.py
