@@ -105,8 +105,10 @@ tie(row_right + 1.0, 0.0)
 
 # back-termination at each end of the row, level with the emitter buses,
 # its inner end on the emitter bus and its outer end up to the pad on TopMetal2
-def termination(x, inward, net):
-    device = Device("rppd", {"w": "10u", "l": "1.03u"}, x, (EP[1] + EN[0]) / 2, rotate=True)
+def termination(inner_edge, inward, net, length):
+    # the rppd frame is l + 1.22 um long
+    x = inner_edge - (length + 1.22) if inward > 0 else inner_edge
+    device = Device("rppd", {"w": "10u", "l": f"{length}u"}, x, (EP[1] + EN[0]) / 2, rotate=True)
     left, right = ends(device)
     inner, outer = (right, left) if inward > 0 else (left, right)
     near = inner.right if inward > 0 else inner.left
@@ -121,11 +123,9 @@ def termination(x, inward, net):
     return pad, near + 1.6 * inward
 
 
-# the rppd frame is l + 1.22 um long
-FRAME = 1.03 + 1.22
-outp, reach = termination(-1.0 - TAP - 3.0 - FRAME, 1, "OUTP")
+outp, reach = termination(-1.0 - TAP - 3.0, 1, "OUTP", 1.03)
 box("Metal4", reach - 0.2, EP[0], row_right - PITCH + 4.275, EP[1])
-outn, reach = termination(row_right + 1.0 + TAP + 3.0, -1, "OUTN")
+outn, reach = termination(row_right + 1.0 + TAP + 3.0, -1, "OUTN", 1.03)
 box("Metal4", PITCH + 2.425, EN[0], reach + 0.2, EN[1])
 left_edge, right_edge = outp[0], outn[0]
 
