@@ -53,7 +53,8 @@ advance(rppd(cursor, 4, 1.3, "ep", "en", rotate=True, sides="tt"), 1.5)
 advance(mos(cursor, "nmos", 150, 0.5, 30, "ep", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 150, 0.5, 30, "en", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 10, 0.5, 2, "IBG", "IBG", "VSS"), 1.0)
-advance(mos(cursor, "nmos", 18.75, 0.5, 3, "er", "IBG", "VSS"), 1.0)
+advance(mos(cursor, "nmos", 18.75, 0.5, 3, "tr", "IBG", "VSS"), 1.0)
+advance(mos(cursor, "nmosHV", 20, 0.5, 4, "er", "XF", "tr"), 1.0)
 advance(tap(cursor, "ptap1", "VSS"), 1.5)
 
 advance(npn(cursor, 4, "GN", "VCASC", "cn", sides="tbt"), 0.0)
@@ -81,9 +82,9 @@ frames = [instance.dbbox() for instance in top.each_inst()]
 row_top = max(frame.top for frame in frames) + 2.0
 row_bottom = min(frame.bottom for frame in frames) - 2.0
 channels = {
-    "t": Channel(row_top, ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "GN", "GP", "vcr", "IBG", "vrb",
+    "t": Channel(row_top, ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "tr", "GN", "GP", "vcr", "IBG", "vrb",
                            "XF", "VSS", "VCC"], PITCH),
-    "b": Channel(row_bottom, ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "VCC",
+    "b": Channel(row_bottom, ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "tr", "VCC",
                               "VSS"], -PITCH),
 }
 above, below = channels["t"], channels["b"]
@@ -94,6 +95,7 @@ riser("X", strap_x("X", "b")[0] - 1.0, (above, below))
 riser("XF", strap_x("XF", "t")[0] + 1.0, (above, below))
 riser("IBG", strap_x("IBG", "t")[0] + 1.0, (above, below))
 riser("vrb", strap_x("vrb", "t")[0] - 1.0, (above, below))
+riser("tr", strap_x("tr", "t")[0] + 1.0, (above, below))
 for x in (3.0, row_right * 0.5, row_right - 3.0):
     riser("VSS", clear_x(x), (above, below))
 for x in (row_right * 0.25, row_right * 0.75):
