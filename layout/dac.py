@@ -59,7 +59,7 @@ def frame_of(devices):
 # the reference (r), the fixed-source copy (f), bit 6 (s), bit 5 (t), bit 4 (u) and bit 3 (v) share one unit,
 # in two rows of the same orientation, the second the first turned about the array's centre
 # so that every group's centroid is the centre; bit 3's mirror and both ends are dummies (d)
-UNIT = {"nx": 8, "length": 891.0, "segments": 15}
+UNIT = {"nx": 8, "length": 1160.0, "segments": 15}
 NETS = {"r": ("IBD", "IBD"), "f": ("cfix", "IBD"), "s": ("DACN", "vb6"), "t": ("DACN", "vb5"),
         "u": ("DACN", "vb4"), "v": ("DACN", "vb3"), "d": ("VSS", "VSS")}
 FIRST_ROW = "rfsrtrsfruvrfsrtrsfr"
@@ -98,7 +98,7 @@ place(mos(x, "nmosHV", 1, 0.45, 1, "vcas", "enb", "VSS", True, mos_y))
 place(mos(x, "nmosHV", 1, 0.45, 1, "cfix", "enb", "VSS", True, mos_y))
 place(npn(x, 8, "vcasd", "vcasd", "VSS", "ttb", mos_y))
 place(tap(x, "ptap1", "VSS", "b", mos_y), 2.0)
-place(rppd(x, 1, 40, "vcasm", "vcasd", True, "bb", 0, mos_y), 2.0)
+place(rppd(x, 1, 48, "vcasm", "vcasd", True, "bb", 0, mos_y), 2.0)
 place(rppd(x, 1, 34.255, "VCC", "vcas", True, "bb", 4, mos_y), 3.0)
 
 # every PMOS in one well with its ties
@@ -151,22 +151,22 @@ for index, order in enumerate((FIRST_ROW, SECOND_ROW)):
     above, below = f"array{index}", f"array{index}_vss"
     y = next_top(last_channel, 8) - NPN_TOP
     x = 0.0
-    placed = [tap(x, "ptap1", "VSS", below, y - ROW_HEIGHT / 2 + 4.0)]
+    placed = [tap(x, "ptap1", "VSS", below, grid(y - ROW_HEIGHT / 2 + 4.0))]
     x = placed[-1].frame.right + 1.0
     for kind in "d" + order + "d":
         collector, base = NETS[kind]
         placed.extend(sink(x, y, UNIT["nx"], UNIT["length"], UNIT["segments"], collector, base, above, below))
         x += UNIT_PITCH
-    placed.append(tap(x + 1.0, "ptap1", "VSS", below, y - ROW_HEIGHT / 2 + 4.0))
+    placed.append(tap(x + 1.0, "ptap1", "VSS", below, grid(y - ROW_HEIGHT / 2 + 4.0)))
     left, bottom, right, top_edge = frame_of(placed)
     channels[above] = Channel(top_edge + GAP, nets_of(above), PITCH)
     channels[below] = Channel(bottom - GAP, nets_of(below), -PITCH)
     last_channel = channels[below]
 
 # low bits and the half step, each one sink with its own rsil
-LOW = [("vb2", 4, 1783.0, 31), ("vb1", 2, 3570.0, 31), ("vb0", 1, 7140.0, 61), ("vbh", 1, 16850.0, 141)]
+LOW = [("vb2", 4, 2320.0, 15), ("vb1", 2, 4640.0, 31), ("vb0", 1, 9280.0, 61), ("vbh", 1, 21200.0, 141)]
 x = 0.0
-low_y = next_top(last_channel, 6) - NPN_TOP
+low_y = grid(next_top(last_channel, 6) - NPN_TOP)
 placed = [tap(x, "ptap1", "VSS", "low_vss", low_y)]
 x = placed[-1].frame.right + 1.0
 for base, nx, length, segments in LOW:
