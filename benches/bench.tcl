@@ -99,3 +99,251 @@ cpadn outn 0 150f
 xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp vcc vddl 0 neebal
 }]
 }
+
+# the receiver's power-up and search around the circuit of circuit; the caller gives the supplies
+proc receiver_transient {common folder supplies reset_release cal_rise} {
+    return [string map [list @COMMON@ $common @FOLDER@ $folder @SUPPLIES@ $supplies \
+        @RESET@ $reset_release @CAL@ $cal_rise \
+        @RESET1@ [expr {$reset_release + 1e-9}] @CAL1@ [expr {$cal_rise + 1e-9}]] {
+@COMMON@
+.include @FOLDER@/cosim.inc
+
+@SUPPLIES@
+
+* clock, reset and start through 100 ohm with 1 ns edges
+vclk clk_source 0 pulse(0 {vddl} 0.5u 1n 1n 499n 1u)
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 @RESET@ 0 @RESET1@ {vddl})
+rrst rst_source rst_n 100
+vcal cal_source 0 pwl(0 0 @CAL@ 0 @CAL1@ {vddl})
+rcal cal_source cal 100
+
+xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpclk done vddl 0 cal_cosim
+}]
+}
+
+# ngspice expression for the voltage from node a to node b
+proc difference {a b} {
+    if {$a eq "0" && $b eq "0"} {
+        return 0
+    }
+    if {$b eq "0"} {
+        return "v($a)"
+    }
+    if {$a eq "0"} {
+        return "-v($b)"
+    }
+    return "v($a) - v($b)"
+}
+
+# stress probes over a whole transient: the highest VCE of every npn13G2, and the highest
+# |VDS|, |VGS| and |VGD| of every thin-oxide MOS of the analog blocks
+proc stress_probes {deck} {
+    set lines [netlist::read $deck]
+    set hbts [netlist::devices $lines npn13G2]
+    if {[llength $hbts] < 20} {
+        fail "only [llength $hbts] npn13G2 instances found in the netlist"
+    }
+
+    # the kit's logic cells run from VDDL by design, so their thin-oxide devices are left out; the
+    # up shifters' input inverter runs from VDDL too, and its devices are reported apart as shifter
+    set cells {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+(sg13g2_\S+)} $line -> cell]} {
+            lappend cells [string tolower $cell]
+        }
+    }
+    # the HBTs are named too, because netlist::devices fails on a device type that it was not asked for
+    set excluded {}
+    foreach instance [netlist::devices $lines [concat npn13G2 [lsort -unique $cells]]] {
+        lappend excluded "[lindex $instance 0]."
+    }
+    set shifters {}
+    foreach instance [netlist::devices $lines {npn13G2 upshift}] {
+        lappend shifters "[lindex $instance 0]."
+    }
+    set hbt_paths [lmap device $hbts {lindex $device 0}]
+    set mos {}
+    foreach device [netlist::devices $lines {npn13G2 sg13_lv_nmos sg13_lv_pmos}] {
+        set path [lindex $device 0]
+        if {$path in $hbt_paths || [Within $path $excluded]} {
+            continue
+        }
+        lappend mos [linsert $device end [expr {[Within $path $shifters] ? "shifter" : "analog"}]]
+    }
+    if {![llength [lsearch -all -index 2 $mos analog]]} {
+        fail "no thin-oxide MOS found in the analog blocks"
+    }
+
+    set nodes {}
+    set lines {}
+    foreach device $hbts {
+        lassign $device path terminals
+        lassign $terminals collector base emitter
+        lappend nodes $collector $emitter
+        lappend lines "let vce = vecmax([difference $collector $emitter])" "echo \"vce $path \$&vce\""
+    }
+    foreach device $mos {
+        lassign $device path terminals group
+        lassign $terminals drain gate source
+        lappend nodes $drain $gate $source
+        lappend lines "let vds = vecmax(abs([difference $drain $source]))" \
+            "let vgs = vecmax(abs([difference $gate $source]))" \
+            "let vgd = vecmax(abs([difference $gate $drain]))" \
+            "echo \"lv $group $path \$&vds \$&vgs \$&vgd\""
+    }
+    set saved {}
+    foreach node [lsort -unique $nodes] {
+        if {$node ne "0"} {
+            lappend saved "v($node)"
+        }
+    }
+    return [dict create hbts [llength $hbts] mos [llength $mos] saved $saved lines $lines]
+}
+
+proc Within {path prefixes} {
+    foreach prefix $prefixes {
+        if {[string first $prefix $path] == 0} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the highest of each stress figure in a log, and the device that has it
+proc stress_figures {log probes} {
+    set vce_paths {}
+    set vce_values {}
+    foreach {-> path value} [regexp -all -inline -line {^vce (\S+) (\S+)$} $log] {
+        lappend vce_paths $path
+        lappend vce_values $value
+    }
+    if {[llength $vce_values] != [dict get $probes hbts]} {
+        fail "VCE was read for [llength $vce_values] of [dict get $probes hbts] HBTs"
+    }
+    set lv [dict create analog {} shifter {}]
+    foreach {-> group path vds vgs vgd} [regexp -all -inline -line {^lv (\S+) (\S+) (\S+) (\S+) (\S+)$} $log] {
+        foreach name {VDS VGS VGD} value [list $vds $vgs $vgd] {
+            dict lappend lv $group [list "$path $name" $value]
+        }
+    }
+    set read [expr {[llength [dict get $lv analog]] + [llength [dict get $lv shifter]]}]
+    if {$read != 3 * [dict get $probes mos]} {
+        fail "thin-oxide voltages were read for [expr {$read / 3}] of [dict get $probes mos] MOS"
+    }
+    lassign [measure::worst $vce_values max] vce_index vce_max
+    set stress [dict create vce_max $vce_max vce_device [lindex $vce_paths $vce_index]]
+    foreach group {analog shifter} key {lv shifter} {
+        set found [dict get $lv $group]
+        if {![llength $found]} {
+            dict set stress ${key}_max ""
+            dict set stress ${key}_device none
+            continue
+        }
+        lassign [measure::worst [lmap item $found {lindex $item 1}] max] index value
+        dict set stress ${key}_max $value
+        dict set stress ${key}_device [lindex $found $index 0]
+    }
+    return $stress
+}
+
+# CODE at a time of a transient plot; DONE must have risen by then
+proc code_at {plot at vddl} {
+    set time [raw::vector $plot time]
+    if {[measure::value_at $time [raw::vector $plot v(done)] $at] < $vddl / 2} {
+        fail "DONE had not risen by [expr {$at * 1e6}] us"
+    }
+    set code 0
+    foreach bit {6 5 4 3 2 1 0} {
+        if {[measure::value_at $time [raw::vector $plot v(code$bit)] $at] > $vddl / 2} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# the receiver held at a code: the AC response into ac.raw, and with the DAC disabled the DC
+# transfer over +-100 uA into dc.raw
+proc held_code {header common folder code} {
+    set sources {}
+    foreach bit {6 5 4 3 2 1 0} {
+        set level [expr {($code >> $bit) & 1 ? "{vddl}" : 0}]
+        lappend sources "vcode$bit code${bit}_source 0 $level" "rcode$bit code${bit}_source code$bit 100"
+    }
+    set small [string map [list @COMMON@ $common @SOURCES@ [join $sources \n] @FOLDER@ $folder] {
+@COMMON@
+
+* supplies and reference
+vcc vcc 0 {vdd}
+vddl vddl 0 {vddl}
+ibias vcc ibias 100u
+
+* logic held at the code, with HALF and EN high and the comparator idle
+@SOURCES@
+vhalf half_source 0 {vddl}
+rhalf half_source half 100
+ven en_source 0 {vddl}
+ren en_source en 100
+vcmpclk cmpclk 0 0
+inull 0 in dc 0
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac dec 10 1e3 1e9
+set filetype=binary
+write @FOLDER@/ac.raw v(outp) v(outn)
+alter ven dc = 0
+dc inull -100u 100u 2u
+write @FOLDER@/dc.raw v(outp) v(outn)
+.endc
+.end
+}]
+    write_file [file join $folder small.sp] "$header$small"
+    simulate [file join $folder small.sp] [file join $folder small.log]
+}
+
+# differential transimpedance magnitudes of ac.raw at the given frequencies
+proc transimpedance {folder frequencies} {
+    set ac [raw::plot [raw::read [file join $folder ac.raw]] AC*]
+    set axis [lmap value [raw::vector $ac frequency] {lindex $value 0}]
+    set response [lmap p [raw::vector $ac v(outp)] n [raw::vector $ac v(outn)] {
+        list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]
+    }]
+    return [lmap frequency $frequencies {measure::magnitude_at $axis $response $frequency}]
+}
+
+# a transient of the receiver with its stress probes, written as transient.sp and transient.raw
+# with the saved vectors; returns the stress figures and the run's seconds
+proc run_transient {header transient folder stop saved} {
+    set deck [file join $folder transient.sp]
+    write_file $deck "$header$transient\n.end\n"
+    set probes [stress_probes $deck]
+    set nodes {}
+    foreach node [dict get $probes saved] {
+        if {$node ni $saved} {
+            lappend nodes $node
+        }
+    }
+
+    # trtol stays at the 1 that ngspice sets once XSPICE devices are present, because with 7
+    # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated
+    append transient "
+.control
+set num_threads=1
+option klu
+save [join [concat $saved $nodes] { }]
+tran 10n $stop 0 10n
+[join [dict get $probes lines] \n]
+set filetype=binary
+write $folder/transient.raw [join $saved { }]
+.endc
+.end
+"
+    write_file $deck "$header$transient"
+    set started [clock milliseconds]
+    set log [simulate $deck [file join $folder transient.log]]
+    set stress [stress_figures $log $probes]
+    dict set stress seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    return $stress
+}

@@ -35,7 +35,10 @@ xrl2 VCC OUTP VSS rppd w=6u l=5.13u
 * a replica of one pair device feeds eight of its base currents back into INP, so R_ref carries no DC
 xqr vcr vrb er VSS npn13G2 Nx=1
 xrr VCC vcr VSS rppd w=1u l=10.8u
-xmtr er IBG VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=3 ad=2.5p as=3.4p pd=16u ps=22u
+* the thin-oxide tail sits under a thick-oxide cascode whose gate is on INP, which the input stages
+* hold from VCC alone, so its drain stays under 0.8 V while IBIAS is absent and er rises to 1.8 V
+xmcr er INP tr VSS sg13_hv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
+xmtr tr IBG VSS VSS sg13_lv_nmos w=18.75u l=0.5u ng=3 ad=2.5p as=3.4p pd=16u ps=22u
 xmpd vrb vrb VCC VCC sg13_hv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xmpr INP vrb VCC VCC sg13_hv_pmos w=8u l=2u ng=8 ad=1.8p as=2.2p pd=12u ps=14u
 .ends gain_stage

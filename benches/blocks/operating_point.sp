@@ -87,5 +87,47 @@ foreach net 0 -64e-6 64e-6
     echo "bc_dac_fixed_v = $&fixedbc"
   end
 end
+
+* thin-oxide devices of the gain stage with IBIAS present and absent
+* xmt1, xmt2, xmtd and xmtr have source and bulk on VSS and their gates on IBG
+save ibg xcore.xgain.ep xcore.xgain.en xcore.xgain.tr
+setplot const
+set states = ( ibias no_ibias )
+let state = 0
+let vdsmax = 0
+let vgsmax = 0
+let vgdmax = 0
+foreach reference 100e-6 0
+  let state = state + 1
+  let vdsmax = 0
+  let vgsmax = 0
+  let vgdmax = 0
+  alter ibias dc = $reference
+  foreach net 0 -64e-6 64e-6
+    alter ipa dc = 200e-6 + $net / 2
+    alter ipb dc = 200e-6 - $net / 2
+    op
+    let drain = vector(4)
+    let drain[0] = v(xcore.xgain.ep)
+    let drain[1] = v(xcore.xgain.en)
+    let drain[2] = v(ibg)
+    let drain[3] = v(xcore.xgain.tr)
+    let vds = vecmax(abs(drain))
+    let vgs = abs(v(ibg))
+    let vgd = vecmax(abs(v(ibg) - drain))
+    if vds > vdsmax
+      let vdsmax = vds
+    end
+    if vgs > vgsmax
+      let vgsmax = vgs
+    end
+    if vgd > vgdmax
+      let vgdmax = vgd
+    end
+  end
+  echo "lv_vds_v_$states[$&state] = $&vdsmax"
+  echo "lv_vgs_v_$states[$&state] = $&vgsmax"
+  echo "lv_vgd_v_$states[$&state] = $&vgdmax"
+end
 .endc
 .end
