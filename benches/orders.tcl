@@ -7,12 +7,21 @@ source [file join $root benches bench.tcl]
 
 require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_ORDER SIGNOFF_VDDL} {ngspice}
 set folder $env(SIGNOFF_DIR)
-set order $env(SIGNOFF_ORDER)
+
+# the case is a number, because signoff also passes it to ngspice as a parameter
+set cases {1 ibias_first 2 vddl_first 3 slow_ramp 4 dip 5 dropout}
+set number $env(SIGNOFF_ORDER)
+if {[string is double -strict $number]} {
+    set number [expr {int($number)}]
+}
+if {![dict exists $cases $number]} {
+    fail "order $env(SIGNOFF_ORDER) is none of [join [dict keys $cases] {, }]"
+}
+set order [dict get $cases $number]
 set vddl $env(SIGNOFF_VDDL)
 set imbalance 60e-6
 
 # supplies of each case; start is the time at which every supply stands
-set dip_start 11.0e-6
 switch -- $order {
     ibias_first {
         set start 0
@@ -60,9 +69,6 @@ vcc vcc 0 pwl(0 0 0.1u 0 0.6u {vdd} 11.0u {vdd} 11.1u 0 11.6u 0 12.1u {vdd})
 vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})
 ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
 }
-    }
-    default {
-        fail "unknown order $order (ibias_first, vddl_first, slow_ramp, dip or dropout)"
     }
 }
 set with_dip [info exists back]

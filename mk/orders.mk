@@ -2,7 +2,8 @@
 
 # supply orders and dips at +60 uA, VCC rejection and the load's common-mode limit, outside CI
 # ORDERS_FLAGS=--schematic runs them on the core's schematic in place of its extraction
-ORDERS := ibias_first,vddl_first,slow_ramp,dip,dropout
+# 1 IBIAS first, 2 VDDL first, 3 VCC over 100 us, 4 VCC dip to 2.0 V, 5 VCC to 0 V and back
+ORDERS := 1,2,3,4,5
 ORDERS_CORNERS ?= tt
 ORDERS_JOBS ?= 2
 ORDERS_FLAGS ?=
