@@ -194,15 +194,35 @@ The comparator's clock is the inverted CLK, passed by the kit's latch-based cloc
 
 ## Application information
 
-### Supplies
+### Supply sequencing and supply rejection
 
-VCC must not come up later than VDDL or IBIAS. The receiver has been simulated with these orders:
+Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders` with the core on its schematic at +60 uA of imbalance, from commit COMMIT-PLACEHOLDER. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic.
 
-- VCC, then VDDL, then IBIAS (the calibration testbench)
-- VCC together with IBIAS, then VDDL (the start-up testbench)
-- all three together (the power testbench)
+| Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
+|---|---|---|---|---|
+| IBIAS, then VCC, then VDDL | tt | 123 | 1.214 | 0.462 |
+| IBIAS, then VCC, then VDDL | ff_hot | 123 | 1.240 | 0.444 |
+| VDDL, then VCC, then IBIAS | tt | 123 | 1.214 | 0.630 |
+| VDDL, then VCC, then IBIAS | ff_hot | 123 | 1.323 | 0.647 |
+| VCC ramped over 100 us, then VDDL, then IBIAS | tt | 123 | 1.241 | 0.753 |
+| VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 123 | 1.352 | 0.666 |
 
-No order with VDDL or IBIAS ahead of VCC has been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low. Both cascode lines are fed from VCC alone, so they stand before IBIAS starts. The vce row covers the windows of the calibration testbench in which VDDL or IBIAS is still missing.
+After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip in the time given below, counted from the moment VCC was back at its full value. VCC coming back from 0 V in 0.5 us raises the VCE of the gain stage's replica to 1.443 V at tt, the highest of these runs.
+
+| Dip of VCC | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
+|---|---|---|---|---|---|
+| to 2.0 V | tt | yes | 0.090 | 1.214 | 0.659 |
+| to 2.0 V | ff_hot | yes | 0.082 | 1.347 | 0.662 |
+| to 0 V, back in 0.5 us | tt | yes | 0.099 | 1.443 | 0.659 |
+| to 0 V, back in 0.5 us | ff_hot | yes | 0.086 | 1.347 | 0.662 |
+
+Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, schematic core, five corners). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
+
+| Frequency | VCC to output, tt (dB) | Input-referred, tt (nA/mV) | Input-referred, worst corner (nA/mV) |
+|---|---|---|---|
+| 1 kHz | -63.3 | 0.13 | 0.16 (ff_hot) |
+| 10 MHz | -19.4 | 20.6 | 25.5 (ss_hot) |
+| 100 MHz | -18.2 | 23.5 | 28.7 (ss_hot) |
 
 ### Reset and calibration
 
@@ -216,7 +236,9 @@ The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF se
 
 ### Load
 
-The outputs are meant for a 100 ohm differential load. Only a floating 100 ohm resistor between OUTP and OUTN, with 150 fF from each output pad to VSS, has been simulated. A load that draws common-mode current from the outputs has not been simulated. The comparator stays connected to OUTP and OUTN and loads them during imaging, with its clock stopped.
+The outputs are meant for a floating 100 ohm differential load, with 150 fF from each output pad to VSS in the testbenches. The comparator stays connected to OUTP and OUTN and loads them during imaging, with its clock stopped.
+
+A common-mode current drawn from the outputs flows through the followers and the shared collector resistor R_CC, which lowers the followers' collectors. The load testbench of `make orders` (schematic core, five corners) draws it from the centre of the load and finds where the base-collector junction of a follower reaches 0.3 V of forward bias. During the search, with up to 64 uA of net input, the gain stage is steered and that junction is already forward biased by 0.21 to 0.28 V with no common-mode load, so the load may draw at most 0.7 mA of common-mode current (ss_cold, +64 uA). After calibration, at balance, the limit is 12.1 mA (ss_cold). A load whose centre is tied to VSS through 50 ohm draws 10.0 to 14.5 mA and must not be used. Over the whole sweep, to 30 mA, the collector-emitter voltages of the followers and their sinks stay under 1.38 V.
 
 ### IBIAS
 
