@@ -6,6 +6,7 @@ set bench orders
 source [file join $root benches bench.tcl]
 
 require {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_ORDER SIGNOFF_VDDL} {ngspice}
+logic_image $root
 set folder $env(SIGNOFF_DIR)
 
 # the case is a number, because signoff also passes it to ngspice as a parameter
