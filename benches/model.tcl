@@ -107,10 +107,10 @@ set input_offset [expr {-[figure $offset offset_ua] * 1e-6}]
 set comparator [run_block comparator benches/blocks/comparator_offset.sp]
 set comparator_offset [expr {[figure $comparator offset_mv] * 1e-3}]
 
-# dac: all bits low, then each bit alone, then the half step, at the input's own level
+# dac: all bits low, then each bit alone, then the half step, through R_inj from the input's own level
 set states {}
 foreach bit {6 5 4 3 2 1 0} {
-    lappend states "alter vb$bit dc = \$supply" "op" "let current = i(vout) * 1e6" \
+    lappend states "alter vb$bit dc = \$supply" "op" "let current = i(vsense) * 1e6" \
         "echo \"bit${bit}_ua = \$&current\"" "alter vb$bit dc = 0"
 }
 set dac [run_deck dac [string map [list @LEVEL@ $input_level @STATES@ [join $states \n]] {
@@ -118,7 +118,9 @@ vcc vcc 0 {vdd}
 ibias vcc ibias 100u
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
-vout dacn 0 @LEVEL@
+vsense dacn injection 0
+xrinj input injection 0 rppd w=1u l=17.0u
+vinput input 0 @LEVEL@
 ven en 0 {vdd}
 vb6 b6 0 0
 vb5 b5 0 0
@@ -131,16 +133,16 @@ vhalf half 0 0
 
 .control
 set num_threads=1
-save i(vout) v(vcc)
+save i(vsense) v(vcc)
 op
 let level = v(vcc)
 set supply = "$&level"
-let current = i(vout) * 1e6
+let current = i(vsense) * 1e6
 echo "zero_ua = $&current"
 @STATES@
 alter vhalf dc = $supply
 op
-let current = i(vout) * 1e6
+let current = i(vsense) * 1e6
 echo "half_ua = $&current"
 .endc
 }]]

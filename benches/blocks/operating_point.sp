@@ -78,14 +78,16 @@ foreach net 0 -64e-6 64e-6
   echo "vce_cascode_v_$names[$&k] = $&vcecascode"
   echo "bc_gain_pair_v_$names[$&k] = $&pair"
   echo "output_mv_$names[$&k] = $&output"
-
-  * dac fixed-source copy, unit 0, which the net input does not move
-  if k = 1
-    let fixedvce = v(xdac.cfix) - v(xdac.efix0)
-    let fixedbc = v(ibd) - v(xdac.cfix)
-    echo "vce_dac_fixed_v = $&fixedvce"
-    echo "bc_dac_fixed_v = $&fixedbc"
-  end
 end
+
+* dac fixed-source copy, unit 0, and its cascode, which the net input does not move
+save ibd xdac.cfix xdac.dfix xdac.efix0
+op
+let fixedvce = v(xdac.cfix) - v(xdac.efix0)
+let fixedbc = v(ibd) - v(xdac.cfix)
+let cascodevds = v(xdac.dfix) - v(xdac.cfix)
+echo "vce_dac_fixed_v = $&fixedvce"
+echo "bc_dac_fixed_v = $&fixedbc"
+echo "vds_dac_cascode_v = $&cascodevds"
 .endc
 .end
