@@ -77,7 +77,8 @@ xmpo DACN dfix spo VCC sg13_hv_pmos w=96u l=2u ng=12 ad=16.2p as=21p pd=114u ps=
 * bit 6, 8 instances
 xmi6 b6n B6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp6 b6n B6 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xms6 IBD B6 vb6 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* each switch is as wide as its bit's share of the base current, so its drop stays under 0.1 mV
+xms6 IBD B6 vb6 VSS sg13_hv_nmos w=32u l=0.45u ng=4 ad=5.4p as=7p pd=38u ps=44u
 xmz6 vb6 b6n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xq6_0 DACN vb6 e6_0 VSS npn13G2 Nx=8
 xr6_0 e6_0 VSS VSS rsil w=0.5u l=1160u
@@ -99,7 +100,7 @@ xr6_7 e6_7 VSS VSS rsil w=0.5u l=1160u
 * bit 5, 4 instances
 xmi5 b5n B5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp5 b5n B5 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xms5 IBD B5 vb5 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xms5 IBD B5 vb5 VSS sg13_hv_nmos w=16u l=0.45u ng=2 ad=2.7p as=5.4p pd=17u ps=34u
 xmz5 vb5 b5n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xq5_0 DACN vb5 e5_0 VSS npn13G2 Nx=8
 xr5_0 e5_0 VSS VSS rsil w=0.5u l=1160u
@@ -113,7 +114,7 @@ xr5_3 e5_3 VSS VSS rsil w=0.5u l=1160u
 * bit 4, 2 instances
 xmi4 b4n B4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp4 b4n B4 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xms4 IBD B4 vb4 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xms4 IBD B4 vb4 VSS sg13_hv_nmos w=8u l=0.45u ad=2.7p as=2.7p pd=17u ps=17u
 xmz4 vb4 b4n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xq4_0 DACN vb4 e4_0 VSS npn13G2 Nx=8
 xr4_0 e4_0 VSS VSS rsil w=0.5u l=1160u
@@ -123,7 +124,7 @@ xr4_1 e4_1 VSS VSS rsil w=0.5u l=1160u
 * bit 3, 1 instance
 xmi3 b3n B3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 xmp3 b3n B3 VCC VCC sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-xms3 IBD B3 vb3 VSS sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+xms3 IBD B3 vb3 VSS sg13_hv_nmos w=4u l=0.45u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 xmz3 vb3 b3n VSS VSS sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 xq3_0 DACN vb3 e3_0 VSS npn13G2 Nx=8
 xr3_0 e3_0 VSS VSS rsil w=0.5u l=1160u

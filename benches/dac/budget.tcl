@@ -1,0 +1,56 @@
+# range and gain budget from the mismatch samples of offset_input and dac_range in build/mismatch
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set folder [file join $root build mismatch]
+
+proc samples {bench} {
+    global folder
+    set logs [glob -nocomplain [file join $folder $bench spec $bench tt_sample_*/run.log]]
+    if {[llength $logs] == 0} {
+        puts stderr "budget: no samples of $bench under $folder"
+        exit 1
+    }
+    set figures [dict create]
+    foreach log $logs {
+        set channel [open $log r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^(\w+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+                dict lappend figures $name $value
+            }
+        }
+        close $channel
+    }
+    return $figures
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc sigma {values} {
+    set average [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $average) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+set offset [samples offset_input]
+set dac [samples dac_range]
+foreach {label figures name} {offset $offset offset_ua code0 $dac code0_half_ua code127 $dac code127_half_ua
+                              gain $dac gain_error_pct step $dac step_ua} {
+    set values [dict get [subst $figures] $name]
+    set ${label}_mean [mean $values]
+    set ${label}_sigma [sigma $values]
+    puts [format "%-16s %2d samples  mean %8.4f  sigma %.4f" $name [llength $values] [set ${label}_mean] [set ${label}_sigma]]
+}
+
+# the search ends near CODE = 124 - offset at +60 uA and near CODE = 4 - offset at -60 uA
+set plus_margin [expr {-$code127_mean - 60 + $offset_mean}]
+set minus_margin [expr {$code0_mean - 60 - $offset_mean}]
+set plus_spread [expr {3 * hypot($offset_sigma, $code127_sigma)}]
+set minus_spread [expr {3 * hypot($offset_sigma, $code0_sigma)}]
+puts [format "range +60 uA: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" $plus_margin $plus_spread [expr {$plus_margin - $plus_spread}]]
+puts [format "range -60 uA: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" $minus_margin $minus_spread [expr {$minus_margin - $minus_spread}]]
+puts [format "gain error: mean %.2f%%, 3 sigma %.2f%%, from %.2f%% to %.2f%% against 3%%" $gain_mean [expr {3 * $gain_sigma}] \
+    [expr {$gain_mean - 3 * $gain_sigma}] [expr {$gain_mean + 3 * $gain_sigma}]]

@@ -1,23 +1,23 @@
 # DAC degeneration area
 
-The first cut carried 100 mV of rsil degeneration on 1 uA units, eight instances for each of bits 3 to 6, four for bit 2 and two for bit 1. rsil is 7 ohm a square, so a 1 uA unit took 7.1 mm at 0.5 um, and the DAC added up to about 188 mm of rsil, more than the whole core's area.
+The reference, the fixed-source copy and bits 6 to 3 are built from one unit, an npn13G2 with Nx=8 over rsil 0.5 um wide and 1160 um long, which carries 8 uA with 125 mV across its resistor. These 39 units form the interleaved common-centroid array, with dummies at its edges. Bits 2 to 0 and the half step keep one device each at the unit's current density and emitter voltage, because they reach the range ends only as a few tenths of a microamp.
 
-Every sink shares the reference's base line, so every sink must carry the reference's current density and its 100 mV of degeneration. Only the number of instances a bit is free, and the rsil length of an instance is inversely proportional to its current. The bits were therefore given instances by their share of the error. Bits 3 to 0 reach the range ends only as a few tenths of a microamp and the search's last steps (codes 3 to 4, 71 to 72 and 123 to 124) only through their own errors, so each is one instance as large as its weight allows. The reference, which sets every sink, went the other way, to sixteen instances.
+Every sink shares the reference's base line, so every device carries the same current density and the same emitter voltage. The rsil length of a device is then inversely proportional to its current, and the rsil of a part grows with the square of its number of devices. A higher emitter voltage cuts each unit's spread (the kit's 10% area spread gives about 1.9% at 100 mV and 1.6% at 125 mV) for less rsil than more units would take. With 100 mV on the same units, `dac_range` at tt with 30 samples gave a gain error of -0.66% mean and 0.76% sigma, which only just met 3% at 3 sigma, so the emitter voltage went to 125 mV and the sinks' base line rose by 25 mV.
 
-| Part | Instances | Current each | rsil each | rsil |
+| Part | Devices | Current each | rsil each | rsil |
 |---|---|---|---|---|
-| reference | 16 | 4 uA | 1783 um | 28.5 mm |
-| fixed-source copy | 8 | 8 uA | 891 um | 7.1 mm |
-| bit 6 | 8 | 8 uA | 891 um | 7.1 mm |
-| bit 5 | 4 | 8 uA | 891 um | 3.6 mm |
-| bit 4 | 2 | 8 uA | 891 um | 1.8 mm |
-| bit 3 | 1 | 8 uA | 891 um | 0.9 mm |
-| bit 2 | 1 | 4 uA | 1783 um | 1.8 mm |
-| bit 1 | 1 | 2 uA | 3570 um | 3.6 mm |
-| bit 0 | 1 | 1 uA | 7140 um | 7.1 mm |
-| half step | 1 | 0.5 uA | 16850 um | 16.9 mm |
-| total | 43 | | | 78.4 mm |
+| reference | 16 units | 8 uA | 1160 um | 18.6 mm |
+| fixed-source copy | 8 units | 8 uA | 1160 um | 9.3 mm |
+| bit 6 | 8 units | 8 uA | 1160 um | 9.3 mm |
+| bit 5 | 4 units | 8 uA | 1160 um | 4.6 mm |
+| bit 4 | 2 units | 8 uA | 1160 um | 2.3 mm |
+| bit 3 | 1 unit | 8 uA | 1160 um | 1.2 mm |
+| bit 2 | 1, Nx=4 | 4 uA | 2320 um | 2.3 mm |
+| bit 1 | 1, Nx=2 | 2 uA | 4640 um | 4.6 mm |
+| bit 0 | 1, Nx=1 | 1 uA | 9280 um | 9.3 mm |
+| half step | 1, Nx=1 | 0.5 uA | 21200 um | 21.2 mm |
+| total | 43 | | | 82.7 mm |
 
-At 0.5 um wide on an assumed 1 um pitch the rsil takes about 78,000 um2, and the 44 HBTs and about 40 small MOS devices add an estimated 2,500 um2, so the DAC needs about 81,000 um2 against 190,000 um2 before. This is an estimate from device sizes, not from a drawn layout, and it is still larger than the core.
+The reference carries IBD, twice bit 6's current, so its sixteen units add no current to the sinks and spread a quarter as much as one unit. At 0.5 um wide on an assumed 1 um pitch the rsil takes about 83,000 um2, and the 44 HBTs and about 40 small MOS devices add an estimated 2,500 um2. This is an estimate from device sizes, not from a drawn layout. The half step and bit 0 hold 37% of the rsil for 1.5 uA of current, and lowering their degeneration needs a second base line, which the DAC does not have.
 
-The 30-sample run at tt (`make mismatch`, schematic) gave 0.89 uA sigma at code 0 and 1.18 uA at code 127 with the half step, against 0.90 and 1.17 uA for the first cut, and the step at code 71 to 72 went from about 0.08 uA sigma (estimated from the first cut's instance counts) to 0.20 uA. The half step and bit 0 now hold 31% of the rsil for 1.5 uA of current. Lowering their degeneration needs a second base line, which the DAC does not have yet.
+The last `make mismatch` (tt, 30 samples, DAC on its schematic) gave 0.50 uA sigma at code 0 and 0.72 uA at code 127 with the half step, against 0.79 and 1.01 uA for the sizing before, and the step at code 71 to 72 spreads 0.17 uA.

@@ -2,14 +2,16 @@
 
 The search reaches the ends of its range at +60 and -60 uA of imbalance. At +60 uA it needs about CODE 124, and the DAC gives at most CODE 127 with the half step, so the receiver's own input-referred offset and the DAC's error at its ends must together stay inside that margin at 3 sigma. The receiver's offset is the input current that nulls the output with the DAC disabled (`offset_input`, positive into IN). The search then ends near CODE = 124 - offset at +60 uA and near CODE = 4 - offset at -60 uA.
 
+The DAC's gain is a designed value. IBD is 21/16 of IBIAS, 131.25 uA, from a cascoded mirror whose two sides work at the same drain voltage, and it feeds a reference of sixteen units at the sinks' own current density. One step is therefore 21/16 of 100 uA over 128 units, 1.0254 uA, and the full scale at CODE 127 with the half step is 65.1 uA. The gain error is the mean step over codes 0 to 127 against that value, and it must stay within 3% at 3 sigma.
+
 ## Benches
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | `benches/blocks/offset_input.sp` | bias, core, output stage, comparator and 100 ohm load, the DAC with EN low, the photodiodes balanced | `offset_ua`, and its split into `input_stage_ua` (X against XR at zero input), `reference_ua` (XR against XF) and `gain_stage_ua` (the rest) |
-| `benches/blocks/dac_range.sp` | bias and DAC, DACN held at 0.85 V | current at codes 0, 4, 64, 72, 124 and 127, with and without the half step, the steps at codes 4, 72 and 124, and `gain_error_pct` |
+| `benches/blocks/dac_range.sp` | bias and DAC, DACN through R_inj into eight diode-connected npn13G2 that hold the input's own VBE | current at codes 0, 4, 64, 72, 124 and 127, with and without the half step, the steps at codes 4, 72 and 124, `step_ua`, `gain_error_pct` about the design step, `margin_plus60_ua` and `margin_minus60_ua`, and DACN at both ends |
 
-`make mismatch` runs both at tt with 30 fixed-seed samples into `build/mismatch/`. The samples are repeatable, because signoff seeds sample N with seed N, and two runs of the target gave the same figures to the last digit.
+`make mismatch` runs both at tt with 30 fixed-seed samples into `build/mismatch/`, and `benches/dac/budget.tcl` then combines them into the margins below. The samples are repeatable, because signoff seeds sample N with seed N. The kit draws the devices in netlist order and the bias block comes first, so a change in the number of mismatched devices in the bias block gives the core other draws under the same seeds.
 
 ## Contributors to the offset
 
@@ -31,41 +33,45 @@ The 30-sample run of the first cut gave 1.54 uA sigma. Its systematic part is sm
 
 ## DAC error at the ends
 
-At code 0 the DAC's output is the fixed source alone, and at code 127 it is the sinks less the fixed source, so the reference's error cancels partly at code 127 and not at all at code 0. The table gives the first cut's terms from probe runs of `dac_range` at tt, in the same way as above.
+At code 0 the DAC's output is the fixed source alone, and at code 127 it is the sinks less the fixed source, so the reference's error cancels partly at code 127 and not at all at code 0. Each term below comes from a 30-sample run of `dac_range` at tt on the schematic in which only the named devices carry mismatch.
 
-| Contributor | Code 0 | Code 127 |
-|---|---|---|
-| bias block's NMOS mirror that sets IBD (xmn0, xmn1) | 0.49 uA | 0.48 uA |
-| DAC reference, eight instances | 0.47 uA | 0.46 uA |
-| fixed-source copy, eight instances | 0.47 uA | 0.47 uA |
-| bit 6, eight instances | | 0.47 uA |
-| bit 5 | | 0.23 uA |
-| bias block's PMOS mirror (xmp0, xmp3) | 0.17 uA | 0.16 uA |
-| fixed-source PMOS mirror | 0.10 uA | 0.10 uA |
+| Contributor | Code 0 | Code 127 | Gain |
+|---|---|---|---|
+| fixed-source copy, eight units | 0.36 uA | 0.36 uA | |
+| bit 6, eight units | | 0.36 uA | 0.27% |
+| bit 5, four units | | 0.27 uA | 0.20% |
+| bits 4 to 0 and the half step | 0.01 uA | 0.22 uA | 0.17% |
+| DAC reference, sixteen units | 0.23 uA | 0.23 uA | 0.35% |
+| fixed-source PMOS mirror (xmpd, xmpo) | 0.15 uA | 0.15 uA | |
+| IBD's PMOS mirror (xmp4, xmp3 and their resistors) | 0.10 uA | 0.10 uA | 0.15% |
+| IBD's NMOS mirror (xmn0, xmn2 and their resistors) | 0.08 uA | 0.08 uA | 0.12% |
+
+Every unit of the array spreads about 1.6% on its own (the kit's 10% area spread over 125 mV of degeneration), so the sinks and the fixed copy are now the largest terms.
+
+The steps fall below the design value by the base current of every unit, which the reference's diode gives up from IBD. At the five corners (bias and DAC, schematic, no mismatch) the mean step is 1.0197 uA at tt, 1.0158 uA at ss_cold, 1.0123 uA at ss_hot, 1.0239 uA at ff_cold and 1.0233 uA at ff_hot, so the gain error without mismatch is -0.15% to -1.28%.
 
 ## Results
 
-Every figure is from the schematic at tt with 30 fixed-seed samples. The margin is the DAC's mean end of range less 60 uA, corrected by the mean offset.
+Every figure is at tt with 30 fixed-seed samples. The margin is the DAC's mean end of range less 60 uA, corrected by the mean offset. The gain error of the first four rows is about 1 uA a step, and that of the last row about the design step.
 
-| Run | Offset sigma | Code 0 sigma | Code 127 sigma | +60 uA margin, 3 sigma | -60 uA margin, 3 sigma | Gain error, mean and mean plus 3 sigma |
+| Run | Offset sigma | Code 0 sigma | Code 127 sigma | +60 uA margin, 3 sigma | -60 uA margin, 3 sigma | Gain error, mean and 3 sigma span |
 |---|---|---|---|---|---|---|
-| first cut | 1.54 uA | 0.90 uA | 1.17 uA | 3.99, 5.81 uA | 4.62, 5.35 uA | 1.26%, 5.35% |
-| `make mismatch` on the cells | 1.24 uA | 0.89 uA | 1.18 uA | 3.97, 5.14 uA | 4.64, 4.59 uA | 1.27%, 5.44% |
-| a copy with the changes outside the gain stage and DAC | 0.93 uA | 0.79 uA | 1.01 uA | 4.22, 4.12 uA | 4.11, 3.66 uA | 1.04%, 4.43% |
-| `make mismatch` on the cells with those changes, core drawn and extracted | 0.92 uA | 0.79 uA | 1.01 uA | 3.97, 4.09 uA | 4.35, 3.63 uA | 1.04%, 4.40% |
+| first cut | 1.54 uA | 0.90 uA | 1.17 uA | 3.99, 5.81 uA | 4.62, 5.35 uA | 1.26%, up to 5.35% |
+| `make mismatch` on the cells | 1.24 uA | 0.89 uA | 1.18 uA | 3.97, 5.14 uA | 4.64, 4.59 uA | 1.27%, up to 5.44% |
+| a copy with the changes outside the gain stage and DAC | 0.93 uA | 0.79 uA | 1.01 uA | 4.22, 4.12 uA | 4.11, 3.66 uA | 1.04%, up to 4.43% |
+| `make mismatch` on the cells with those changes, core drawn and extracted | 0.92 uA | 0.79 uA | 1.01 uA | 3.97, 4.09 uA | 4.35, 3.63 uA | 1.04%, up to 4.40% |
+| `make mismatch` on the designed gain and one unit, DACN through R_inj, core extracted | 1.03 uA | 0.50 uA | 0.72 uA | 4.78, 3.77 uA | 4.67, 3.43 uA | -0.59%, -2.47% to +1.30% |
 
-The second row is the first `make mismatch` on the cells, with the gain stage and DAC changed and the rest as in the first cut. The range was not met at +60 uA (1.2 uA short at 3 sigma), and the DAC's gain error reached 5.4% at 3 sigma against 3%. The third row is a copy that also held Q1 as eight instances, R_F and R_B at four times their area, four-instance output followers and larger bias mirrors (xmn0 and xmn1 at 40 um by 4 um). Those changes were then taken into the cells, and the core was drawn. On the extracted core the range is met at -60 uA with 0.72 uA to spare and missed at +60 uA by 0.12 uA, and the gain error reaches 4.4% at 3 sigma. The records of the three attempts are under `runs/dac-range-offset/`.
+The last row is the design in the cells, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). The range is met with 1.01 uA to spare at +60 uA and 1.24 uA at -60 uA, and the gain error is met. The core is the one of the fourth row. Its offset spreads 1.03 uA here because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. The records of the four attempts are under `runs/dac-range-offset/`.
 
-The gain error has a systematic part. IBD is 65.3 uA at tt rather than 64 uA, because the bias block's xmp3 and xmp0 work at different drain voltages, and every DAC current scales with it. The same 2% helps the range, so closing the gain error without losing range margin needs the spreads cut as well.
-
-The steps that end the search were measured in the same run on the cells.
+The steps that end the search, from the last row's run:
 
 | Step | Mean | Sigma |
 |---|---|---|
-| code 3 to 4 | 1.04 uA | 0.11 uA |
-| code 71 to 72 | 1.05 uA | 0.20 uA |
-| code 123 to 124 | 1.03 uA | 0.11 uA |
+| code 3 to 4 | 1.01 uA | 0.09 uA |
+| code 71 to 72 | 1.04 uA | 0.17 uA |
+| code 123 to 124 | 1.00 uA | 0.09 uA |
 
 ## Open
 
-The range at +60 uA (0.12 uA short at 3 sigma) and the DAC's gain error (4.4% at 3 sigma against 3%) are not met, and both stand in `signoff/pending`. The next step is more separate instances for the DAC's fixed copy and bit 6 (about 21 mm of rsil each for sixteen instances), or a correction of IBD's level. The corners were not run under mismatch.
+Mismatch was run at tt only. At ss_hot the nominal step is 1.012 uA, which leaves 3.96 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma.
