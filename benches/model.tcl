@@ -108,12 +108,16 @@ set comparator [run_block comparator benches/blocks/comparator_offset.sp]
 set comparator_offset [expr {[figure $comparator offset_mv] * 1e-3}]
 
 # dac: all bits low, then each bit alone, then the half step, through R_inj from the input's own level
+# the figures are echoed after the last op, because ngspice's convergence notes on stderr can split
+# a line of the buffered stdout in the shared log
 set states {}
+set echoes {}
 foreach bit {6 5 4 3 2 1 0} {
     lappend states "alter vb$bit dc = \$supply" "op" "let current = i(vsense) * 1e6" \
-        "echo \"bit${bit}_ua = \$&current\"" "alter vb$bit dc = 0"
+        "set bit$bit = \"\$&current\"" "alter vb$bit dc = 0"
+    lappend echoes "echo \"bit${bit}_ua = \$bit$bit\""
 }
-set dac [run_deck dac [string map [list @LEVEL@ $input_level @STATES@ [join $states \n]] {
+set dac [run_deck dac [string map [list @LEVEL@ $input_level @STATES@ [join $states \n] @ECHOES@ [join $echoes \n]] {
 vcc vcc 0 {vdd}
 ibias vcc ibias 100u
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
@@ -138,12 +142,15 @@ op
 let level = v(vcc)
 set supply = "$&level"
 let current = i(vsense) * 1e6
-echo "zero_ua = $&current"
+set zero = "$&current"
 @STATES@
 alter vhalf dc = $supply
 op
 let current = i(vsense) * 1e6
-echo "half_ua = $&current"
+set half = "$&current"
+echo "zero_ua = $zero"
+@ECHOES@
+echo "half_ua = $half"
 .endc
 }]]
 set zero [expr {[figure $dac zero_ua] * 1e-6}]

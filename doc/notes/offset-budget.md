@@ -33,7 +33,7 @@ The 30-sample run of the first cut gave 1.54 uA sigma. Its systematic part is sm
 
 ## DAC error at the ends
 
-At code 0 the DAC's output is the fixed source alone, and at code 127 it is the sinks less the fixed source, so the reference's error cancels partly at code 127 and not at all at code 0. Each term below comes from a 30-sample run of `dac_range` at tt on the schematic in which only the named devices carry mismatch.
+At code 0 the DAC's output is the fixed source alone, and at code 127 it is the sinks less the fixed source, so the reference's error cancels partly at code 127 and not at all at code 0. Each term below comes from a 30-sample run of `dac_range` at tt on the schematic in which only the named devices carry mismatch. These runs were made before the bit switches were widened, which moved the total spreads by under 0.001 uA.
 
 | Contributor | Code 0 | Code 127 | Gain |
 |---|---|---|---|
@@ -48,7 +48,7 @@ At code 0 the DAC's output is the fixed source alone, and at code 127 it is the 
 
 Every unit of the array spreads about 1.6% on its own (the kit's 10% area spread over 125 mV of degeneration), so the sinks and the fixed copy are now the largest terms.
 
-The steps fall below the design value by the base current of every unit, which the reference's diode gives up from IBD. At the five corners (bias and DAC, schematic, no mismatch) the mean step is 1.0197 uA at tt, 1.0158 uA at ss_cold, 1.0123 uA at ss_hot, 1.0239 uA at ff_cold and 1.0233 uA at ff_hot, so the gain error without mismatch is -0.15% to -1.28%.
+The steps fall below the design value by the base current of every unit, which the reference's diode gives up from IBD. At the five corners (bias and DAC, schematic, no mismatch) the mean step is 1.0203 uA at tt, 1.0166 uA at ss_cold, 1.0139 uA at ss_hot, 1.0241 uA at ff_cold and 1.0237 uA at ff_hot, so the gain error without mismatch is -0.12% to -1.12%.
 
 ## Results
 
@@ -60,9 +60,9 @@ Every figure is at tt with 30 fixed-seed samples. The margin is the DAC's mean e
 | `make mismatch` on the cells | 1.24 uA | 0.89 uA | 1.18 uA | 3.97, 5.14 uA | 4.64, 4.59 uA | 1.27%, up to 5.44% |
 | a copy with the changes outside the gain stage and DAC | 0.93 uA | 0.79 uA | 1.01 uA | 4.22, 4.12 uA | 4.11, 3.66 uA | 1.04%, up to 4.43% |
 | `make mismatch` on the cells with those changes, core drawn and extracted | 0.92 uA | 0.79 uA | 1.01 uA | 3.97, 4.09 uA | 4.35, 3.63 uA | 1.04%, up to 4.40% |
-| `make mismatch` on the designed gain and one unit, DACN through R_inj, core extracted | 1.03 uA | 0.50 uA | 0.72 uA | 4.78, 3.77 uA | 4.67, 3.43 uA | -0.59%, -2.47% to +1.30% |
+| `make mismatch` on the designed gain and one unit, DACN through R_inj, core extracted | 1.03 uA | 0.50 uA | 0.72 uA | 4.85, 3.77 uA | 4.67, 3.43 uA | -0.53%, -2.42% to +1.36% |
 
-The last row is the design in the cells, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). The range is met with 1.01 uA to spare at +60 uA and 1.24 uA at -60 uA, and the gain error is met. The core is the one of the fourth row. Its offset spreads 1.03 uA here because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. The records of the four attempts are under `runs/dac-range-offset/`.
+The last row is the design in the cells, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). The range is met with 1.08 uA to spare at +60 uA and 1.24 uA at -60 uA, and the gain error is met. The core is the one of the fourth row. Its offset spreads 1.03 uA here because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. The records of the four attempts are under `runs/dac-range-offset/`.
 
 The steps that end the search, from the last row's run:
 
@@ -74,4 +74,4 @@ The steps that end the search, from the last row's run:
 
 ## Open
 
-Mismatch was run at tt only. At ss_hot the nominal step is 1.012 uA, which leaves 3.96 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma.
+Mismatch was run at tt only. At ss_hot the nominal step is 1.014 uA, which leaves 4.16 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma.
