@@ -12,4 +12,4 @@ An operating point at ss_cold found the fixed source's NMOS cascode (`xdac.xmcas
 | ff_cold | 0.62 V | 0.86 V | -0.15 V |
 | ff_hot | 0.74 V | 0.76 V | -0.18 V |
 
-These come from `signoff sim signoff/neebal.toml operating_point` at the five corners with the core extracted and the DAC on its schematic.
+These come from `signoff sim signoff/neebal.toml operating_point --schematic` at the five corners.

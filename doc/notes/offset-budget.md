@@ -74,4 +74,4 @@ The steps that end the search, from the last row's run:
 
 ## Open
 
-Mismatch was run at tt only. At ss_hot the nominal step is 1.014 uA, which leaves 4.16 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma.
+Mismatch was run at tt only. At ss_hot the nominal step is 1.014 uA, which leaves 4.16 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA is 4.25 uA (ss_hot_bcs, 2.97 uA before this design).
