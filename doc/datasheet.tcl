@@ -16,7 +16,7 @@ proc fail {message} {
 
 # specification table
 lassign [read_values $folder] order rows
-lassign [read_limits signoff/neebal.limits.toml] limits stretch about
+lassign [read_limits {signoff/neebal.limits.toml signoff/neebal.toml}] limits stretch about
 set mixed [netlist_words]
 set lines [list "Run: $run." "" \
     "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |" \

@@ -8,7 +8,7 @@ lassign $argv folder run
 source [file join [file dirname [info script]] values.tcl]
 
 lassign [read_values $folder] order rows
-lassign [read_limits signoff/neebal.limits.toml] limits stretch
+lassign [read_limits {signoff/neebal.limits.toml signoff/neebal.toml}] limits stretch
 set mixed [netlist_words]
 
 set lines [list "Run: $run." "" "| Row | Limit | Worst | Least | Greatest | Unit | Worst at | Netlist |" "|---|---|---|---|---|---|---|---|"]

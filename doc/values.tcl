@@ -44,12 +44,16 @@ proc named_lines {path} {
     return $pairs
 }
 
-# limits, stretch flags and descriptions from the locked file
-proc read_limits {path} {
+# limits, stretch flags and descriptions from the locked file and the project's own rows
+proc read_limits {paths} {
     set limits [dict create]
     set stretch [dict create]
     set about [dict create]
-    foreach {name line} [named_lines $path] {
+    set pairs {}
+    foreach path $paths {
+        lappend pairs {*}[named_lines $path]
+    }
+    foreach {name line} $pairs {
         if {[regexp {^(min|max) = (\S+)} $line -> kind bound]} {
             dict set limits $name [list $kind $bound]
         }

@@ -1,6 +1,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (PITCH, Channel, Device, box, clear_x, connect, grid, mos, npn, riser, rppd, start, strap,  # noqa: E402
                   strap_x, straps, tap, tracks, via)
@@ -8,44 +10,72 @@ from draw import (PITCH, Channel, Device, box, clear_x, connect, grid, mos, npn,
 output = "build/gds/dac.gds"
 layout, top = start("dac")
 
-# rsil is drawn as the PCell's serial segments, 1.2 um apart because EXTBlock needs 0.31 um between them;
-# an odd count puts the two ends at opposite edges, the emitter's end at the top
-SEGMENT_SPACING = "1.2u"
+# the kit's rsil PCell folds only into separate segments joined on Metal1, each of which extracts as its own
+# resistor with a floating body, so every rsil here is one serpentine drawn with the PCell's own layers and heads;
+# Magic measures it as the legs plus each bend's run, pitch + w
+LEG_PITCH = 1.2
+WIDTH = 0.5
 GAP = 2.0
-NPN_WIDTH = {1: 6.7, 2: 8.55, 4: 12.25, 8: 19.65}
+BODY_LAYERS = [(128, 0), (24, 0), (52, 0)]
 
 
-def sink(x, y, nx, length, segments, collector, base, above, below):
-    """An npn13G2 over its rsil, which is placed from x and the npn over its right end: collector and base
-    up to the channel above, the rsil's far end down to VSS. A dummy (collector on VSS) has every terminal
-    and both rsil ends on VSS.
+class Drawn:
+    def __init__(self, frame):
+        self.frame = frame
+
+
+def serpentine(x, top_edge, legs, length):
+    """An rsil of odd legs from its head at the top of the first leg to its head at the bottom of the last."""
+    leg = grid((length - (legs - 1) * (LEG_PITCH + WIDTH)) / legs)
+    body = pya.Region()
+    for index in range(legs):
+        left = x + index * LEG_PITCH
+        body.insert(pya.DBox(grid(left), grid(top_edge - leg), grid(left + WIDTH), top_edge).to_itype(layout.dbu))
+        if index < legs - 1:
+            bend = top_edge - leg - WIDTH if index % 2 == 0 else top_edge
+            body.insert(pya.DBox(grid(left), grid(bend), grid(left + LEG_PITCH + WIDTH), grid(bend + WIDTH))
+                        .to_itype(layout.dbu))
+    body.merge()
+    for layer in BODY_LAYERS:
+        top.shapes(layout.layer(*layer)).insert(body)
+
+    # heads as the PCell draws them: poly, one contact and its Metal1 beyond each end, in EXTBlock
+    heads = []
+    blocked = body.sized(int(0.18 / layout.dbu))
+    for left, edge, outward in ((x, top_edge, 1), (x + (legs - 1) * LEG_PITCH, top_edge - leg, -1)):
+        box("GatPoly", left, edge, left + WIDTH, edge + 0.35 * outward)
+        box("Cont", left + 0.07, edge + 0.12 * outward, left + 0.43, edge + 0.28 * outward)
+        box("Metal1", left + 0.02, edge + 0.07 * outward, left + 0.48, edge + 0.33 * outward)
+        heads.append(pya.DBox(left + 0.02, min(edge + 0.07 * outward, edge + 0.33 * outward),
+                              left + 0.48, max(edge + 0.07 * outward, edge + 0.33 * outward)))
+        blocked.insert(pya.DBox(left - 0.18, edge, left + WIDTH + 0.18, edge + 0.53 * outward).to_itype(layout.dbu))
+    blocked.merge()
+    top.shapes(layout.layer(111, 0)).insert(blocked)
+    frame = body.bbox().to_dtype(layout.dbu).enlarged(0.18, 0.53)
+    return heads, Drawn(frame)
+
+
+def sink(x, y, nx, length, legs, collector, base, above, below):
+    """An npn13G2 over its rsil: collector and base up to the channel above, the emitter down to the rsil's first
+    head and its last head down to VSS. A dummy (collector on VSS) has every terminal and both heads on VSS.
     """
-    width = (segments - 1) * 1.2 + 0.86
-    device = Device("npn13G2", {"Nx": nx}, x + max(0.0, width - NPN_WIDTH[nx]), y, snap=True)
+    device = Device("npn13G2", {"Nx": nx}, x, y, snap=True)
     bars = device.boxes("Metal1.pin")
     upper, lower = max(bars, key=lambda b: b.top), min(bars, key=lambda b: b.top)
     emitter = device.boxes("Metal2.pin")[0]
     strap(collector, above, upper.left + 0.45, upper.center().y, "Metal1")
     strap(base, above, upper.left + 2.0, lower.center().y, "Metal1")
 
-    params = {"w": "0.5u", "l": f"{grid(length / segments):.3f}u", "NumberOfSegments": segments,
-              "SegmentConnection": "Serial", "SegmentSpacing": SEGMENT_SPACING}
-    height = length / segments + 1.06
-    resistor = Device("rsil", params, x, device.frame.bottom - GAP - height / 2, snap=True)
-    pins = resistor.boxes("Metal1.pin")
-    first = min(pins, key=lambda b: (b.left, b.bottom))
-    last = max(pins, key=lambda b: (b.right, b.top))
-    strap("VSS", below, first.center().x, first.center().y, "Metal1")
-    x_end = last.center().x
+    (first, last), resistor = serpentine(grid(x + 0.5), grid(device.frame.bottom - GAP), legs, length)
+    strap("VSS", below, last.center().x, last.center().y, "Metal1")
+    x_head = first.center().x
     if collector == "VSS":
         strap("VSS", above, emitter.right - 0.45, emitter.center().y, "Metal2")
-        strap("VSS", below, x_end, last.center().y, "Metal1")
+        strap("VSS", below, x_head, first.center().y, "Metal1")
     else:
-        box("Metal2", x_end - 0.2, last.center().y - 0.2, x_end + 0.2, emitter.center().y + 0.3)
-        box("Metal2", min(x_end - 0.2, emitter.right - 0.5), emitter.center().y - 0.3,
-            max(x_end + 0.2, emitter.left + 0.5), emitter.center().y + 0.3)
-        via(0, x_end, last.center().y + 0.3)
-        box("Metal1", last.left, last.bottom, last.right, last.top + 0.45)
+        box("Metal2", x_head - 0.2, first.center().y - 0.2, x_head + 0.2, emitter.center().y + 0.3)
+        box("Metal2", x_head - 0.2, emitter.center().y - 0.3, emitter.left + 0.5, emitter.center().y + 0.3)
+        via(0, x_head, first.center().y)
     return device, resistor
 
 
@@ -59,7 +89,7 @@ def frame_of(devices):
 # the reference (r), the fixed-source copy (f), bit 6 (s), bit 5 (t), bit 4 (u) and bit 3 (v) share one unit,
 # in two rows of the same orientation, the second the first turned about the array's centre
 # so that every group's centroid is the centre; bit 3's mirror and both ends are dummies (d)
-UNIT = {"nx": 8, "length": 1160.0, "segments": 15}
+UNIT = {"nx": 8, "length": 1160.0, "legs": 15}
 NETS = {"r": ("IBD", "IBD"), "f": ("cfix", "IBD"), "s": ("DACN", "vb6"), "t": ("DACN", "vb5"),
         "u": ("DACN", "vb4"), "v": ("DACN", "vb3"), "d": ("VSS", "VSS")}
 FIRST_ROW = "rfsrtrsfruvrfsrtrsfr"
@@ -147,7 +177,7 @@ def next_top(channel, tracks_above):
 
 
 UNIT_PITCH = 19.65
-ROW_HEIGHT = 7.1 + GAP + UNIT["length"] / UNIT["segments"] + 1.06
+ROW_HEIGHT = 7.1 + GAP + UNIT["length"] / UNIT["legs"] + 1.06
 NPN_TOP = 3.8
 last_channel = channels["b"]
 for index, order in enumerate((FIRST_ROW, SECOND_ROW)):
@@ -158,7 +188,7 @@ for index, order in enumerate((FIRST_ROW, SECOND_ROW)):
     x = placed[-1].frame.right + 1.0
     for kind in "d" + order + "d":
         collector, base = NETS[kind]
-        placed.extend(sink(x, y, UNIT["nx"], UNIT["length"], UNIT["segments"], collector, base, above, below))
+        placed.extend(sink(x, y, UNIT["nx"], UNIT["length"], UNIT["legs"], collector, base, above, below))
         x += UNIT_PITCH
     placed.append(tap(x + 1.0, "ptap1", "VSS", below, grid(y - ROW_HEIGHT / 2 + 4.0)))
     left, bottom, right, top_edge = frame_of(placed)
@@ -167,13 +197,13 @@ for index, order in enumerate((FIRST_ROW, SECOND_ROW)):
     last_channel = channels[below]
 
 # low bits and the half step, each one sink with its own rsil
-LOW = [("vb2", 4, 2320.0, 15), ("vb1", 2, 4640.0, 31), ("vb0", 1, 9280.0, 61), ("vbh", 1, 21200.0, 141)]
+LOW = [("vb2", 4, 2320.0, 15), ("vb1", 2, 4640.0, 31), ("vb0", 1, 9280.0, 61), ("vbh", 1, 21200.0, 139)]
 x = 0.0
 low_y = grid(next_top(last_channel, 6) - NPN_TOP)
 placed = [tap(x, "ptap1", "VSS", "low_vss", low_y)]
 x = placed[-1].frame.right + 1.0
-for base, nx, length, segments in LOW:
-    device, resistor = sink(x, low_y, nx, length, segments, "DACN", base, "low", "low_vss")
+for base, nx, length, legs in LOW:
+    device, resistor = sink(x, low_y, nx, length, legs, "DACN", base, "low", "low_vss")
     placed.extend((device, resistor))
     x = max(device.frame.right, resistor.frame.right) + 2.0
 placed.append(tap(x, "ptap1", "VSS", "low_vss", low_y))
