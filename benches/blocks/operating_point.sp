@@ -80,13 +80,12 @@ foreach net 0 -64e-6 64e-6
   echo "output_mv_$names[$&k] = $&output"
 end
 
-* dac fixed-source copy, unit 0, and its cascode, which the net input does not move
-save ibd xdac.cfix xdac.dfix xdac.efix0
+* dac fixed-source copy and its cascode, which the net input does not move
+* the copy's emitters have no names in the extracted dac, so its base-collector bias stands for its headroom
+save ibd xdac.cfix xdac.dfix
 op
-let fixedvce = v(xdac.cfix) - v(xdac.efix0)
 let fixedbc = v(ibd) - v(xdac.cfix)
 let cascodevds = v(xdac.dfix) - v(xdac.cfix)
-echo "vce_dac_fixed_v = $&fixedvce"
 echo "bc_dac_fixed_v = $&fixedbc"
 echo "vds_dac_cascode_v = $&cascodevds"
 
