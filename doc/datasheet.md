@@ -6,7 +6,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 
 - One input node for the difference current of a balanced photodiode pair
 - DC-coupled, with no coupling capacitor and no low-frequency corner
-- At least 73.3 dBohm and 2.3 GHz at every corner, and 116 nA of input noise at most from 1 to 800 MHz, on the extracted core (run of the specification table)
+- At least 74.2 dBohm and 2.3 GHz at every corner, and 116 nA of input noise at most from 1 to 800 MHz, with the core, the DAC and the output stage extracted (run of the specification table)
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
@@ -41,32 +41,33 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 137d80b (17 minutes of wall time and 107 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
+Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27 minutes of wall time and 139 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (extracted core) | five corners | 73.3064 | 74.2924 | 74.9533 | dBohm | at least 70 | extracted core, schematic elsewhere |
-| -3 dB bandwidth (extracted core) | five corners | 2295.58 | 3069.34 | 4026.46 | MHz | at least 800 | extracted core, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.13117 | 0.36799 | 0.69544 | dB | at most 1 | extracted core, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.0915 | 0.1177 | 0.13739 | dB | at most 0.5 | extracted core, schematic elsewhere |
-| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.3276 | 102.572 | 115.724 | nA | at most 200 | extracted core, schematic elsewhere |
-| -3 dB bandwidth at the worst corner (stretch) | five corners | 2295.58 | 3069.34 | 4026.46 | MHz | at least 1100 (stretch) | extracted core, schematic elsewhere |
-| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.3276 | 102.572 | 115.724 | nA | at most 140 (stretch) | extracted core, schematic elsewhere |
-| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0118 | 0.4112 | 0.4783 | uA | at most 2 | extracted core, schematic elsewhere |
-| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0003 |  | 0.6988 | uA | at most 2 | extracted core, schematic elsewhere |
-| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.566 | 7.631 | 60.235 | uA | at least 6 | extracted core, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0006 | 0.0006 | 0.0006 | dB | at most 1 | extracted core, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0001 | 0.0006 | 0.0032 | dB | at most 1 | extracted core, schematic elsewhere |
-| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1807 | 1.3546 | 1.4423 | V | at most 1.5 | extracted core, schematic elsewhere |
-| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 61.152 | 65.386 | 92.3898 | deg | at least 45 | extracted core, schematic elsewhere |
-| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.5 | us | at most 10 | extracted core, schematic elsewhere |
-| Power from both supplies | tt | 44.7685 | 44.7685 | 44.7685 | mW | at most 95 | extracted core, schematic elsewhere |
-| Model against transistors, transimpedance at 10 MHz | five corners | 0.0003 | 0.0006 | 0.0007 | dB | at most 0.5 | model against transistors, extracted core, schematic elsewhere |
+| Transimpedance at 10 MHz (extracted core) | five corners | 74.2385 | 75.2795 | 75.9889 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 2297.58 | 3078.17 | 4045.33 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.12158 | 0.30967 | 0.59864 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10693 | 0.12905 | 0.15507 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.2328 | 102.313 | 115.41 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 2297.58 | 3078.17 | 4045.33 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.2328 | 102.313 | 115.41 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0313 | 0.4936 | 0.4936 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.016 |  | 0.6269 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.436 | 7.502 | 60.063 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0 | 0.0 | 0.0 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0 | 0.0 | 0.0035 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1655 | 1.3454 | 1.4387 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 62.0321 | 66.2058 | 92.3804 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.5 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
+| Power from both supplies | tt | 44.9648 | 44.9648 | 44.9648 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
+| Model against transistors, transimpedance at 10 MHz | five corners | 0.0003 | 0.0006 | 0.0007 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
 | Self-checking bench around the model, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | search RTL around the model, Icarus |
 | Reset test, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | RTL and synthesised netlist, Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249.45 | 249.45 | 249.45 | ns | at least 0 | routed logic, OpenROAD |
 | Worst hold slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | routed logic, OpenROAD |
 | Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
+| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8737 | 0.9245 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
 
 The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
@@ -84,22 +85,22 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 137d80b (17 minutes of wall time and 107 CPU-minutes on eight cores), with the core extracted from its layout and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27 minutes of wall time and 139 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, whole receiver | 74.292 | 74.100 | 74.953 | 74.119 | 73.306 | dBohm |
-| Transimpedance at 10 MHz, model | 74.292 | 74.100 | 74.953 | 74.119 | 73.306 | dBohm |
-| Natural frequency of the two poles | 2303.8 | 1821.2 | 2025.9 | 2895.0 | 2572.8 | MHz |
-| Quality factor of the two poles | 0.938 | 0.872 | 0.920 | 1.005 | 0.945 |  |
-| Input noise density, 1 to 800 MHz average | 3.617 | 3.930 | 3.302 | 3.483 | 4.079 | pA/rtHz |
-| Receiver offset at the input, DAC disabled | 0.131 | 0.235 | 0.105 | 0.066 | 0.136 | uA |
+| Transimpedance at 10 MHz, whole receiver | 75.280 | 75.135 | 75.989 | 75.050 | 74.239 | dBohm |
+| Transimpedance at 10 MHz, model | 75.279 | 75.135 | 75.988 | 75.050 | 74.238 | dBohm |
+| Natural frequency of the two poles | 2279.5 | 1802.2 | 2004.9 | 2865.3 | 2545.7 | MHz |
+| Quality factor of the two poles | 0.936 | 0.872 | 0.918 | 1.000 | 0.942 |  |
+| Input noise density, 1 to 800 MHz average | 3.613 | 3.927 | 3.298 | 3.477 | 4.074 | pA/rtHz |
+| Receiver offset at the input, DAC disabled | 0.002 | -0.063 | -0.005 | 0.008 | 0.006 | uA |
 | Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
-| DAC current at CODE 0 | 64.878 | 64.191 | 64.552 | 65.417 | 65.127 | uA |
-| DAC current at CODE 127 | -63.742 | -63.055 | -63.475 | -64.224 | -63.911 | uA |
-| Input for 1 dB compression, current out of IN | 57.93 | 58.16 | 56.00 | 58.70 | 60.18 | uA |
-| Input for 1 dB compression, current into IN | 51.79 | 52.09 | 50.30 | 52.71 | 53.75 | uA |
-| Harmonics of a 5 uA fringe at 10 MHz, model | -71.4 | -70.8 | -70.9 | -71.8 | -72.0 | dBc |
+| DAC current at CODE 0 | 65.460 | 65.102 | 65.195 | 65.704 | 65.723 | uA |
+| DAC current at CODE 127 | -64.282 | -64.000 | -64.116 | -64.451 | -64.417 | uA |
+| Input for 1 dB compression, current out of IN | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 | uA |
+| Input for 1 dB compression, current into IN | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 | uA |
+| Harmonics of a 5 uA fringe at 10 MHz, model | -71.4 | -71.5 | -70.9 | -71.6 | -72.0 | dBc |
 <!-- model figures: end -->
 
 ## Pin description
@@ -122,44 +123,44 @@ Run: the signoff run that make check made in a fresh clone of commit 137d80b (17
 
 ![Transimpedance against frequency](transimpedance.png)
 
-*Transimpedance at the five corners, from the ac testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
+*Transimpedance at the five corners, from the ac testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
 
 ![Input-referred noise current density against frequency](input-noise.png)
 
-*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
+*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
 
 ![Calibration transient](calibration.png)
 
-*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` on commit 91c01ee, transistors with the core extracted from its layout, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
+*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 137d80b, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit ad7b127, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit 137d80b, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit ad7b127, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in the same fresh clone of commit 137d80b, on the real-number model with its parameters from a model testbench run at tt.
+Run: make records in a fresh clone of commit ad7b127.
 
 | Record | Value | Unit |
 |---|---|---|
-| DAC step, average over 127 codes | 1.0128 | uA |
-| DAC differential nonlinearity, largest | 0.106 | LSB |
-| DAC integral nonlinearity against the end points, largest | 0.053 | LSB |
+| DAC step, average over 127 codes | 1.0216 | uA |
+| DAC differential nonlinearity, largest | 0.044 | LSB |
+| DAC integral nonlinearity against the end points, largest | 0.022 | LSB |
 | DAC monotonic (1 for yes) | 1 |  |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE | 0 |  |
 | Imbalances missed | none | uA |
-| Largest residual within +-60 uA | -0.641 | uA |
+| Largest residual within +-60 uA | 0.650 | uA |
 | Depth profile bin width | 0.1221 | MHz |
 | Depth profile dynamic range, strongest reflector over the median noise bin | 63.5 | dB |
-| Largest bin away from the reflectors, re the strongest | -52.0 | dB |
+| Largest bin away from the reflectors, re the strongest | -52.1 | dB |
 <!-- records: end -->
 
 ## Theory of operation
@@ -172,15 +173,15 @@ A dummy input stage, identical to the signal stage, has its input INR loaded by 
 
 ### Gain stage
 
-The gain stage is a differential pair of npn13G2 (eight instances a side) with emitter degeneration R_E between split tails, npn cascodes and rppd loads to VCC. X drives one side and XF the other, so the stage amplifies X against its own quiescent level, and OUTP - OUTN rises for current into IN. The cascodes' base line VCASC is a resistor divider from VCC at about VCC - 0.38 V, which stands whether IBIAS is present or not. A replica of one pair device returns the pair's base current into XF, so R_ref carries no DC current.
+The gain stage is a differential pair of npn13G2 (eight instances a side) with emitter degeneration R_E between split tails, npn cascodes and rppd loads to VCC. X drives one side and XF the other, so the stage amplifies X against its own quiescent level, and OUTP - OUTN rises for current into IN. The cascodes' base line VCASC is a resistor divider from VCC at about VCC - 0.38 V, which stands whether IBIAS is present or not. A replica of one pair device returns the pair's base current into XF, so R_ref carries no DC current. The replica's thin-oxide tail sits under a thick-oxide cascode whose gate is on XF, so the tail stays within its rating while IBIAS is absent.
 
 ### Output stage
 
-Emitter followers (four instances a side) drive OUTP and OUTN through the back-termination resistors R_BT. The followers' collectors share one resistor R_CC that carries a constant 10 mA, which keeps the followers' VCE low when the gain stage is fully steered. The pull-down sinks are thick-oxide NMOS with source degeneration, so that no HBT sees the full supply while IBIAS is absent.
+Emitter followers (four instances a side) drive OUTP and OUTN through the back-termination resistors R_BT. Each R_BT is 33 ohm, because a follower's own output resistance of about 17 ohm completes the 50 ohm of each side. The followers' collectors share one resistor R_CC that carries a constant 10 mA, which keeps the followers' VCE low when the gain stage is fully steered. The pull-down sinks are thick-oxide NMOS with source degeneration, so that no HBT sees the full supply while IBIAS is absent.
 
 ### Imbalance cancellation
 
-The DAC adds (64 - CODE) uA into IN. It holds a fixed 64 uA source and seven binary-weighted npn13G2 sinks with rsil emitter degeneration, all set by one reference that the bias block feeds with 64 uA (IBD). HALF adds a 0.5 uA sink, and EN low switches off the reference and the fixed source, so the DAC then injects nothing. The DAC's output DACN reaches IN through R_inj, an rppd resistor, and DACN is bypassed to VSS by C_byp, a cap_cmim. IN therefore sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner.
+The DAC adds (64 - CODE) steps into IN. It holds a fixed source of 64 steps and seven binary-weighted npn13G2 sinks with rsil emitter degeneration, all set by one reference of sixteen units that the bias block feeds with 21/16 of IBIAS (IBD, 131.25 uA), so a step is 1.0254 uA by design. The reference, the fixed source's npn copy and bits 6 to 3 are built from one unit, an npn13G2 over 1160 um of rsil at 8 uA, and IBD's mirror is cascoded so that its ratio does not depend on the drain voltages. HALF adds a 0.5 uA sink, and EN low switches off the reference and the fixed source, so the DAC then injects nothing. The DAC's output DACN reaches IN through R_inj, an rppd resistor, and DACN is bypassed to VSS by C_byp, a cap_cmim. IN therefore sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner.
 
 ### Comparator and level shifters
 
@@ -192,37 +193,53 @@ The search logic runs on VDDL. It is written as RTL, with the kit's clock-gating
 
 The comparator's clock is the inverted CLK, passed by the kit's latch-based clock-gating cell (sg13g2_lgcp_1) only while a search is running. Its latch is open while CLK is high, when the gate signal changes, so the start and the end of a search never cut a clock pulse short. Only an assertion of RST_N during a decision cuts one, which is harmless because the decision is then discarded. RST_N forces the gating cell's clock input low while the gate signal is cleared, so the comparator's clock is stopped in reset whether CLK runs or not, and it stops again after DONE so that the comparator disturbs nothing during imaging.
 
+### Layout
+
+The core, the DAC and the output stage are drawn from the kit's PCells by the scripts in `layout/`, and every row of the specification table simulates them from their extracted layouts (capacitance only). The bias block, the comparator and the level shifters are simulated from their schematics with estimated wire loads.
+
+| Block | Size | Matching |
+|---|---|---|
+| core | 727 by 180 um, 0.131 mm2 | both input stages' Q1 in one common-centroid group, the gain pair in another, matched resistor pairs side by side with dummies |
+| DAC | 436 by 464 um, 0.202 mm2 | the reference, the fixed-source copy and bits 6 to 3 as one unit in two rows, the second the first turned about the centre, with dummy units at the ends |
+| output stage | 95 by 62 um, 0.0059 mm2 | followers interleaved ABBA ABBA, sinks side by side, each back-termination at its end of the row |
+
+![core layout](core-layout.png)
+
+![DAC layout](dac-layout.png)
+
+![output stage layout](output-stage-layout.png)
+
 ## Application information
 
 ### Supply sequencing and supply rejection
 
-Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders` with the core on its schematic at +60 uA of imbalance, from commit COMMIT-PLACEHOLDER. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic.
+Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit ad7b127, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit ad7b127), as the kit's own cells on VDDL do.
 
 | Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|
-| IBIAS, then VCC, then VDDL | tt | 123 | 1.214 | 0.462 |
-| IBIAS, then VCC, then VDDL | ff_hot | 123 | 1.240 | 0.444 |
-| VDDL, then VCC, then IBIAS | tt | 123 | 1.214 | 0.630 |
-| VDDL, then VCC, then IBIAS | ff_hot | 123 | 1.323 | 0.647 |
-| VCC ramped over 100 us, then VDDL, then IBIAS | tt | 123 | 1.241 | 0.753 |
-| VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 123 | 1.352 | 0.666 |
+| IBIAS, then VCC, then VDDL | tt | 122 | 1.205 | 0.464 |
+| IBIAS, then VCC, then VDDL | ff_hot | 122 | 1.242 | 0.446 |
+| VDDL, then VCC, then IBIAS | tt | 122 | 1.345 | 0.624 |
+| VDDL, then VCC, then IBIAS | ff_hot | 122 | 1.280 | 0.636 |
+| VCC ramped over 100 us, then VDDL, then IBIAS | tt | 122 | 1.205 | 0.747 |
+| VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 122 | 1.307 | 0.663 |
 
-After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip in the time given below, counted from the moment VCC was back at its full value. VCC coming back from 0 V in 0.5 us raises the VCE of the gain stage's replica to 1.443 V at tt, the highest of these runs.
+After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip in the time given below, counted from the moment VCC was back at its full value.
 
 | Dip of VCC | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|---|
-| to 2.0 V | tt | yes | 0.090 | 1.214 | 0.659 |
-| to 2.0 V | ff_hot | yes | 0.082 | 1.347 | 0.662 |
-| to 0 V, back in 0.5 us | tt | yes | 0.099 | 1.443 | 0.659 |
-| to 0 V, back in 0.5 us | ff_hot | yes | 0.086 | 1.347 | 0.662 |
+| to 2.0 V | tt | yes | 0.078 | 1.345 | 0.653 |
+| to 2.0 V | ff_hot | yes | 0.072 | 1.300 | 0.655 |
+| to 0 V, back in 0.5 us | tt | yes | 0.091 | 1.345 | 0.653 |
+| to 0 V, back in 0.5 us | ff_hot | yes | 0.077 | 1.300 | 0.655 |
 
-Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, schematic core, five corners). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
+Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, run at the five corners by `signoff sim` on commit ad7b127, drawn blocks extracted). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
 
 | Frequency | VCC to output, tt (dB) | Input-referred, tt (nA/mV) | Input-referred, worst corner (nA/mV) |
 |---|---|---|---|
-| 1 kHz | -63.3 | 0.13 | 0.16 (ff_hot) |
-| 10 MHz | -19.4 | 20.6 | 25.5 (ss_hot) |
-| 100 MHz | -18.2 | 23.5 | 28.7 (ss_hot) |
+| 1 kHz | -61.0 | 0.15 | 0.21 (ss_hot) |
+| 10 MHz | -19.0 | 19.4 | 24.6 (ss_hot) |
+| 100 MHz | -16.8 | 24.4 | 29.4 (ss_hot) |
 
 ### Reset and calibration
 
@@ -232,17 +249,17 @@ A rising edge of CAL then starts the search. CAL may rise at any time relative t
 
 The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
-The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's nominal range is +63.5 uA at CODE 0 to -63.5 uA at CODE 127.
+The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's range is +63.5 steps at CODE 0 to -63.5 steps at CODE 127, about +/-65 uA with the designed step of 1.0254 uA.
 
 ### Load
 
 The outputs are meant for a floating 100 ohm differential load, with 150 fF from each output pad to VSS in the testbenches. The comparator stays connected to OUTP and OUTN and loads them during imaging, with its clock stopped.
 
-A common-mode current drawn from the outputs flows through the followers and the shared collector resistor R_CC, which lowers the followers' collectors. The load testbench of `make orders` (schematic core, five corners) draws it from the centre of the load and finds where the base-collector junction of a follower reaches 0.3 V of forward bias. During the search, with up to 64 uA of net input, the gain stage is steered and that junction is already forward biased by 0.21 to 0.28 V with no common-mode load, so the load may draw at most 0.7 mA of common-mode current (ss_cold, +64 uA). After calibration, at balance, the limit is 12.1 mA (ss_cold). A load whose centre is tied to VSS through 50 ohm draws 10.0 to 14.5 mA and must not be used. Over the whole sweep, to 30 mA, the collector-emitter voltages of the followers and their sinks stay under 1.38 V.
+A common-mode current drawn from the outputs flows through the followers and the shared collector resistor R_CC, which lowers the followers' collectors. The load testbench of `make orders` (run at the five corners by `signoff sim` on commit ad7b127, drawn blocks extracted) draws it from the centre of the load and finds where the base-collector junction of a follower reaches 0.3 V of forward bias. During the search, with up to 64 uA of net input, the gain stage is steered and that junction is already forward biased by 0.21 to 0.28 V with no common-mode load, so the load may draw at most 0.7 mA of common-mode current (0.77 mA at ss_cold and +64 uA). After calibration, at balance, the limit is 12 mA (12.09 mA at ss_cold). A load whose centre is tied to VSS through 50 ohm draws 10.7 to 15.3 mA, forward-biases the followers by up to 0.35 V (ff_hot), and must not be used. At these limits the followers' and the sinks' collector-emitter voltages stay under 1.38 V.
 
 ### IBIAS
 
-IBIAS must be 100 uA into the pin from a reference current source. It feeds the gain stage's tails, the output stage's sinks and the DAC's 64 uA reference, so an error in IBIAS scales the DAC's steps and range. The input stages are biased by their own resistors and do not depend on IBIAS.
+IBIAS must be 100 uA into the pin from a reference current source. It feeds the gain stage's tails, the output stage's sinks and the DAC's reference, so an error in IBIAS scales the DAC's steps and range. The input stages are biased by their own resistors and do not depend on IBIAS.
 
 ### Simulating neebal in a chip's testbench
 
@@ -261,8 +278,5 @@ For system simulation of the calibration and of long fringe records, `model/neeb
 ## Open items
 
 <!-- open items: begin -->
-| Item | Reason |
-|---|---|
-| `dac-range-offset` | at +60 uA the DAC's range and the receiver's own offset miss by 0.12 uA at 3 sigma (make mismatch, tt, 30 samples, extracted core: margin 3.97 uA against 4.09 uA); three attempts in runs/dac-range-offset/; at the crossed corner ss_hot_bcs the nominal DAC leaves only 2.97 uA beyond +60 uA (make crossed) |
-| `dac-gain-error` | the DAC's gain error reaches 4.4% at 3 sigma against the 3% of its budget (make mismatch, tt, 30 samples, schematic of the DAC: 1.04% mean, 1.12% sigma), partly from IBD standing 2% above 64 uA; the same three attempts in runs/dac-range-offset/ record it (1.26%, 1.27% and 1.04% mean) |
+Nothing is open.
 <!-- open items: end -->

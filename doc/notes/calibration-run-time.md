@@ -46,3 +46,7 @@ The clean-clone run of `.ci/run` on commit 87e43d8, which adds the model testben
 The run on commit f963944, which only restructures how the model reads its parameters and how the testbenches check their environment, took 16 minutes 55 seconds and 6,167 s of user plus 65 s of system CPU, about 104 CPU-minutes, with its 39 calibration transients at 4,638 s, and gave the same figures. The run on commit 137d80b, in which the logic, model and records testbenches share one Icarus procedure, took 17 minutes 29 seconds and 6,354 s of user plus 66 s of system CPU, about 107 CPU-minutes, with its calibration transients at 4,861 s, and again gave the same figures.
 
 The machine of that run was slower than the one of the earlier figures. Alone on it, `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 1` took 146.4 s of user CPU with the transient at 137.4 s on commit 7920a0c (whose testbench and cells are those of 87e43d8), and 147.9 s with the transient at 139.8 s on commit 91cdd60's testbench, which ends 1 us sooner, against 88.9 s and 80.6 s for the same command on the earlier machine. The added cycle therefore costs little, and the figures of different machines are not comparable.
+
+The clean-clone run of `.ci/run` on commit ad7b127, which simulates the DAC and the output stage from their extracted layouts, signs off their two new configurations and plants two more faults, took 27 minutes 24 seconds of wall time and 8,278 s of user plus 74 s of system CPU, about 139 CPU-minutes, on eight cores. Three to five other simulations (`make orders` and the five-corner supply and load testbenches) ran on the same machine during the first half of it, so the wall time is longer than the run alone would take, and the CPU time may be a few percent high. The 39 calibration transients took 7,205 s of that, 185 s each on average and 261 s at most, and the three planted faults of `signoff/neebal.toml` 235 s of wall time. Spread over two cores, 139 CPU-minutes would take at least 70 minutes, inside CI's 120 minutes but with little to spare for the transimpedance step.
+
+The DAC's rsil was first drawn as the kit PCell's serial segments. That extraction held 7,239 capacitors and 912 floating resistor bodies, and the small-signal deck of one calibration run was still running after 8 minutes; with the serpentine now drawn the whole calibration run at tt takes 143 s (see the design note on the DAC layout).

@@ -45,6 +45,6 @@ The comparator's input-load testbench found no operating point at ss_cold_high (
 
 The highest VCE at ss_cold_high is 1.489 V at -60 uA, 11 mV under the specification's 1.5 V, in the gain stage's base-current replica (`xcore.xgain_xqr`). At +60 uA it is 1.478 V, against 1.422 V at the locked ss_cold corner in the same testbench (`signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=60`, extracted core), so VCC at its top end with slow, cold HBTs adds about 55 mV there. A change that raises that replica's collector will break the vce row at this crossing first.
 
-At ss_hot_bcs the DAC's full scale is the smallest: code 127 with the half step sinks 62.97 uA, 2.97 uA beyond the +60 uA case, against 3.90 to 4.63 uA elsewhere. The receiver's own offset at 3 sigma must fit inside that margin, and the mismatch runs that judge it are made at tt only. That margin is part of the open item dac-range-offset in `signoff/pending`.
+At ss_hot_bcs the DAC's full scale is the smallest: code 127 with the half step sinks 62.97 uA, 2.97 uA beyond the +60 uA case, against 3.90 to 4.63 uA elsewhere. The receiver's own offset at 3 sigma must fit inside that margin, and the mismatch runs that judge it are made at tt only. That margin was part of the item dac-range-offset, which stood in `signoff/pending` until the DAC's gain was designed. With the designed DAC, `dac_range` at ss_hot_bcs (schematic of bias and DAC, `signoff sim benches/crossed/crossed.toml dac_range`) leaves 4.25 uA beyond the +60 uA case, and the item is met (see the design note on the offset budget).
 
 The first run of the calibration testbench at the crossings gave every figure, but the fringe row was then judged at -60 uA too, where the testbench applies no fringe, because the imbalances were forced on the command line. `make crossed` now leaves them to the rows.
