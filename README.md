@@ -75,7 +75,7 @@ In the DAC, the reference, the fixed-source copy and bits 6 to 3 are one unit (n
 
 ![DAC layout](doc/dac-layout.png)
 
-In the output stage, the four followers a side are interleaved ABBA ABBA under R_CC, each back-termination resistor stands at its end of the row level with its followers' emitter bus, and the pull-down sinks stand side by side. OUTP and OUTN are on TopMetal2.
+In the output stage, the four followers a side are interleaved ABBA ABBA under R_CC, which is 20 um wide for its 10 mA against the kit's limit of 1.2 mA per um of rppd width (SG13G2 Process Specification, section 2.8), each back-termination resistor stands at its end of the row level with its followers' emitter bus, and the pull-down sinks stand side by side. OUTP and OUTN are on TopMetal2.
 
 ![output stage layout](doc/output-stage-layout.png)
 
