@@ -89,7 +89,7 @@ def frame_of(devices):
 # the reference (r), the fixed-source copy (f), bit 6 (s), bit 5 (t), bit 4 (u) and bit 3 (v) share one unit,
 # in two rows of the same orientation, the second the first turned about the array's centre
 # so that every group's centroid is the centre; bit 3's mirror and both ends are dummies (d)
-UNIT = {"nx": 8, "length": 1160.0, "legs": 15}
+UNIT = {"nx": 8, "length": 1740.0, "legs": 15}
 NETS = {"r": ("IBD", "IBD"), "f": ("cfix", "IBD"), "s": ("DACN", "vb6"), "t": ("DACN", "vb5"),
         "u": ("DACN", "vb4"), "v": ("DACN", "vb3"), "d": ("VSS", "VSS")}
 FIRST_ROW = "rfsrtrsfruvrfsrtrsfr"
@@ -197,7 +197,7 @@ for index, order in enumerate((FIRST_ROW, SECOND_ROW)):
     last_channel = channels[below]
 
 # low bits and the half step, each one sink with its own rsil
-LOW = [("vb2", 4, 2320.0, 15), ("vb1", 2, 4640.0, 31), ("vb0", 1, 9280.0, 61), ("vbh", 1, 21200.0, 139)]
+LOW = [("vb2", 4, 3480.0, 15), ("vb1", 2, 6960.0, 31), ("vb0", 1, 13920.0, 61), ("vbh", 1, 31800.0, 139)]
 x = 0.0
 low_y = grid(next_top(last_channel, 6) - NPN_TOP)
 placed = [tap(x, "ptap1", "VSS", "low_vss", low_y)]

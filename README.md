@@ -6,7 +6,7 @@ The pair's DC imbalance, tens of microamps under a fringe of a few, is cancelled
 
 ```
  PD_A -+                    R_F
-       +- IN -+- [input stage, cascoded] - X ---+                      R_BT 50 ohm
+       +- IN -+- [input stage, cascoded] - X ---+                      R_BT 33 ohm
  PD_B -+      |                                 +- [gain stage] -- [followers] -/\/- OUTP
               R_inj                            XF                               -/\/- OUTN
               |  DACN -- [DAC, HALF, EN] <-- up shifters <-- [search logic, 1.2 V] <-- CLK RST_N CAL
@@ -64,14 +64,14 @@ Three blocks are drawn, each by one short KLayout script from the kit's PCells w
 | Block | Script | Configuration and row | Size |
 |---|---|---|---|
 | core: both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage | `layout/core.py` | `signoff/core.toml`, stability of both input loops with the core alone | 727 by 180 um, 0.131 mm2 |
-| DAC | `layout/dac.py` | `signoff/dac.toml`, every one of the 127 steps within 0.5 uA of 1 uA | 436 by 464 um, 0.202 mm2 |
+| DAC | `layout/dac.py` | `signoff/dac.toml`, every one of the 127 steps within 0.5 uA of 1 uA | 436 by 618 um, 0.270 mm2 |
 | output stage | `layout/output_stage.py` | `signoff/output_stage.toml`, differential output impedance from 10 to 800 MHz within 80 to 120 ohm | 95 by 62 um, 0.0059 mm2 |
 
 In the core, both input stages' Q1 (eight instances each) share one common-centroid group, the gain pair (eight a side) another, and every matched resistor pair stands side by side with a dummy at each edge. Most of its area is the C_ref and C_byp capacitors.
 
 ![core layout](doc/core-layout.png)
 
-In the DAC, the reference, the fixed-source copy and bits 6 to 3 are one unit (npn13G2 over 1160 um of rsil), placed in two rows of the same orientation, the second the first turned about the array's centre, with dummy units at the ends. Bits 2 to 0 and the half step stand below the array, and the switches and the fixed source's mirror above it. Each rsil is one serpentine drawn with the PCell's layers, because the kit's PCell only folds into separate segments, which extract as hundreds of resistors with floating bodies (see the design note on the DAC layout).
+In the DAC, the reference, the fixed-source copy and bits 6 to 3 are one unit (npn13G2 over 1740 um of rsil), placed in two rows of the same orientation, the second the first turned about the array's centre, with dummy units at the ends. Bits 2 to 0 and the half step stand below the array, and the switches and the fixed source's mirror above it. Each rsil is one serpentine drawn with the PCell's layers, because the kit's PCell only folds into separate segments, which extract as hundreds of resistors with floating bodies (see the design note on the DAC layout).
 
 ![DAC layout](doc/dac-layout.png)
 

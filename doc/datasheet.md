@@ -181,7 +181,7 @@ Emitter followers (four instances a side) drive OUTP and OUTN through the back-t
 
 ### Imbalance cancellation
 
-The DAC adds (64 - CODE) steps into IN. It holds a fixed source of 64 steps and seven binary-weighted npn13G2 sinks with rsil emitter degeneration, all set by one reference of sixteen units that the bias block feeds with 21/16 of IBIAS (IBD, 131.25 uA), so a step is 1.0254 uA by design. The reference, the fixed source's npn copy and bits 6 to 3 are built from one unit, an npn13G2 over 1160 um of rsil at 8 uA, and IBD's mirror is cascoded so that its ratio does not depend on the drain voltages. HALF adds a 0.5 uA sink, and EN low switches off the reference and the fixed source, so the DAC then injects nothing. The DAC's output DACN reaches IN through R_inj, an rppd resistor, and DACN is bypassed to VSS by C_byp, a cap_cmim. IN therefore sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner.
+The DAC adds (64 - CODE) steps into IN. It holds a fixed source of 64 steps and seven binary-weighted npn13G2 sinks with rsil emitter degeneration, all set by one reference of sixteen units that the bias block feeds with 21/16 of IBIAS (IBD, 131.25 uA), so a step is 1.0254 uA by design. The reference, the fixed source's npn copy and bits 6 to 3 are built from one unit, an npn13G2 over 1740 um of rsil at 8 uA, and IBD's mirror is cascoded so that its ratio does not depend on the drain voltages. HALF adds a 0.5 uA sink, and EN low switches off the reference and the fixed source, so the DAC then injects nothing. The DAC's output DACN reaches IN through R_inj, an rppd resistor, and DACN is bypassed to VSS by C_byp, a cap_cmim. IN therefore sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner.
 
 ### Comparator and level shifters
 
@@ -200,7 +200,7 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 | Block | Size | Matching |
 |---|---|---|
 | core | 727 by 180 um, 0.131 mm2 | both input stages' Q1 in one common-centroid group, the gain pair in another, matched resistor pairs side by side with dummies |
-| DAC | 436 by 464 um, 0.202 mm2 | the reference, the fixed-source copy and bits 6 to 3 as one unit in two rows, the second the first turned about the centre, with dummy units at the ends |
+| DAC | 436 by 618 um, 0.270 mm2 | the reference, the fixed-source copy and bits 6 to 3 as one unit in two rows, the second the first turned about the centre, with dummy units at the ends |
 | output stage | 95 by 62 um, 0.0059 mm2 | followers interleaved ABBA ABBA, sinks side by side, each back-termination at its end of the row |
 
 ![core layout](core-layout.png)
