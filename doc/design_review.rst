@@ -176,27 +176,27 @@ The receiver signed off with its core drawn was reviewed by reading its netlists
      - The gain stage's replica tail ``xmtr`` is an sg13_lv_nmos. With IBIAS absent, which every power-up passes through because VCC comes first, its drain rose to 1.60 V (tt), 1.67 V (ff_cold) and 1.76 V (ff_hot) with its gate at 0, and in operation it sat at 0.86 to 1.17 V. No testbench printed MOS voltages.
      - blocks
      - A thick-oxide cascode ``xmcr`` (sg13_hv_nmos, 20 um by 0.5 um) between the replica and its tail, with its gate on XF, which the input stages hold from VCC alone. The core's layout was redrawn with it. The calibration testbench prints ``lv_max_v``, the highest drain-source, gate-source or gate-drain voltage of every thin-oxide MOS of the analog blocks over the whole run, and the project's row thin_oxide holds it to 1.32 V. The inverters at the up shifters' inputs run between VSS and VDDL like the kit's logic cells and are printed apart as ``shifter_lv_max_v``.
-     - Row thin_oxide in the signoff run of commit ad7b127: 0.92 V at most (ss_cold, -60 uA) over the 39 calibration runs, against 1.32 V. ``operating_point`` at the five corners on the same commit: 0.70 V at most with IBIAS present and 1.03 V with IBIAS absent (ss_cold). Met. The up shifters' input inverters reach 1.359 V at ff_cold (1.355 V at ff_hot) on the code lines' edges, because the kit buffers' undershoot adds to VDDL at its 1.32 V maximum, as it does for the kit's own cells on VDDL; ``shifter_lv_max_v`` prints it, and no row holds it.
+     - Row thin_oxide in the signoff run of commit ad7b127: 0.92 V at most (ss_cold, -60 uA) over the 39 calibration runs, against 1.32 V. ``operating_point`` at the five corners on commit 50b7391: 0.70 V at most with IBIAS present and 1.03 V with IBIAS absent (ss_cold). Met. The up shifters' input inverters reach 1.359 V at ff_cold (1.355 V at ff_hot) on the code lines' edges, because the kit buffers' undershoot adds to VDDL at its 1.32 V maximum, as it does for the kit's own cells on VDDL; ``shifter_lv_max_v`` prints it, and no row holds it.
    * - 25
      - ``dac_range`` held DACN at 0.85 V, but R_inj's drop puts it at 0.49 to 0.55 V at CODE 127 with HALF and near 1.1 V at CODE 0. At 0.5 V the sinks' base-collector junctions are forward biased by 0.28 to 0.30 V (ss_cold), and CODE 127 lost 0.10 to 0.11 uA.
      - costs margin
-     - Every DAC testbench (``dac_range``, ``dac_steps`` and the DAC runs of the model testbench) loads DACN through an rppd of R_inj's size into eight diode-connected npn13G2 that hold the input's own VBE. The sinks got no extra headroom: DACN falls to 0.46 V at ss_hot, too low for a cascode under it, and less degeneration took the gain error to 0.76% sigma, at the edge of its budget. A sweep of DACN showed the loss to be the sinks' output conductance rather than saturation, and it is now inside every figure of the range.
-     - ``dac_range`` at the five corners (schematic of bias and DAC): DACN at CODE 127 with HALF is 0.457 to 0.593 V. ``make mismatch``: see case 27.
+     - Every DAC testbench (``dac_range``, ``dac_steps`` and the DAC runs of the model testbench) loads DACN through an rppd of R_inj's size into eight diode-connected npn13G2 that hold the input's own VBE. The sinks got no extra headroom: DACN falls to 0.46 V at ss_hot, too low for a cascode under it, and less degeneration took the gain error to 0.76% sigma, at the edge of its budget. A sweep of DACN showed the loss to be the sinks' output conductance rather than saturation, and it is now inside every figure of the range. The final units carry 188 mV (case 27), which raises that forward bias to 0.39 V at ss_hot, CODE 127.
+     - ``dac_range`` at the five corners (schematic of bias and DAC, commit 50b7391): DACN at CODE 127 with HALF is 0.458 to 0.593 V. ``make mismatch``: see case 27.
    * - 26
      - The fixed source's cascode ``xmcas`` had 0.096 V of VDS at ss_cold, because the PMOS diode took 1.48 V of VSG, and the copy's base-collector junction was at +0.02 V.
      - minor
      - The fixed source's PMOS mirror is 96 um by 2 um with 1.5 kohm of rppd under each source.
-     - ``operating_point`` at the five corners, on commit ad7b127: ``vds_dac_cascode_v`` 0.344 V (ss_cold) to 0.739 V (ff_hot), the copy's base-collector bias at most +0.013 V (ss_cold). Met.
+     - ``operating_point`` at the five corners, on commit 50b7391: ``vds_dac_cascode_v`` 0.344 V (ss_cold) to 0.739 V (ff_hot), and the copy's base-collector junction forward biased by 0.085 V at most (ss_hot), with the final 188 mV units. Met.
    * - 27
      - IBD stood 2% above 64 uA only because the bias block's xmp3 and xmp0 worked at different drain voltages, and that excess held the range. Without it the mean margin at +60 uA was 2.7 uA, less than the receiver's own offset needs at 3 sigma (2.76 uA).
      - blocks
-     - The DAC's gain is designed: IBD comes from its own mirror at 21/16 of IBIAS, with PMOS cascodes that hold its output and its diode at one drain voltage, and feeds a reference of sixteen units, so the step is 1.0254 uA by design. The reference, the fixed copy and bits 6 to 3 share one unit (npn13G2 Nx=8 over 1160 um of rsil, 125 mV at 8 uA), the bias block's NMOS mirrors have 0.25 V of rppd degeneration, and the bit switches scale with their bits' base current. The gain error is judged about the design step.
-     - ``make mismatch`` (tt, 30 fixed-seed samples, offset on the extracted core, DAC on its schematic), attempt 4 under ``runs/dac-range-offset/``: offset -0.04 uA mean, 1.03 uA sigma. The range leaves 1.08 uA at +60 uA and 1.24 uA at -60 uA beyond 3 sigma of offset and DAC together. The gain error spans -2.42% to +1.36% at 3 sigma. Both items are met and have left the pending list. ``dac_range`` at the five corners: steps of 1.014 to 1.024 uA.
+     - The DAC's gain is designed: IBD comes from its own mirror at 21/16 of IBIAS, with PMOS cascodes that hold its output and its diode at one drain voltage, and feeds a reference of sixteen units, so the step is 1.0254 uA by design. The reference, the fixed copy and bits 6 to 3 share one unit (npn13G2 Nx=8 over 1740 um of rsil, 188 mV at 8 uA), the bias block's NMOS mirrors have 0.25 V of rppd degeneration, and the bit switches scale with their bits' base current. The gain error is judged about the design step.
+     - ``make mismatch`` (tt, 30 fixed-seed samples, core, DAC and output stage extracted), attempt 6 under ``runs/dac-range-offset/``, on commit 50b7391: offset 0.11 uA mean, 0.85 uA sigma. The range leaves 1.52 uA at +60 uA and 2.10 uA at -60 uA beyond 3 sigma of offset and DAC together. The gain error spans -2.08% to +1.01% at 3 sigma. Both items are met and have left the pending list. Attempt 4 (125 mV units) met both on the DAC's schematic, and attempt 5 shows its gain error at -3.05% once the DAC was drawn. ``dac_range`` at the five corners: steps of 1.0135 to 1.0241 uA.
    * - 28
      - The datasheet stated only VCC-first supply orders, and no supply rejection or load limit.
      - minor
      - ``make orders``: the whole receiver at +60 uA with IBIAS first, VDDL first, a 100 us VCC ramp, a VCC dip to 2.0 V and VCC to 0 V and back after DONE, the VCC rejection in an ac testbench, and a testbench that draws common-mode current from the load. The datasheet gives the figures and the load's common-mode limit.
-     - ``make orders ORDERS_CORNERS=tt,ff_hot`` on commit ad7b127: every order ends at CODE 122, with 1.345 V of VCE and 0.747 V on a thin-oxide device at most, and both dips hold the code, the output back within 1 uA after 0.091 us at most. The supply-rejection and load testbenches at the five corners: 29.4 nA/mV at the input at most (100 MHz, ss_hot), and a common-mode limit of 0.77 mA during the search and 12.09 mA after it (ss_cold). In the datasheet.
+     - ``make orders ORDERS_CORNERS=tt,ff_hot`` on commit 50b7391: every order ends at CODE 122, with 1.345 V of VCE and 0.747 V on a thin-oxide device at most, and both dips hold the code, the output back within 1 uA after 0.080 us at most. The supply-rejection and load testbenches at the five corners: 29.5 nA/mV at the input at most (100 MHz, ss_hot), and a common-mode limit of 0.77 mA during the search and 12.09 mA after it (ss_cold). In the datasheet.
    * - 29
      - ``signoff sim ... calibration`` without ``build/rtl/neebal_cal.vvp`` ran 16 minutes on 1 s of CPU, because ngspice only logs that it cannot open the image and then waits.
      - minor

@@ -53,7 +53,7 @@ Every row is met at the five corners, on the extracted core, DAC and output stag
 
 In the same run the three drawn blocks signed off in their own configurations, each with no DRC error and an LVS match: `signoff/core.toml` with a phase margin of 62.0 degrees at least (ff_cold) for both input loops with the core alone, `signoff/dac.toml` with every step within 0.0261 uA of 1 uA (ff_hot, against 0.5 uA), and `signoff/output_stage.toml` with a differential output impedance of 87.2 to 113.1 ohm from 10 to 800 MHz (against 80 to 120 ohm). All five planted faults were caught: a dummy feedback resistor drawn onto X in the core's layout and one bit-6 unit's emitter left off its rsil in the DAC's layout (both LVS), a back-termination ten times too long in the output stage's schematic and layout (transimpedance), the output stage biased from the DAC's line in `cells/neebal.spice` (model), and HALF copied from DONE in the search RTL (logic_bench).
 
-The DAC's range at +/-60 uA and its gain error are met by design (`make mismatch`, tt, 30 samples: 1.08 uA left at +60 uA and 1.24 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, and a gain error of -2.42% to +1.36% at 3 sigma about the designed step of 1.0254 uA), recorded as the fourth attempt under `runs/dac-range-offset/`. `signoff/pending` is empty.
+The DAC's range at +/-60 uA and its gain error are met by design (`make mismatch` on commit 50b7391, tt, 30 samples, drawn blocks extracted: 1.52 uA left at +60 uA and 2.10 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, and a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA), recorded as the sixth attempt under `runs/dac-range-offset/`. `signoff/pending` is empty.
 
 The datasheet, `doc/datasheet.md`, gives the specification table with its minimum, typical and maximum, the model's figures at each corner, the records on the model and the curves.
 

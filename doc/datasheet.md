@@ -213,12 +213,12 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 
 ### Supply sequencing and supply rejection
 
-Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit ad7b127, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit ad7b127), as the kit's own cells on VDDL do.
+Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit 50b7391, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit ad7b127), as the kit's own cells on VDDL do.
 
 | Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|
-| IBIAS, then VCC, then VDDL | tt | 122 | 1.205 | 0.464 |
-| IBIAS, then VCC, then VDDL | ff_hot | 122 | 1.242 | 0.446 |
+| IBIAS, then VCC, then VDDL | tt | 122 | 1.205 | 0.467 |
+| IBIAS, then VCC, then VDDL | ff_hot | 122 | 1.243 | 0.450 |
 | VDDL, then VCC, then IBIAS | tt | 122 | 1.345 | 0.624 |
 | VDDL, then VCC, then IBIAS | ff_hot | 122 | 1.280 | 0.636 |
 | VCC ramped over 100 us, then VDDL, then IBIAS | tt | 122 | 1.205 | 0.747 |
@@ -228,18 +228,18 @@ After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IB
 
 | Dip of VCC | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|---|
-| to 2.0 V | tt | yes | 0.078 | 1.345 | 0.653 |
-| to 2.0 V | ff_hot | yes | 0.072 | 1.300 | 0.655 |
-| to 0 V, back in 0.5 us | tt | yes | 0.091 | 1.345 | 0.653 |
-| to 0 V, back in 0.5 us | ff_hot | yes | 0.077 | 1.300 | 0.655 |
+| to 2.0 V | tt | yes | 0.064 | 1.345 | 0.653 |
+| to 2.0 V | ff_hot | yes | 0.058 | 1.300 | 0.655 |
+| to 0 V, back in 0.5 us | tt | yes | 0.080 | 1.345 | 0.653 |
+| to 0 V, back in 0.5 us | ff_hot | yes | 0.065 | 1.300 | 0.655 |
 
-Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, run at the five corners by `signoff sim` on commit ad7b127, drawn blocks extracted). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
+Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, run at the five corners by `signoff sim` on commit 50b7391, drawn blocks extracted). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
 
 | Frequency | VCC to output, tt (dB) | Input-referred, tt (nA/mV) | Input-referred, worst corner (nA/mV) |
 |---|---|---|---|
-| 1 kHz | -61.0 | 0.15 | 0.21 (ss_hot) |
+| 1 kHz | -61.2 | 0.15 | 0.20 (ss_hot) |
 | 10 MHz | -19.0 | 19.4 | 24.6 (ss_hot) |
-| 100 MHz | -16.8 | 24.4 | 29.4 (ss_hot) |
+| 100 MHz | -16.8 | 24.4 | 29.5 (ss_hot) |
 
 ### Reset and calibration
 
@@ -255,7 +255,7 @@ The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF se
 
 The outputs are meant for a floating 100 ohm differential load, with 150 fF from each output pad to VSS in the testbenches. The comparator stays connected to OUTP and OUTN and loads them during imaging, with its clock stopped.
 
-A common-mode current drawn from the outputs flows through the followers and the shared collector resistor R_CC, which lowers the followers' collectors. The load testbench of `make orders` (run at the five corners by `signoff sim` on commit ad7b127, drawn blocks extracted) draws it from the centre of the load and finds where the base-collector junction of a follower reaches 0.3 V of forward bias. During the search, with up to 64 uA of net input, the gain stage is steered and that junction is already forward biased by 0.21 to 0.28 V with no common-mode load, so the load may draw at most 0.7 mA of common-mode current (0.77 mA at ss_cold and +64 uA). After calibration, at balance, the limit is 12 mA (12.09 mA at ss_cold). A load whose centre is tied to VSS through 50 ohm draws 10.7 to 15.3 mA, forward-biases the followers by up to 0.35 V (ff_hot), and must not be used. At these limits the followers' and the sinks' collector-emitter voltages stay under 1.38 V.
+A common-mode current drawn from the outputs flows through the followers and the shared collector resistor R_CC, which lowers the followers' collectors. The load testbench of `make orders` (run at the five corners by `signoff sim` on commit 50b7391, drawn blocks extracted) draws it from the centre of the load and finds where the base-collector junction of a follower reaches 0.3 V of forward bias. During the search, with up to 64 uA of net input, the gain stage is steered and that junction is already forward biased by 0.21 to 0.28 V with no common-mode load, so the load may draw at most 0.7 mA of common-mode current (0.77 mA at ss_cold and +64 uA). After calibration, at balance, the limit is 12 mA (12.09 mA at ss_cold). A load whose centre is tied to VSS through 50 ohm draws 10.7 to 15.3 mA, forward-biases the followers by up to 0.35 V (ff_hot), and must not be used. At these limits the followers' and the sinks' collector-emitter voltages stay under 1.38 V.
 
 ### IBIAS
 

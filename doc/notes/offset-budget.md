@@ -46,7 +46,7 @@ At code 0 the DAC's output is the fixed source alone, and at code 127 it is the 
 | IBD's PMOS mirror (xmp4, xmp3 and their resistors) | 0.10 uA | 0.10 uA | 0.15% |
 | IBD's NMOS mirror (xmn0, xmn2 and their resistors) | 0.08 uA | 0.08 uA | 0.12% |
 
-Every unit of the array spreads about 1.6% on its own (the kit's 10% area spread over 125 mV of degeneration), so the sinks and the fixed copy are now the largest terms.
+Every unit of the array spreads about 1.6% on its own at 125 mV of degeneration and about 1.2% at the final 188 mV (the kit's 10% area spread), so the sinks and the fixed copy are the largest terms. The table above is from the 125 mV design.
 
 The steps fall below the design value by the base current of every unit, which the reference's diode gives up from IBD. At the five corners (bias and DAC, schematic, no mismatch) the mean step is 1.0203 uA at tt, 1.0166 uA at ss_cold, 1.0139 uA at ss_hot, 1.0241 uA at ff_cold and 1.0237 uA at ff_hot, so the gain error without mismatch is -0.12% to -1.12%.
 
@@ -61,17 +61,19 @@ Every figure is at tt with 30 fixed-seed samples. The margin is the DAC's mean e
 | a copy with the changes outside the gain stage and DAC | 0.93 uA | 0.79 uA | 1.01 uA | 4.22, 4.12 uA | 4.11, 3.66 uA | 1.04%, up to 4.43% |
 | `make mismatch` on the cells with those changes, core drawn and extracted | 0.92 uA | 0.79 uA | 1.01 uA | 3.97, 4.09 uA | 4.35, 3.63 uA | 1.04%, up to 4.40% |
 | `make mismatch` on the designed gain and one unit, DACN through R_inj, core extracted | 1.03 uA | 0.50 uA | 0.72 uA | 4.85, 3.77 uA | 4.67, 3.43 uA | -0.53%, -2.42% to +1.36% |
+| the same with the DAC and the output stage drawn and extracted | 0.85 uA | 0.55 uA | 0.98 uA | 4.68, 3.88 uA | 4.80, 3.04 uA | -0.57%, -3.05% to +1.90% |
+| 188 mV on every DAC unit, drawn and extracted | 0.85 uA | 0.34 uA | 0.63 uA | 4.69, 3.18 uA | 4.83, 2.74 uA | -0.53%, -2.08% to +1.01% |
 
-The last row is the design in the cells, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). The range is met with 1.08 uA to spare at +60 uA and 1.24 uA at -60 uA, and the gain error is met. The core is the one of the fourth row. Its offset spreads 1.03 uA here because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. The records of the four attempts are under `runs/dac-range-offset/`.
+The fifth row is attempt 4, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). Its offset spreads 1.03 uA because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. Once the DAC and the output stage were drawn, their extracted devices took other draws, and the gain error reached -3.05% at 3 sigma (the sixth row, attempt 5, which also tried more degeneration in the bias mirrors without effect). The last row is the design in the cells, attempt 6, with every DAC unit at 188 mV of degeneration and everything drawn simulated from its layout. The range is met with 1.52 uA to spare at +60 uA and 2.10 uA at -60 uA, and the gain error is met. The records of the six attempts are under `runs/dac-range-offset/`.
 
 The steps that end the search, from the last row's run:
 
 | Step | Mean | Sigma |
 |---|---|---|
-| code 3 to 4 | 1.01 uA | 0.09 uA |
-| code 71 to 72 | 1.04 uA | 0.17 uA |
-| code 123 to 124 | 1.00 uA | 0.09 uA |
+| code 3 to 4 | 1.02 uA | 0.06 uA |
+| code 71 to 72 | 1.04 uA | 0.12 uA |
+| code 123 to 124 | 1.02 uA | 0.06 uA |
 
 ## Open
 
-Mismatch was run at tt only. At ss_hot the nominal step is 1.014 uA, which leaves 4.16 uA of nominal margin at +60 uA against the 3.77 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA is 4.25 uA (ss_hot_bcs, 2.97 uA before this design).
+Mismatch was run at tt only. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
