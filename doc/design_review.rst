@@ -176,7 +176,7 @@ The receiver signed off with its core drawn was reviewed by reading its netlists
      - The gain stage's replica tail ``xmtr`` is an sg13_lv_nmos. With IBIAS absent, which every power-up passes through because VCC comes first, its drain rose to 1.60 V (tt), 1.67 V (ff_cold) and 1.76 V (ff_hot) with its gate at 0, and in operation it sat at 0.86 to 1.17 V. No testbench printed MOS voltages.
      - blocks
      - A thick-oxide cascode ``xmcr`` (sg13_hv_nmos, 20 um by 0.5 um) between the replica and its tail, with its gate on XF, which the input stages hold from VCC alone. The core's layout was redrawn with it. The calibration testbench prints ``lv_max_v``, the highest drain-source, gate-source or gate-drain voltage of every thin-oxide MOS of the analog blocks over the whole run, and the project's row thin_oxide holds it to 1.32 V. The inverters at the up shifters' inputs run between VSS and VDDL like the kit's logic cells and are printed apart as ``shifter_lv_max_v``.
-     - Row thin_oxide in the signoff run of commit ad7b127: 0.92 V at most (ss_cold, -60 uA) over the 39 calibration runs, against 1.32 V. ``operating_point`` at the five corners on commit 50b7391: 0.70 V at most with IBIAS present and 1.03 V with IBIAS absent (ss_cold). Met. The up shifters' input inverters reach 1.359 V at ff_cold (1.355 V at ff_hot) on the code lines' edges, because the kit buffers' undershoot adds to VDDL at its 1.32 V maximum, as it does for the kit's own cells on VDDL; ``shifter_lv_max_v`` prints it, and no row holds it.
+     - Row thin_oxide in the signoff run of commit 2da5b2b: 0.92 V at most (ss_cold, -60 uA) over the 39 calibration runs, against 1.32 V. ``operating_point`` at the five corners on commit 50b7391: 0.70 V at most with IBIAS present and 1.03 V with IBIAS absent (ss_cold). Met. The up shifters' input inverters reach 1.359 V at ff_cold (1.355 V at ff_hot) on the code lines' edges, because the kit buffers' undershoot adds to VDDL at its 1.32 V maximum, as it does for the kit's own cells on VDDL; ``shifter_lv_max_v`` prints it, and no row holds it.
    * - 25
      - ``dac_range`` held DACN at 0.85 V, but R_inj's drop puts it at 0.49 to 0.55 V at CODE 127 with HALF and near 1.1 V at CODE 0. At 0.5 V the sinks' base-collector junctions are forward biased by 0.28 to 0.30 V (ss_cold), and CODE 127 lost 0.10 to 0.11 uA.
      - costs margin

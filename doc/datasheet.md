@@ -41,33 +41,33 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27 minutes of wall time and 139 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
+Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22 minutes of wall time and 131 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 10 MHz (extracted core) | five corners | 74.2385 | 75.2795 | 75.9889 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth (extracted core) | five corners | 2297.58 | 3078.17 | 4045.33 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.12158 | 0.30967 | 0.59864 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10693 | 0.12905 | 0.15507 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.2328 | 102.313 | 115.41 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth at the worst corner (stretch) | five corners | 2297.58 | 3078.17 | 4045.33 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.2328 | 102.313 | 115.41 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0313 | 0.4936 | 0.4936 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.016 |  | 0.6269 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.436 | 7.502 | 60.063 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 2297.57 | 3078.17 | 4045.32 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.12159 | 0.30968 | 0.59865 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10694 | 0.12906 | 0.15509 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.1995 | 102.243 | 115.322 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 2297.57 | 3078.17 | 4045.32 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.1995 | 102.243 | 115.322 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0111 | 0.505 | 0.505 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0276 |  | 0.7003 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.437 | 7.502 | 60.063 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
 | 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0 | 0.0 | 0.0 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0 | 0.0 | 0.0035 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1655 | 1.3454 | 1.4387 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 62.0321 | 66.2058 | 92.3804 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
-| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.5 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
-| Power from both supplies | tt | 44.9648 | 44.9648 | 44.9648 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
-| Model against transistors, transimpedance at 10 MHz | five corners | 0.0003 | 0.0006 | 0.0007 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 62.0323 | 66.206 | 92.3804 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.00124 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
+| Power from both supplies | tt | 44.9646 | 44.9646 | 44.9646 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
+| Model against transistors, transimpedance at 10 MHz | five corners | 0.0002 | 0.0006 | 0.0006 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
 | Self-checking bench around the model, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | search RTL around the model, Icarus |
 | Reset test, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | RTL and synthesised netlist, Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249.45 | 249.45 | 249.45 | ns | at least 0 | routed logic, OpenROAD |
 | Worst hold slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | routed logic, OpenROAD |
 | Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
-| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8737 | 0.9245 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8737 | 0.9246 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
 
 The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
@@ -85,7 +85,7 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27 minutes of wall time and 139 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22 minutes of wall time and 131 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -93,11 +93,11 @@ Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27
 | Transimpedance at 10 MHz, model | 75.279 | 75.135 | 75.988 | 75.050 | 74.238 | dBohm |
 | Natural frequency of the two poles | 2279.5 | 1802.2 | 2004.9 | 2865.3 | 2545.7 | MHz |
 | Quality factor of the two poles | 0.936 | 0.872 | 0.918 | 1.000 | 0.942 |  |
-| Input noise density, 1 to 800 MHz average | 3.613 | 3.927 | 3.298 | 3.477 | 4.074 | pA/rtHz |
-| Receiver offset at the input, DAC disabled | 0.002 | -0.063 | -0.005 | 0.008 | 0.006 | uA |
+| Input noise density, 1 to 800 MHz average | 3.612 | 3.926 | 3.297 | 3.475 | 4.072 | pA/rtHz |
+| Receiver offset at the input, DAC disabled | 0.002 | -0.063 | -0.004 | 0.008 | 0.006 | uA |
 | Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
-| DAC current at CODE 0 | 65.460 | 65.102 | 65.195 | 65.704 | 65.723 | uA |
-| DAC current at CODE 127 | -64.282 | -64.000 | -64.116 | -64.451 | -64.417 | uA |
+| DAC current at CODE 0 | 65.456 | 65.097 | 65.192 | 65.698 | 65.715 | uA |
+| DAC current at CODE 127 | -64.277 | -63.995 | -64.112 | -64.446 | -64.411 | uA |
 | Input for 1 dB compression, current out of IN | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 | uA |
 | Input for 1 dB compression, current into IN | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 | uA |
 | Harmonics of a 5 uA fringe at 10 MHz, model | -71.4 | -71.5 | -70.9 | -71.6 | -72.0 | dBc |
@@ -123,41 +123,41 @@ Run: the signoff run that make check made in a fresh clone of commit ad7b127 (27
 
 ![Transimpedance against frequency](transimpedance.png)
 
-*Transimpedance at the five corners, from the ac testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
+*Transimpedance at the five corners, from the ac testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
 
 ![Input-referred noise current density against frequency](input-noise.png)
 
-*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
+*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
 
 ![Calibration transient](calibration.png)
 
-*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit ad7b127, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
+*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit ad7b127, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 2da5b2b, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit ad7b127, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit 2da5b2b, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in a fresh clone of commit ad7b127.
+Run: make records in a fresh clone of commit 2da5b2b.
 
 | Record | Value | Unit |
 |---|---|---|
-| DAC step, average over 127 codes | 1.0216 | uA |
-| DAC differential nonlinearity, largest | 0.044 | LSB |
-| DAC integral nonlinearity against the end points, largest | 0.022 | LSB |
+| DAC step, average over 127 codes | 1.0215 | uA |
+| DAC differential nonlinearity, largest | 0.039 | LSB |
+| DAC integral nonlinearity against the end points, largest | 0.020 | LSB |
 | DAC monotonic (1 for yes) | 1 |  |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE | 0 |  |
 | Imbalances missed | none | uA |
-| Largest residual within +-60 uA | 0.650 | uA |
+| Largest residual within +-60 uA | 0.672 | uA |
 | Depth profile bin width | 0.1221 | MHz |
 | Depth profile dynamic range, strongest reflector over the median noise bin | 63.5 | dB |
 | Largest bin away from the reflectors, re the strongest | -52.1 | dB |
@@ -213,7 +213,7 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 
 ### Supply sequencing and supply rejection
 
-Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit 50b7391, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit ad7b127), as the kit's own cells on VDDL do.
+Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit 50b7391, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit 2da5b2b), as the kit's own cells on VDDL do.
 
 | Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|

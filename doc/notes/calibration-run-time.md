@@ -50,3 +50,5 @@ The machine of that run was slower than the one of the earlier figures. Alone on
 The clean-clone run of `.ci/run` on commit ad7b127, which simulates the DAC and the output stage from their extracted layouts, signs off their two new configurations and plants two more faults, took 27 minutes 24 seconds of wall time and 8,278 s of user plus 74 s of system CPU, about 139 CPU-minutes, on eight cores. Three to five other simulations (`make orders` and the five-corner supply and load testbenches) ran on the same machine during the first half of it, so the wall time is longer than the run alone would take, and the CPU time may be a few percent high. The 39 calibration transients took 7,205 s of that, 185 s each on average and 261 s at most, and the three planted faults of `signoff/neebal.toml` 235 s of wall time. Spread over two cores, 139 CPU-minutes would take at least 70 minutes, inside CI's 120 minutes but with little to spare for the transimpedance step.
 
 The DAC's rsil was first drawn as the kit PCell's serial segments. That extraction held 7,239 capacitors and 912 floating resistor bodies, and the small-signal deck of one calibration run was still running after 8 minutes; with the serpentine now drawn the whole calibration run at tt takes 143 s (see the design note on the DAC layout).
+
+The run on commit 50b7391, with the DAC's units at 188 mV of degeneration, failed one calibration run of the residual_mismatch row at its first operating point (see the design note on the extracted DAC's operating point). The clean-clone run of `.ci/run` on commit 2da5b2b, which adds 1e12 ohm from every node to ground in the receiver's simulations, passed every check. It took 21 minutes 34 seconds of wall time and 7,815 s of user plus 69 s of system CPU, about 131 CPU-minutes, on eight cores, alone on the machine. The 39 calibration transients took 5,623 s of that, 144 s each on average and 173 s at most, and the three planted faults of `signoff/neebal.toml` 157 s of wall time. Spread over two cores, 131 CPU-minutes would take at least 66 minutes.
