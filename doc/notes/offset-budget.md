@@ -74,6 +74,6 @@ The steps that end the search, from the last row's run:
 | code 71 to 72 | 1.04 uA | 0.12 uA |
 | code 123 to 124 | 1.02 uA | 0.06 uA |
 
-## Open
+## Limits of these runs
 
 Mismatch was run at tt only. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
