@@ -115,10 +115,11 @@ def place(device, gap=1.0):
 x = group[-1].frame.right + 1.0
 place(mos(x, "nmosHV", 0.5, 0.45, 1, "enb", "EN", "VSS", True, mos_y))
 place(mos(x, "nmosHV", 2, 0.45, 1, "IBD", "enb", "VSS", True, mos_y))
+BITS = [("6", "B6"), ("5", "B5"), ("4", "B4"), ("3", "B3"), ("2", "B2"), ("1", "B1"), ("0", "B0"), ("h", "HALF")]
+
 # each bit's switch passes its units' base current, so its width follows the bit's current
 SWITCHES = {"6": (32, 4), "5": (16, 2), "4": (8, 1), "3": (4, 1), "2": (2, 1), "1": (2, 1), "0": (2, 1), "h": (2, 1)}
-for bit, pin in (("6", "B6"), ("5", "B5"), ("4", "B4"), ("3", "B3"), ("2", "B2"), ("1", "B1"), ("0", "B0"),
-                 ("h", "HALF")):
+for bit, pin in BITS:
     width, fingers = SWITCHES[bit]
     place(mos(x, "nmosHV", 0.5, 0.45, 1, f"b{bit}n", pin, "VSS", True, mos_y))
     place(mos(x, "nmosHV", width, 0.45, fingers, "IBD", pin, f"vb{bit}", fingers == 1, mos_y))
@@ -139,8 +140,7 @@ well_left = x
 well_first = len(group)
 place(tap(x, "ntap1", "VCC", "b", mos_y))
 place(mos(x, "pmosHV", 1, 0.45, 1, "enb", "EN", "VCC", True, mos_y))
-for bit, pin in (("6", "B6"), ("5", "B5"), ("4", "B4"), ("3", "B3"), ("2", "B2"), ("1", "B1"), ("0", "B0"),
-                 ("h", "HALF")):
+for bit, pin in BITS:
     place(mos(x, "pmosHV", 1, 0.45, 1, f"b{bit}n", pin, "VCC", True, mos_y))
 place(tap(x, "ntap1", "VCC", "b", mos_y))
 place(mos(x, "pmosHV", 96, 2, 12, "dfix", "dfix", "spd", False, mos_y))
