@@ -83,10 +83,11 @@ proc icarus_run {name arguments} {
 }
 
 # the receiver and its surroundings: photodiodes, pads and the 100 ohm load
-proc circuit {root folder imbalance} {
+# the step select is held at STEP_LEVEL, a level or the body of a source, through 100 ohm
+proc circuit {root folder imbalance {step_level 0}} {
     set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]
     write_file [file join $folder cosim.inc] $cosim
-    return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance] {
+    return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance @STEP@ $step_level] {
 .include @ROOT@/cells/neebal.spice
 
 * photodiode pair on their own rail
@@ -105,8 +106,12 @@ rload outp outn 100
 cpadp outp 0 150f
 cpadn outn 0 150f
 
+* step select
+vstep step_source 0 @STEP@
+rstep step_source step 100
+
 * receiver
-xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp vcc vddl 0 neebal
+xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp step vcc vddl 0 neebal
 }]
 }
 

@@ -63,7 +63,8 @@ isweep 0 in dc 0
 
 * core and output stage
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
-xcore in in inr inr dacn gp gn vcb vcasc ibg vcc 0 core
+xcore in in inr inr dacn gp gn vcb vcasc ibg step vcc 0 core
+vstep step 0 0
 xout gp gn outp outn ibo vcc 0 output_stage
 
 * load and output pads

@@ -19,7 +19,8 @@ cpad2 in 0 150f
 
 * receiver
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
-xcore in in inr inr dacn gp gn vcb vcasc ibg vcc 0 core
+xcore in in inr inr dacn gp gn vcb vcasc ibg step vcc 0 core
+vstep step 0 0
 xout gp gn outp outn ibo vcc 0 output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
 vb6 b6 0 {vdd * (floor(code / 64) - 2 * floor(code / 128))}
@@ -44,11 +45,21 @@ cpadn outn 0 150f
 set num_threads=1
 op
 let offset = (v(outp) - v(outn)) * 1e3
+let level = v(vcc)
+set supply = "$&level"
 echo "output_offset_mv = $&offset"
 noise v(outp, outn) ipa dec 40 1e6 800e6
 wrdata input_noise.dat noise1.inoise_spectrum
 setplot noise2
 let total = inoise_total * 1e9
 echo "in_rms_na = $&total"
+
+* lower step, STEP high
+alter vstep dc = $supply
+noise v(outp, outn) ipa dec 40 1e6 800e6
+wrdata input_noise_low.dat noise3.inoise_spectrum
+setplot noise4
+let total = inoise_total * 1e9
+echo "in_rms_low_na = $&total"
 .endc
 .end

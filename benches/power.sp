@@ -26,7 +26,8 @@ rpb in pb 5
 cpad1 in 0 150f
 cpad2 in 0 150f
 
-xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp vcc vddl 0 neebal
+xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk cmp step vcc vddl 0 neebal
+vstep step 0 0
 xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpclk done vddl 0 cal_cosim
 rload outp outn 100
 cpadp outp 0 150f

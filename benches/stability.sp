@@ -23,7 +23,8 @@ idum 0 inr dc 0 ac 0
 
 * receiver at code 64
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
-xcore in fb inr fbr dacn gp gn vcb vcasc ibg vcc 0 core
+xcore in fb inr fbr dacn gp gn vcb vcasc ibg step vcc 0 core
+vstep step 0 0
 xout gp gn outp outn ibo vcc 0 output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
 vb6 b6 0 {vdd}
@@ -42,38 +43,61 @@ xcmp outp outn 0 q qb vcc 0 comparator
 
 .control
 set num_threads=1
-save v(in) v(fb) i(vsig) v(inr) v(fbr) i(vdum)
+save v(in) v(fb) i(vsig) v(inr) v(fbr) i(vdum) v(vcc)
+op
+let level = v(vcc)
+set supply = "$&level"
 
-* voltage and current tests on both loops
-alter vsig acmag = 1
-alter vdum acmag = 1
-ac dec 40 1e6 100e9
-alter vsig acmag = 0
-alter vdum acmag = 0
-alter isig acmag = 1
-alter idum acmag = 1
-ac dec 40 1e6 100e9
+* voltage and current tests on both loops, in the upper step and then with STEP high
+foreach stepped 0 1
+  if $stepped = 1
+    alter vstep dc = $supply
+  end
+  alter isig acmag = 0
+  alter idum acmag = 0
+  alter vsig acmag = 1
+  alter vdum acmag = 1
+  ac dec 40 1e6 100e9
+  alter vsig acmag = 0
+  alter vdum acmag = 0
+  alter isig acmag = 1
+  alter idum acmag = 1
+  ac dec 40 1e6 100e9
+end
 
 * Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv = -ac1.v(fb) / ac1.v(in)
-let ti = ac2.i(vsig) / (1 - ac2.i(vsig))
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let tvr = -ac1.v(fbr) / ac1.v(inr)
-let tir = ac2.i(vdum) / (1 - ac2.i(vdum))
-let loopr = (tvr * tir - 1) / (tvr + tir + 2)
-let gain = db(loop)
-let phase = 180 / pi * cph(loop)
-let gainr = db(loopr)
-let phaser = 180 / pi * cph(loopr)
-let f = ac2.frequency
-meas ac t0 find gain at=1e6
-meas ac fc when gain=0 fall=1
-meas ac pc find phase at=fc
-meas ac fcr when gainr=0 fall=1
-meas ac pcr find phaser at=fcr
-let pm = 180 + pc
-let pmr = 180 + pcr
-echo "phase_margin_deg = $&pm"
-echo "phase_margin_deg = $&pmr"
+foreach pass 1 2
+  if $pass = 1
+    setplot ac2
+    let tv = -ac1.v(fb) / ac1.v(in)
+    let tvr = -ac1.v(fbr) / ac1.v(inr)
+  else
+    setplot ac4
+    let tv = -ac3.v(fb) / ac3.v(in)
+    let tvr = -ac3.v(fbr) / ac3.v(inr)
+  end
+  let ti = i(vsig) / (1 - i(vsig))
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let tir = i(vdum) / (1 - i(vdum))
+  let loopr = (tvr * tir - 1) / (tvr + tir + 2)
+  let gain = db(loop)
+  let phase = 180 / pi * cph(loop)
+  let gainr = db(loopr)
+  let phaser = 180 / pi * cph(loopr)
+  meas ac t0 find gain at=1e6
+  meas ac fc when gain=0 fall=1
+  meas ac pc find phase at=fc
+  meas ac fcr when gainr=0 fall=1
+  meas ac pcr find phaser at=fcr
+  let pm = 180 + pc
+  let pmr = 180 + pcr
+  if $pass = 1
+    echo "phase_margin_deg = $&pm"
+    echo "phase_margin_deg = $&pmr"
+  else
+    echo "phase_margin_low_deg = $&pm"
+    echo "phase_margin_low_deg = $&pmr"
+  end
+end
 .endc
 .end

@@ -1,8 +1,8 @@
-.subckt core IN FB INR FBR DACN GP GN VCB VCASC IBG VCC VSS
+.subckt core IN FB INR FBR DACN GP GN VCB VCASC IBG STEP VCC VSS
 
 * signal and dummy input stages
-xsig IN FB X VCB VCC VSS input_stage
-xdum INR FBR XR VCB VCC VSS input_stage
+xsig IN FB X VCB STEP VCC VSS input_stage
+xdum INR FBR XR VCB STEP VCC VSS input_stage
 
 * cancellation injection
 * r_inj reaches AC ground through c_byp, so the input sees a resistor and no coupling capacitor

@@ -1,4 +1,4 @@
-.subckt input_stage IN FB X VCB VCC VSS
+.subckt input_stage IN FB X VCB STEP VCC VSS
 
 * common emitter
 * eight instances: the kit spreads each npn13G2 instance on its own
@@ -26,4 +26,14 @@ xrb IN VSS VSS rppd w=2u l=57.2u
 * no capacitor across r_f: the cascode leaves the loop damped without one, and any
 * capacitance from X to FB costs bandwidth (20 fF held it near 1 GHz), so keep those wires apart
 xrf X FB VSS rppd w=4u l=61u
+
+* lower step
+* a second r_f and r_b switched in together halve both, so X keeps its level
+* the r_f switch sits at FB, where its source is near IN and it keeps 1.45 V of gate drive at ss_cold;
+* 40 um holds it near 100 ohm, under 3% of r_f, with its smaller diffusion on FB
+xrf2 X fs VSS rppd w=4u l=61u
+xmsf FB STEP fs VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=6.8p as=8.8p pd=48u ps=56u
+* the r_b switch has the full supply as gate drive, and is sized to the same share of r_b
+xrb2 IN bs VSS rppd w=2u l=57.2u
+xmsb bs STEP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 ad=1.8p as=2.3p pd=13u ps=15u
 .ends input_stage

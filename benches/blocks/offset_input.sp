@@ -13,7 +13,8 @@ inull 0 in dc 0
 
 * receiver with the dac off
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
-xcore in in inr inr dacn gp gn vcb vcasc ibg vcc 0 core
+xcore in in inr inr dacn gp gn vcb vcasc ibg step vcc 0 core
+vstep step 0 0
 xout gp gn outp outn ibo vcc 0 output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
 vb6 b6 0 {vdd}
@@ -32,7 +33,7 @@ rload outp outn 100
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xcore.x) v(xcore.xr) v(xcore.xf)
+save v(outp) v(outn) v(xcore.x) v(xcore.xr) v(xcore.xf) v(vcc)
 
 * null of the output
 dc inull -20u 20u 0.1u
@@ -62,5 +63,15 @@ echo "input_stage_ua = $&stage"
 echo "reference_ua = $&reference"
 echo "gain_stage_ua = $&rest"
 echo "transimpedance_kohm = $&kohm"
+
+* lower step, STEP high
+let level = v(vcc)
+alter vstep dc = $&level
+alter inull dc = 0
+dc inull -20u 20u 0.1u
+let out = v(outp) - v(outn)
+meas dc nulllow when out=0
+let offset = nulllow * 1e6
+echo "offset_low_ua = $&offset"
 .endc
 .end

@@ -16,7 +16,8 @@ cpad2 in 0 150f
 
 * receiver at code 64
 xbias ibias vcb vcasc ibg ibo ibd vcc 0 bias
-xcore in in inr inr dacn gp gn vcb vcasc ibg vcc 0 core
+xcore in in inr inr dacn gp gn vcb vcasc ibg step vcc 0 core
+vstep step 0 0
 xout gp gn outp outn ibo vcc 0 output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 half en dacn ibd vcc 0 dac
 rb6 vcc b6 1k
