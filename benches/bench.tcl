@@ -82,6 +82,28 @@ proc icarus_run {name arguments} {
     return [read_file $name.out]
 }
 
+# compile and run one testbench; its own totals close its output
+proc run_testbench {name top sources {options {}} {arguments {}}} {
+    icarus_compile $name $top [concat $sources [cell_models]] $options
+    set output [icarus_run $name $arguments]
+    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> passed failed]} {
+        fail "$name did not finish: see [file join [pwd] $name.out]"
+    }
+    foreach line [split $output \n] {
+        if {[string match "FAIL *" $line]} {
+            puts stderr "$::bench: $name: $line"
+        }
+    }
+    return [list $passed $failed $output]
+}
+
+proc unknowns {name output} {
+    if {![regexp -line {^unknowns = (\d+)$} $output -> count]} {
+        fail "$name printed no count of unknown outputs"
+    }
+    return $count
+}
+
 # the receiver and its surroundings: photodiodes, pads and the 100 ohm load
 # the step select is held at STEP_LEVEL, a level or the body of a source, through 100 ohm
 proc circuit {root folder imbalance {step_level 0}} {

@@ -5,7 +5,7 @@ package require neebal::flow 1.0
 set bench flow
 source [file join $root benches bench.tcl]
 
-require {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {make yosys openroad klayout}
+require {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {make yosys openroad klayout iverilog vvp}
 
 # results of an earlier run in the folder would let make skip the steps
 set work [file join [file normalize $env(SIGNOFF_DIR)] flow]
@@ -39,7 +39,19 @@ if {[catch {
     fail $message
 }
 
+# the routed netlist in the ideal-plant testbench of the logic, in Icarus with the kit's cell models
+set routed [file join $results 6_final.v]
+if {![file exists $routed]} {
+    fail "$routed is missing"
+}
+cd [file normalize $env(SIGNOFF_DIR)]
+lassign [run_testbench routed ideal_plant_tb [list $routed [file join $root benches logic ideal_plant_tb.sv]]] \
+    routed_passed routed_failed routed_output
+
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "route_violations = $violations"
 puts "logic_power_uw = [format %.4g $power]"
+puts "routed_failures = $routed_failed"
+puts "routed_unknowns = [unknowns routed $routed_output]"
+puts "routed_checks = [expr {$routed_passed + $routed_failed}]"

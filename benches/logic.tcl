@@ -12,7 +12,6 @@ cd $folder
 
 set library [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set liberty [file join $library lib sg13g2_stdcell_typ_1p20V_25C.lib]
-set cell_models [cell_models]
 set rtl [file join $root rtl neebal_cal.sv]
 set model [file join $root model neebal_model.sv]
 foreach path [list $liberty $rtl $model] {
@@ -50,29 +49,6 @@ if {[catch {exec yosys -q -l synthesis.log synthesis.ys 2>@1} message]} {
 set netlist [read_file netlist.v]
 if {[regexp {\\\$_\w+} $netlist generic]} {
     fail "the netlist still holds the generic cell $generic"
-}
-
-# compile and run one testbench; its own totals close its output
-proc run_testbench {name top sources {options {}} {arguments {}}} {
-    global cell_models
-    icarus_compile $name $top [concat $sources $cell_models] $options
-    set output [icarus_run $name $arguments]
-    if {![regexp -line {^(\d+) passed, (\d+) failed$} $output -> passed failed]} {
-        fail "$name did not finish: see [file join [pwd] $name.out]"
-    }
-    foreach line [split $output \n] {
-        if {[string match "FAIL *" $line]} {
-            puts stderr "logic: $name: $line"
-        }
-    }
-    return [list $passed $failed $output]
-}
-
-proc unknowns {name output} {
-    if {![regexp -line {^unknowns = (\d+)$} $output -> count]} {
-        fail "$name printed no count of unknown outputs"
-    }
-    return $count
 }
 
 # reset and search against an ideal plant, on the RTL and on the netlist
