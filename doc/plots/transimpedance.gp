@@ -4,21 +4,26 @@ if (ARGC != 2) {
 }
 runs = ARG1
 corners = "tt ss_hot ss_cold ff_cold ff_hot"
-data(corner) = sprintf("%s/%s/transimpedance.dat", runs, corner)
+steps = "transimpedance transimpedance_low"
+data(corner, step) = sprintf("%s/%s/%s.dat", runs, corner, step)
 
 # every line of every corner must be read as a point, because gnuplot skips what it cannot parse,
 # and stats leaves its variables undefined when it finds no point at all
 do for [corner in corners] {
-    if (system(sprintf("test -s '%s' && echo found", data(corner))) ne "found") {
-        print sprintf("transimpedance: no data in %s", data(corner))
-        exit status 1
-    }
-    lines = int(system(sprintf("grep -cvE '^[[:space:]]*(#|$)' '%s'", data(corner))))
-    stats data(corner) using 1:2 nooutput
-    points = exists("STATS_records") ? STATS_records : 0
-    if (points < 2 || points != lines) {
-        print sprintf("transimpedance: %d of %d lines read in %s", points, lines, data(corner))
-        exit status 1
+    do for [step in steps] {
+        file = data(corner, step)
+        if (system(sprintf("test -s '%s' && echo found", file)) ne "found") {
+            print sprintf("transimpedance: no data in %s", file)
+            exit status 1
+        }
+        lines = int(system(sprintf("grep -cvE '^[[:space:]]*(#|$)' '%s'", file)))
+        undefine STATS_records
+        stats file using 1:2 nooutput
+        points = exists("STATS_records") ? STATS_records : 0
+        if (points < 2 || points != lines) {
+            print sprintf("transimpedance: %d of %d lines read in %s", points, lines, file)
+            exit status 1
+        }
     }
 }
 
@@ -35,5 +40,9 @@ set format x "%.0s %cHz"
 set xlabel "Frequency"
 set ylabel "Transimpedance (dBohm)"
 set grid
-set key bottom left title "Corner"
-plot for [corner in corners] data(corner) using 1:2 with lines linewidth 1.5 title corner
+set key bottom left title "Corner" maxrows 5
+# the upper step solid, the lower step (STEP high) dashed in the same colour
+plot for [i=1:5] data(word(corners, i), "transimpedance") using 1:2 with lines linetype i linewidth 1.5 \
+         title word(corners, i), \
+     for [i=1:5] data(word(corners, i), "transimpedance_low") using 1:2 with lines linetype i linewidth 1.5 \
+         dashtype 2 title word(corners, i)." STEP high"
