@@ -364,13 +364,14 @@ proc run_transient {header transient folder stop saved} {
     }
 
     # trtol stays at the 1 that ngspice sets once XSPICE devices are present, because with 7
-    # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated
+    # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated;
+    # the step cap of 50 ns only bounds the quiet stretches, where 10 ns cost about 12% more CPU
     append transient "
 .control
 set num_threads=1
 option klu
 save [join [concat $saved $nodes] { }]
-tran 10n $stop 0 10n
+tran 10n $stop 0 50n
 [join [dict get $probes lines] \n]
 set filetype=binary
 write $folder/transient.raw [join $saved { }]
