@@ -2,7 +2,7 @@
 
 * analog path
 xbias IBIAS vcb vcasc ibg ibo ibd VCC VSS bias
-xcore IN IN inr inr dacn gp gn vcb vcasc ibg step VCC VSS core
+xcore IN IN inr inr dacn gp gn vcb vcasc ibg step_hv VCC VSS core
 xout gp gn OUTP OUTN ibo VCC VSS output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 bh ben dacn ibd VCC VSS dac
 
@@ -21,5 +21,5 @@ xup0 CODE0 b0 VDDL VCC VSS upshift
 xuph HALF bh VDDL VCC VSS upshift
 xupe EN ben VDDL VCC VSS upshift
 xupc CMPCLK clk VDDL VCC VSS upshift
-xups STEP step VDDL VCC VSS upshift
+xups STEP step_hv VDDL VCC VSS upshift
 .ends neebal
