@@ -29,6 +29,7 @@ def pair(w, l, first, second, sides="bt"):
 
 advance(tap(cursor, "ptap1", "VSS"))
 pair(2, 57.2, ("INR", "VSS"), ("IN", "VSS"))
+pair(2, 57.2, ("INR", "bsr"), ("IN", "bs"))
 advance(rppd(cursor, 1, 17.0, "IN", "DACN", rotate=True, sides="bb"), 1.5)
 
 for stage in "sddssdds" * 2:
@@ -40,6 +41,22 @@ advance(npn(cursor, 4, "X", "VCB", "c1", sides="tbt"), 0.0)
 advance(npn(cursor, 4, "XR", "VCB", "c1r", sides="tbt"), 1.5)
 
 pair(4, 61, ("FB", "X"), ("FBR", "XR"))
+pair(4, 61, ("fs", "X"), ("fsr", "XR"))
+
+# the lower step's damping capacitors across the second R_F, side by side
+dampers = []
+for net in ("X", "XR"):
+    device = Device("cmim", {"w": "2.6u", "l": "2.6u"}, cursor)
+    dampers.append((device, net, "fs" if net == "X" else "fsr"))
+    advance(device, 1.5)
+
+# the lower step's four switches side by side in one orientation, R_F's with FB on their drains,
+# which reach the lower channel, and R_B's with their drains in the upper channel, clear of FB
+advance(mos(cursor, "nmosHV", 40, 0.45, 8, "FB", "STEP", "fs", drain_side="b"), 1.0)
+advance(mos(cursor, "nmosHV", 40, 0.45, 8, "FBR", "STEP", "fsr", drain_side="b"), 1.0)
+advance(mos(cursor, "nmosHV", 10, 0.45, 2, "bs", "STEP", "VSS"), 1.0)
+advance(mos(cursor, "nmosHV", 10, 0.45, 2, "bsr", "STEP", "VSS"), 1.5)
+advance(tap(cursor, "ptap1", "VSS"), 1.5)
 pair(4, 8.42, ("VCC", "X"), ("VCC", "XR"))
 advance(rppd(cursor, 2, 7.4, "XF", "XR"), 1.5)
 advance(tap(cursor, "ptap1", "VSS"), 1.0)
@@ -83,12 +100,26 @@ row_top = max(frame.top for frame in frames) + 2.0
 row_bottom = min(frame.bottom for frame in frames) - 2.0
 channels = {
     "t": Channel(row_top, ["X", "XR", "c1", "c1r", "cn", "cp", "ep", "en", "er", "tr", "GN", "GP", "vcr", "IBG", "vrb",
-                           "XF", "VSS", "VCC"], PITCH),
-    "b": Channel(row_bottom, ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "IBG", "VCASC", "vrb", "X", "tr", "VCC",
-                              "VSS"], -PITCH),
+                           "XF", "bs", "VSS", "bsr", "VCC"], PITCH),
+    "b": Channel(row_bottom, ["IN", "INR", "VCB", "FB", "FBR", "XF", "DACN", "fs", "fsr", "IBG", "VCASC", "vrb", "STEP",
+                              "X", "tr", "VCC", "VSS"], -PITCH),
 }
 above, below = channels["t"], channels["b"]
 connect(channels)
+
+# each damping capacitor's top plate rises to X or XR on TopMetal1 and its bottom plate falls to fs or fsr
+# on Metal5, before the risers, which keep clear of both
+for device, top_net, bottom_net in dampers:
+    plate = device.boxes("TopMetal1")[0]
+    bottom = device.boxes("Metal5")[0]
+    x = plate.center().x
+    riser_x.append(x)
+    box("TopMetal1", x - 0.82, plate.bottom, x + 0.82, above.y(top_net))
+    stack(x, above.y(top_net), "Metal4", "TopMetal1")
+    above.reach(top_net, x)
+    box("Metal5", x - 0.3, bottom.top, x + 0.3, below.y(bottom_net))
+    via(3, x, below.y(bottom_net))
+    below.reach(bottom_net, x)
 
 # Metal5 risers between the channels, clear of every other riser
 riser("X", strap_x("X", "b")[0] - 1.0, (above, below))
@@ -122,14 +153,15 @@ for plate, size, count in (("INR", 16.3, 1), ("DACN", 60, 3), ("XF", 70, 7)):
     for _ in range(count):
         device = capacitor(cursor, cap_y - size / 2 - 0.6, size, plate)
         plate_top = device.frame.top
-        for x in (device.frame.left + 1.0, device.frame.right - 1.0):
+        # each bottom plate's strap moves inwards, clear of the risers that land on the same track
+        for x in (clear_x(device.frame.left + 1.0), clear_x(device.frame.right - 1.0, -1.5)):
             box("Metal5", x - 0.3, plate_top - 0.5, x + 0.3, below.y("VSS"))
             via(3, x, below.y("VSS"))
             below.reach("VSS", x)
         cursor = device.frame.right + 2.5
 
 # tracks and port labels
-tracks((below, above), ["IN", "FB", "INR", "FBR", "DACN", "GP", "GN", "VCB", "VCASC", "IBG", "VCC", "VSS"])
+tracks((below, above), ["IN", "FB", "INR", "FBR", "DACN", "GP", "GN", "VCB", "VCASC", "IBG", "STEP", "VCC", "VSS"])
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 print(f"core: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")

@@ -152,11 +152,12 @@ def rppd(x, w, l, first, second, rotate=False, sides="bt", bends=0, y=0.0):
     return device
 
 
-def mos(x, pcell, w, l, fingers, drain, gate, source, gate_right=False, y=0.0):
+def mos(x, pcell, w, l, fingers, drain, gate, source, gate_right=False, y=0.0, drain_side="t"):
     """Drains joined on Metal2 above the channel, sources at its bottom, gates by a poly bar below.
 
     gate_right runs the bar on under the last drain and straps the gate there, clear of the source's strap,
-    which a single finger needs.
+    which a single finger needs. drain_side "b" takes the drain to the lower channel from a middle drain,
+    clear of the gate's and the source's straps at the ends, which needs six fingers or more.
     """
     device = Device(pcell, {"w": f"{w}u", "l": f"{l}u", "ng": str(fingers)}, x, y)
     rails = sorted(device.boxes("Metal1"), key=lambda b: b.left)
@@ -178,7 +179,12 @@ def mos(x, pcell, w, l, fingers, drain, gate, source, gate_right=False, y=0.0):
     for finger in poly:
         cx = finger.center().x
         box("Cont", cx - 0.08, gate_y - 0.08, cx + 0.08, gate_y + 0.08)
-    strap(drain, "t", drains[0].center().x, top_edge + 0.45, "Metal2")
+    if drain_side == "b":
+        if len(drains) < 3:
+            raise RuntimeError(f"drain of {drain} needs six fingers or more to reach the lower channel")
+        strap(drain, "b", drains[len(drains) // 2].center().x, top_edge + 0.45, "Metal2")
+    else:
+        strap(drain, "t", drains[0].center().x, top_edge + 0.45, "Metal2")
     strap(source, "b", sources[-1].center().x, bottom + 0.3, "Metal2")
     strap(gate, "b", drains[-1].center().x if gate_right else poly[0].center().x, gate_y, "Metal1")
     return device
@@ -236,9 +242,10 @@ def riser(net, x, channels):
         channel.reach(net, x)
 
 
-def clear_x(x):
+def clear_x(x, step=1.5):
+    """The first place from x, in steps of step, that keeps clear of every riser."""
     while any(abs(other - x) < 1.2 for other in riser_x):
-        x += 1.5
+        x += step
     return x
 
 
