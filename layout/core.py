@@ -45,9 +45,9 @@ pair(4, 61, ("fs", "X"), ("fsr", "XR"))
 
 # the lower step's damping capacitors across the second R_F, side by side
 dampers = []
-for net in ("X", "XR"):
+for top_net, bottom_net in (("X", "fs"), ("XR", "fsr")):
     device = Device("cmim", {"w": "2.6u", "l": "2.6u"}, cursor)
-    dampers.append((device, net, "fs" if net == "X" else "fsr"))
+    dampers.append((device, top_net, bottom_net))
     advance(device, 1.5)
 
 # the lower step's four switches side by side in one orientation, R_F's with FB on their drains,
