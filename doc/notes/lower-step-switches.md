@@ -16,7 +16,7 @@ The share of each switch in its branch comes from an operating point of the circ
 
 xmsf stays under 3% of R_F at every corner, but its worst corner is ss_hot, not ss_cold: the gate drive is 1.52 V at ss_cold against 1.60 V at ss_hot, and the lower mobility when hot outweighs it. The two shares match at ss_cold, where the sizes were set, and differ by up to 0.8 point elsewhere, because xmsf's gate drive is VCC less IN and xmsb's is the whole of VCC.
 
-Switched off, xmsf adds 16.0 to 16.3 fF at FB, and R_B2 with xmsb adds 15 fF at IN through R_B2, at the five corners. Switched on, the switch and R_F2 together put 119 to 128 fF at FB with X held, which adds to IN's own capacitance in the lower step.
+Switched off, xmsf adds 15.8 to 16.3 fF at FB, and R_B2 with xmsb adds 15.1 to 15.9 fF at IN, at 1 GHz at the five corners. Switched on, the switch and R_F2 together put 119 to 128 fF at FB with X held, which adds to IN's own capacitance in the lower step.
 
 ## DC level of X
 
