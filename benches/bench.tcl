@@ -262,6 +262,30 @@ proc stress_figures {log probes} {
     return $stress
 }
 
+# the node on the core's STEP port in a transient deck, which the up shifter drives
+proc core_step_line {header transient folder} {
+    set deck [file join $folder transient.sp]
+    write_file $deck "$header$transient\n.end\n"
+    set lines [netlist::read $deck]
+    set ports [netlist::ports $lines core]
+    set index [lsearch -exact $ports step]
+    if {$index < 0} {
+        fail "the core has no STEP port: [join $ports { }]"
+    }
+    # the HBTs are named too, because netlist::devices fails on a device type that it was not asked for
+    set hbts [lmap device [netlist::devices $lines npn13G2] {lindex $device 0}]
+    set cores {}
+    foreach device [netlist::devices $lines {npn13G2 core}] {
+        if {[lindex $device 0] ni $hbts} {
+            lappend cores $device
+        }
+    }
+    if {[llength $cores] != 1} {
+        fail "[llength $cores] instances of the core found in the netlist"
+    }
+    return [lindex $cores 0 1 $index]
+}
+
 # CODE at a time of a transient plot; DONE must have risen by then
 proc code_at {plot at vddl} {
     set time [raw::vector $plot time]
@@ -278,14 +302,20 @@ proc code_at {plot at vddl} {
 }
 
 # the receiver held at a code: the AC response into ac.raw, and with the DAC disabled the DC
-# transfer over +-100 uA into dc.raw
-proc held_code {header common folder code} {
+# transfer over +-100 uA into dc.raw; given a STEP level, the AC response with STEP at that level
+# follows the first into ac_low.raw in place of the DC transfer
+proc held_code {header common folder code {low_step ""}} {
     set sources {}
     foreach bit {6 5 4 3 2 1 0} {
         set level [expr {($code >> $bit) & 1 ? "{vddl}" : 0}]
         lappend sources "vcode$bit code${bit}_source 0 $level" "rcode$bit code${bit}_source code$bit 100"
     }
-    set small [string map [list @COMMON@ $common @SOURCES@ [join $sources \n] @FOLDER@ $folder] {
+    if {$low_step eq ""} {
+        set second "alter ven dc = 0\ndc inull -100u 100u 2u\nwrite $folder/dc.raw v(outp) v(outn)"
+    } else {
+        set second "alter vstep dc = $low_step\nac dec 10 1e3 1e9\nwrite $folder/ac_low.raw v(outp) v(outn)"
+    }
+    set small [string map [list @COMMON@ $common @SOURCES@ [join $sources \n] @FOLDER@ $folder @SECOND@ $second] {
 @COMMON@
 
 * supplies and reference
@@ -308,9 +338,7 @@ save v(outp) v(outn)
 ac dec 10 1e3 1e9
 set filetype=binary
 write @FOLDER@/ac.raw v(outp) v(outn)
-alter ven dc = 0
-dc inull -100u 100u 2u
-write @FOLDER@/dc.raw v(outp) v(outn)
+@SECOND@
 .endc
 .end
 }]
@@ -318,9 +346,9 @@ write @FOLDER@/dc.raw v(outp) v(outn)
     simulate [file join $folder small.sp] [file join $folder small.log]
 }
 
-# differential transimpedance magnitudes of ac.raw at the given frequencies
-proc transimpedance {folder frequencies} {
-    set ac [raw::plot [raw::read [file join $folder ac.raw]] AC*]
+# differential transimpedance magnitudes of ac.raw, or another AC raw file, at the given frequencies
+proc transimpedance {folder frequencies {name ac.raw}} {
+    set ac [raw::plot [raw::read [file join $folder $name]] AC*]
     set axis [lmap value [raw::vector $ac frequency] {lindex $value 0}]
     set response [lmap p [raw::vector $ac v(outp)] n [raw::vector $ac v(outn)] {
         list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]

@@ -1,5 +1,5 @@
 namespace eval netlist {
-    namespace export read devices
+    namespace export read devices ports
 
     # kit device subcircuits, defined only in the skipped .lib sections
     # the HBTs are left out on purpose, so a deck that uses an HBT type the
@@ -152,6 +152,34 @@ proc netlist::Fields {line} {
         lappend fields $word
     }
     return $fields
+}
+
+# ports of the top-level definition of a subcircuit, the first one as in ngspice
+proc netlist::ports {lines name} {
+    set name [string tolower $name]
+    set depth 0
+    set control 0
+    foreach line $lines {
+        set keyword [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$keyword eq ".control"} {
+            set control 1
+        } elseif {$keyword eq ".endc"} {
+            set control 0
+        }
+        if {$control} {
+            continue
+        }
+        if {$keyword eq ".subckt"} {
+            set fields [Fields $line]
+            if {$depth == 0 && [lindex $fields 0] eq $name} {
+                return [lrange $fields 1 end]
+            }
+            incr depth
+        } elseif {$keyword eq ".ends"} {
+            incr depth -1
+        }
+    }
+    error "netlist: no top-level subcircuit $name"
 }
 
 proc netlist::devices {lines models} {

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set testDirectory [file dirname [file normalize [info script]]]
 set projectRoot [file dirname $testDirectory]
+set caseDirectory [file join $testDirectory cases]
 
 if {[info exists env(TMPDIR)] && $env(TMPDIR) ne ""} {
     set temporaryRoot $env(TMPDIR)
@@ -10,6 +11,41 @@ if {[info exists env(TMPDIR)] && $env(TMPDIR) ne ""} {
     set temporaryRoot /tmp
 }
 set scratch [file join $temporaryRoot neebal-benches-[pid]-[clock clicks]]
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# runs a command with some environment variables set, and then puts back the ones before
+# note that unsetting the whole env array unlinks it from the process's environment for good,
+# so each variable is restored on its own
+proc with_environment {settings command} {
+    set before {}
+    foreach {name value} $settings {
+        if {![dict exists $before $name]} {
+            dict set before $name [expr {[info exists ::env($name)] ? [list $::env($name)] : {}}]
+        }
+        set ::env($name) $value
+    }
+    set status [catch {uplevel 1 $command} result options]
+    dict for {name value} $before {
+        if {[llength $value]} {
+            set ::env($name) [lindex $value 0]
+        } else {
+            unset ::env($name)
+        }
+    }
+    return -options $options $result
+}
 
 # a copy of the project's benches, cells and measurement package with no build folder
 proc project_copy {name} {
@@ -22,20 +58,62 @@ proc project_copy {name} {
     return $root
 }
 
+proc with_image {root} {
+    file mkdir [file join $root build rtl]
+    close [open [file join $root build rtl neebal_cal.vvp] w]
+    return $root
+}
+
 # the calibration bench as signoff starts it, with a header and netlist that hold nothing
-proc run_calibration {root} {
+proc run_calibration {root {settings {}}} {
     set folder [file join $root run]
     foreach name {header.spice netlist.spice} {
         close [open [file join $folder $name] w]
     }
     set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_IMBALANCE_UA 60 SIGNOFF_VDDL 1.2]
-    set saved [array get ::env]
-    array set ::env $environment
-    set status [catch {exec [info nameofexecutable] [file join $root benches calibration.tcl] 2>@1} output]
-    array unset ::env
-    array set ::env $saved
+    with_environment [concat $environment $settings] {
+        set status [catch {exec [info nameofexecutable] [file join $root benches calibration.tcl] 2>@1} output]
+    }
     return [list $status $output]
+}
+
+# the same with the project's cells as the netlist and a stand-in ngspice that fails at once, so
+# the bench writes its whole transient deck and stops; returns the deck without the stress probes,
+# whose lines follow the cells, and with the folders replaced by @ROOT@ and @FOLDER@
+proc transient_deck {root settings} {
+    set folder [file join $root run]
+    set bin [file join $root bin]
+    file mkdir $bin
+    write_text [file join $bin ngspice] "#!/bin/sh\necho 'Error: stand-in ngspice'\nexit 1\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set cells {}
+    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift} {
+        lappend cells ".include $root/cells/$cell.spice"
+    }
+    lappend cells ".subckt sg13g2_buf_1 X A VDD VSS" "rbuffer A X 1" ".ends sg13g2_buf_1"
+    write_text [file join $folder netlist.spice] "[join $cells \n]\n"
+    close [open [file join $folder header.spice] w]
+    set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_VDDL 1.2 PATH "$bin:$::env(PATH)"]
+    with_environment [concat $environment $settings] {
+        set status [catch {exec [info nameofexecutable] [file join $root benches calibration.tcl] 2>@1} output]
+    }
+    if {!$status || ![regexp {ngspice failed on transient\.sp} $output]} {
+        return -code error "the bench did not stop at the stand-in ngspice: $output"
+    }
+    set kept {}
+    foreach line [split [read_text [file join $folder transient.sp]] \n] {
+        if {![regexp {^(let v|echo "vce |echo "lv |save )} $line]} {
+            lappend kept [string map [list $folder @FOLDER@ $root @ROOT@] $line]
+        }
+    }
+    return [join $kept \n]
+}
+
+proc control_line {deck pattern} {
+    regexp -line -- $pattern $deck line
+    return $line
 }
 
 test calibration-without-image {the calibration bench fails at once when the logic's image is missing} -body {
@@ -44,12 +122,60 @@ test calibration-without-image {the calibration bench fails at once when the log
 } -result {1 1}
 
 test calibration-with-image {with an image present the bench goes on to read its empty netlist} -body {
-    set root [project_copy built]
-    file mkdir [file join $root build rtl]
-    close [open [file join $root build rtl neebal_cal.vvp] w]
-    lassign [run_calibration $root] status output
+    lassign [run_calibration [with_image [project_copy built]]] status output
     list $status [regexp {neebal_cal\.vvp is missing} $output] [regexp {^netlist: .* unknown subcircuit} $output]
 } -result {1 0 1}
+
+test calibration-step-without-image {a lower-step run fails at once without the logic's image too} -body {
+    lassign [run_calibration [project_copy bare_step] {SIGNOFF_STEP 1}] status output
+    list $status [regexp {build/rtl/neebal_cal\.vvp is missing} $output]
+} -result {1 1}
+
+test calibration-step-not-a-number {a step setting that is not a number voids the run} -body {
+    lassign [run_calibration [with_image [project_copy wrong_step]] {SIGNOFF_STEP high}] status output
+    list $status [regexp {SIGNOFF_STEP} $output]
+} -result {1 1}
+
+# the decks of the locked rows' runs, as written before the lower step's runs were added
+test calibration-deck-plus60 {without a step setting the +60 uA deck is the recorded one} -body {
+    set deck [transient_deck [with_image [project_copy plus60]] {SIGNOFF_IMBALANCE_UA 60}]
+    string equal $deck [read_text [file join $caseDirectory calibration_plus60.sp]]
+} -result 1
+
+test calibration-deck-minus60 {without a step setting the -60 uA deck is the recorded one} -body {
+    set deck [transient_deck [with_image [project_copy minus60]] {SIGNOFF_IMBALANCE_UA -60}]
+    string equal $deck [read_text [file join $caseDirectory calibration_minus60.sp]]
+} -result 1
+
+test calibration-deck-step-zero {step = 0 writes the same deck as no step setting} -body {
+    set deck [transient_deck [with_image [project_copy step_zero]] {SIGNOFF_IMBALANCE_UA 60 SIGNOFF_STEP 0}]
+    string equal $deck [read_text [file join $caseDirectory calibration_plus60.sp]]
+} -result 1
+
+test calibration-deck-step {a lower-step run raises STEP with VDDL, drops it after the first window and has no fringe} -body {
+    set deck [transient_deck [with_image [project_copy step]] {SIGNOFF_IMBALANCE_UA 60 SIGNOFF_STEP 1 SIGNOFF_VDD 2.5}]
+    list [control_line $deck {^vstep .*$}] [control_line $deck {^tran .*$}] \
+        [regexp -line {^ifringe } $deck] [regexp -line {^vmark } $deck] \
+        [control_line $deck {^vddl .*$}]
+} -result [list {vstep step_source 0 pwl(0 0 0.8u 0 1.0u {vddl} 11.5u {vddl} 11.501u 0)} \
+    {tran 10n 12.5e-6 0 10n} 0 0 {vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})}]
+
+# the procedures of the benches, in this interpreter
+lappend auto_path [file join $projectRoot meas]
+package require neebal::meas 1.0
+set bench benches.test
+source [file join $projectRoot benches bench.tcl]
+
+test core-step-line {the node on the core's STEP port, through a shifter with the pin's name in another case} -setup {
+    set folder [file join $scratch step_line]
+    file mkdir $folder
+    set header "* title\n.subckt core IN STEP VCC\nxq VCC IN 0 npn13G2\n.ends core\n"
+    append header ".subckt shift A Y\nrshift A Y 1k\n.ends shift\n"
+    append header ".subckt top IN STEP VCC\nxs STEP step_hv shift\nxcore IN step_hv VCC core\n.ends top\n"
+} -body {
+    list [core_step_line $header "xrx in pin vcc top\n" $folder] \
+        [core_step_line $header "xcore in pin vcc core\n" $folder]
+} -result {xrx.step_hv pin}
 
 file delete -force $scratch
 cleanupTests

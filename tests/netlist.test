@@ -278,6 +278,48 @@ test netlist-3.16 {carriage returns are dropped} -body {
 } -result {{x1 {a b c}}}
 
 # errors
+test netlist-5.1 {ports of a top-level definition, without its parameters and case} -body {
+    netlist::ports [netlist::read $caseDeck] AMP
+} -result {in out vcc vss}
+
+test netlist-5.2 {the first of two definitions gives the ports} -body {
+    set deck [writeFile ports_twice.sp [join {
+        title
+        {.subckt cell a b c}
+        {.ends}
+        {.subckt cell c b a}
+        {.ends}
+    } \n]]
+    netlist::ports [netlist::read $deck] cell
+} -result {a b c}
+
+test netlist-5.3 {a definition nested in another is not a top-level one} -body {
+    set deck [writeFile ports_nested.sp [join {
+        title
+        {.subckt outer p q}
+        {.subckt inner a b}
+        {.ends inner}
+        {.ends outer}
+        {.subckt inner x y z}
+        {.ends}
+    } \n]]
+    netlist::ports [netlist::read $deck] inner
+} -result {x y z}
+
+test netlist-5.4 {a subcircuit that is only nested, or missing, fails} -body {
+    set deck [writeFile ports_missing.sp [join {
+        title
+        {.subckt outer p q}
+        {.subckt inner a b}
+        {.ends inner}
+        {.ends outer}
+        {.control}
+        {.subckt inner a b}
+        {.endc}
+    } \n]]
+    list [catch {netlist::ports [netlist::read $deck] inner} message] $message
+} -result {1 {netlist: no top-level subcircuit inner}}
+
 test netlist-4.1 {an unknown subcircuit fails and is named} -body {
     set deck [writeFile unknown.sp [join {
         title

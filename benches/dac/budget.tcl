@@ -19,7 +19,19 @@ proc samples {bench} {
         }
         close $channel
     }
+    dict set figures samples [llength $logs]
     return $figures
+}
+
+# every sample must give the figure once
+proc values {figures name} {
+    set count [dict get $figures samples]
+    if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
+        set found [expr {[dict exists $figures $name] ? [llength [dict get $figures $name]] : 0}]
+        puts stderr "budget: $name was read $found times from $count samples"
+        exit 1
+    }
+    return [dict get $figures $name]
 }
 
 proc mean {values} {
@@ -37,20 +49,26 @@ proc sigma {values} {
 
 set offset [samples offset_input]
 set dac [samples dac_range]
-foreach {label figures name} {offset $offset offset_ua code0 $dac code0_half_ua code127 $dac code127_half_ua
+foreach {label figures name} {offset $offset offset_ua offset_low $offset offset_low_ua
+                              code0 $dac code0_half_ua code127 $dac code127_half_ua
                               gain $dac gain_error_pct step $dac step_ua} {
-    set values [dict get [subst $figures] $name]
+    set values [values [subst $figures] $name]
     set ${label}_mean [mean $values]
     set ${label}_sigma [sigma $values]
     puts [format "%-16s %2d samples  mean %8.4f  sigma %.4f" $name [llength $values] [set ${label}_mean] [set ${label}_sigma]]
 }
 
-# the search ends near CODE = 124 - offset at +60 uA and near CODE = 4 - offset at -60 uA
-set plus_margin [expr {-$code127_mean - 60 + $offset_mean}]
-set minus_margin [expr {$code0_mean - 60 - $offset_mean}]
-set plus_spread [expr {3 * hypot($offset_sigma, $code127_sigma)}]
-set minus_spread [expr {3 * hypot($offset_sigma, $code0_sigma)}]
-puts [format "range +60 uA: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" $plus_margin $plus_spread [expr {$plus_margin - $plus_spread}]]
-puts [format "range -60 uA: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" $minus_margin $minus_spread [expr {$minus_margin - $minus_spread}]]
+# the search ends near CODE = 124 - offset at +60 uA and near CODE = 4 - offset at -60 uA,
+# with the offset of the step that the search runs in
+foreach {step step_mean step_sigma} [list upper $offset_mean $offset_sigma lower $offset_low_mean $offset_low_sigma] {
+    set plus_margin [expr {-$code127_mean - 60 + $step_mean}]
+    set minus_margin [expr {$code0_mean - 60 - $step_mean}]
+    set plus_spread [expr {3 * hypot($step_sigma, $code127_sigma)}]
+    set minus_spread [expr {3 * hypot($step_sigma, $code0_sigma)}]
+    puts [format "range +60 uA, %s step: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" \
+        $step $plus_margin $plus_spread [expr {$plus_margin - $plus_spread}]]
+    puts [format "range -60 uA, %s step: margin %.2f uA, 3 sigma %.2f uA, left %.2f uA" \
+        $step $minus_margin $minus_spread [expr {$minus_margin - $minus_spread}]]
+}
 puts [format "gain error: mean %.2f%%, 3 sigma %.2f%%, from %.2f%% to %.2f%% against 3%%" $gain_mean [expr {3 * $gain_sigma}] \
     [expr {$gain_mean - 3 * $gain_sigma}] [expr {$gain_mean + 3 * $gain_sigma}]]

@@ -52,6 +52,7 @@ The netlist reader lists the devices of a deck as ngspice flattens them, so that
 |---|---|
 | `netlist::read PATH` | logical lines of the deck and every file it includes |
 | `netlist::devices LINES MODELS` | `{path {node ...}}` for every X instance of a subcircuit in MODELS |
+| `netlist::ports LINES NAME` | ports of the first top-level definition of subcircuit NAME, in lower case |
 
 `netlist::read` follows ngspice's reading rules. The first line of the deck is its title and is dropped, unless it is an `.include`, which ngspice reads all the same. Comment lines, blank lines, `.title` lines and inline comments are dropped, and `+` lines are joined to the line before them. An inline comment starts at `;` or `//`, or at a `$` after a blank or a comma. Inside `.control` a `$` starts a comment only when a blank follows it, because `$name` is a variable there. Lines after `.end` are kept, because ngspice reads them too.
 
