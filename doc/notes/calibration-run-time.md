@@ -54,3 +54,5 @@ The DAC's rsil was first drawn as the kit PCell's serial segments. That extracti
 The run on commit 50b7391, with the DAC's units at 188 mV of degeneration, failed one calibration run of the residual_mismatch row at its first operating point (see the design note on the extracted DAC's operating point). The clean-clone run of `.ci/run` on commit 2da5b2b, which adds 1e12 ohm from every node to ground in the receiver's simulations, passed every check. It took 21 minutes 34 seconds of wall time and 7,815 s of user plus 69 s of system CPU, about 131 CPU-minutes, on eight cores, alone on the machine. The 39 calibration transients took 5,623 s of that, 144 s each on average and 173 s at most, and the three planted faults of `signoff/neebal.toml` 157 s of wall time. Spread over two cores, 131 CPU-minutes would take at least 66 minutes.
 
 A clean-clone run of `.ci/run` on commit 6a72326, whose only change to code names the DAC script's bits once (same GDS), passed every check with the same figures in every row of `signoff/neebal.toml`. It took 19 minutes 26 seconds of wall time and 6,920 s of user plus 65 s of system CPU, about 116 CPU-minutes, on eight cores. The 15 CPU-minutes less than the run of 2da5b2b show how much the same work varies on this machine.
+
+A calibration run in the lower step (`step = 1`) has no fringe and runs 0.9 us longer, to 12.5 us, for the residual after STEP falls. At tt and +60 uA on the schematics it took 123.4 s of CPU time against 136.9 s for the locked rows' run at the same point, one after the other on the same machine (see the note on calibration in the lower step). Its 13 runs add about 27 CPU-minutes to CI, which puts the 116 to 131 CPU-minutes of the last clean-clone runs at about 143 to 158, near or past the 150 that CI allows, before the other rows of the lower step are counted.

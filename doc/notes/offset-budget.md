@@ -8,10 +8,10 @@ The DAC's gain is a designed value. IBD is 21/16 of IBIAS, 131.25 uA, from a cas
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| `benches/blocks/offset_input.sp` | bias, core, output stage, comparator and 100 ohm load, the DAC with EN low, the photodiodes balanced | `offset_ua`, and its split into `input_stage_ua` (X against XR at zero input), `reference_ua` (XR against XF) and `gain_stage_ua` (the rest) |
+| `benches/blocks/offset_input.sp` | bias, core, output stage, comparator and 100 ohm load, the DAC with EN low, the photodiodes balanced | `offset_ua`, and its split into `input_stage_ua` (X against XR at zero input), `reference_ua` (XR against XF) and `gain_stage_ua` (the rest), then `offset_low_ua` with STEP high |
 | `benches/blocks/dac_range.sp` | bias and DAC, DACN through R_inj into eight diode-connected npn13G2 that hold the input's own VBE | current at codes 0, 4, 64, 72, 124 and 127, with and without the half step, the steps at codes 4, 72 and 124, `step_ua`, `gain_error_pct` about the design step, `margin_plus60_ua` and `margin_minus60_ua`, and DACN at both ends |
 
-`make mismatch` runs both at tt with 30 fixed-seed samples into `build/mismatch/`, and `benches/dac/budget.tcl` then combines them into the margins below. The samples are repeatable, because signoff seeds sample N with seed N. The kit draws the devices in netlist order and the bias block comes first, so a change in the number of mismatched devices in the bias block gives the core other draws under the same seeds.
+`make mismatch` runs both at tt with 30 fixed-seed samples into `build/mismatch/`, and `benches/dac/budget.tcl` then combines them into the margins below, once with the offset of each step. Until the drawn core carries the step switches, `offset_input` runs on the schematics of all its blocks (`--schematic`), while `dac_range` runs on the extracted DAC. The samples are repeatable, because signoff seeds sample N with seed N. The kit draws the devices in netlist order and the bias block comes first, so a change in the number of mismatched devices in the bias block gives the core other draws under the same seeds.
 
 ## Contributors to the offset
 
@@ -63,8 +63,21 @@ Every figure is at tt with 30 fixed-seed samples. The margin is the DAC's mean e
 | `make mismatch` on the designed gain and one unit, DACN through R_inj, core extracted | 1.03 uA | 0.50 uA | 0.72 uA | 4.85, 3.77 uA | 4.67, 3.43 uA | -0.53%, -2.42% to +1.36% |
 | the same with the DAC and the output stage drawn and extracted | 0.85 uA | 0.55 uA | 0.98 uA | 4.68, 3.88 uA | 4.80, 3.04 uA | -0.57%, -3.05% to +1.90% |
 | 188 mV on every DAC unit, drawn and extracted | 0.85 uA | 0.34 uA | 0.63 uA | 4.69, 3.18 uA | 4.83, 2.74 uA | -0.53%, -2.08% to +1.01% |
+| the same, offset on the schematics, STEP low | 0.69 uA | 0.34 uA | 0.63 uA | 4.71, 2.82 uA | 4.81, 2.31 uA | -0.53%, -2.08% to +1.01% |
+| the same, offset on the schematics, STEP high | 1.28 uA | 0.34 uA | 0.63 uA | 4.64, 4.30 uA | 4.88, 3.98 uA | |
 
-The fifth row is attempt 4, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). Its offset spreads 1.03 uA because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. Once the DAC and the output stage were drawn, their extracted devices took other draws, and the gain error reached -3.05% at 3 sigma (the sixth row, attempt 5, which also tried more degeneration in the bias mirrors without effect). The last row is the design in the cells, attempt 6, with every DAC unit at 188 mV of degeneration and everything drawn simulated from its layout. The range is met with 1.52 uA to spare at +60 uA and 2.10 uA at -60 uA, and the gain error is met. The records of the six attempts are under `runs/dac-range-offset/`.
+The fifth row is attempt 4, with the offset from the extracted core and the DAC on its schematic at the DACN that R_inj sets (0.53 V at code 127 with the half step, 1.11 V at code 0). Its offset spreads 1.03 uA because the bias block's new devices move the core's draws, and the same samples with the fourth row's bias block give 0.93 uA. Once the DAC and the output stage were drawn, their extracted devices took other draws, and the gain error reached -3.05% at 3 sigma (the sixth row, attempt 5, which also tried more degeneration in the bias mirrors without effect). The last row is the design in the cells, attempt 6, with every DAC unit at 188 mV of degeneration and everything drawn simulated from its layout. The range is met with 1.52 uA to spare at +60 uA and 2.10 uA at -60 uA, and the gain error is met. The last two rows are attempt 7, the same cells with the offset taken in both steps on the schematics (see the lower step below). The records of the seven attempts are under `runs/dac-range-offset/`.
+
+## Lower step
+
+With STEP high, R_F and R_B halve with the transimpedance, and the gain and output stages' offsets, which reach the input through the transimpedance, count twice there. The search then ends near CODE = 124 - offset_low at +60 uA, and the range must hold that offset's spread at 3 sigma too. The DAC is the same in both steps. `make mismatch MISMATCH_JOBS=1` on commit 8409f64 (attempt 7, offset on the schematics, DAC extracted) gave:
+
+| Step | Offset mean | Offset sigma | +60 uA margin, 3 sigma, left | -60 uA margin, 3 sigma, left |
+|---|---|---|---|---|
+| STEP low | 0.12 uA | 0.69 uA | 4.71, 2.82, 1.90 uA | 4.81, 2.31, 2.51 uA |
+| STEP high | 0.06 uA | 1.28 uA | 4.64, 4.30, 0.35 uA | 4.88, 3.98, 0.90 uA |
+
+The range is met in both steps with these draws, but only 0.35 uA is left at +60 uA in the lower step. With the 1.55 uA sigma that the design review of the architecture (row 30) found on a schematic copy with other draws, the +60 uA end would be 0.38 uA short. A search that ends at code 127 in that tail leaves the imbalance beyond the range as residual, and the specification's 2 uA must cover it. The rows residual_low_mismatch and residual_switched_mismatch take 8 whole-receiver samples at +60 uA in the lower step for it (see the note on calibration in the lower step). On the copy of that commit with the STEP shifter's node repaired, their final codes were 120 to 124 and their residuals 0.09 to 0.84 uA, so none of those samples ended at the range's edge.
 
 The steps that end the search, from the last row's run:
 
@@ -76,4 +89,4 @@ The steps that end the search, from the last row's run:
 
 ## Limits of these runs
 
-Mismatch was run at tt only. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
+Mismatch was run at tt only. The lower step's offset has not been run on an extracted core, because the drawn core has no step switches yet. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
