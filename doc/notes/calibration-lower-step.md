@@ -24,7 +24,7 @@ The small-signal deck at the final code runs the AC response twice, with STEP lo
 | `zt_dc_dbohm`, `zt_low_dc_dbohm` | DC transimpedance at the final code with STEP low and high |
 | `vce_max_v`, `lv_max_v`, `shifter_lv_max_v` | the stress figures of the locked rows, over the whole run |
 
-After STEP falls the output settles with the reference filter and C_byp. At tt the mean over 11.9 to 12.0 us was 2.9721 mV and over 12.4 to 12.5 us 2.9800 mV, so the second window is settled to under 0.001 uA at the input. The first window has the same tail as in the locked rows' runs, about 0.001 uA.
+After STEP falls the output settles with the reference filter and C_byp. At tt the mean over 11.9 to 12.0 us was 2.9721 mV and over 12.4 to 12.5 us 2.9800 mV, so the second window is settled to under 0.001 uA at the input. The first window has the same kind of tail as in the locked rows' runs, about 0.002 uA at the input with STEP high.
 
 ## Rows
 
