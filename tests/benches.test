@@ -158,7 +158,7 @@ test calibration-deck-step {a lower-step run raises STEP with VDDL, drops it aft
         [regexp -line {^ifringe } $deck] [regexp -line {^vmark } $deck] \
         [control_line $deck {^vddl .*$}]
 } -result [list {vstep step_source 0 pwl(0 0 0.8u 0 1.0u {vddl} 11.5u {vddl} 11.501u 0)} \
-    {tran 10n 12.5e-6 0 10n} 0 0 {vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})}]
+    {tran 10n 12.5e-6 0 50n} 0 0 {vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})}]
 
 # the procedures of the benches, in this interpreter
 lappend auto_path [file join $projectRoot meas]

@@ -50,7 +50,7 @@ xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpcl
 .control
 set num_threads=1
 option klu
-tran 10n 1.15e-5 0 10n
+tran 10n 1.15e-5 0 50n
 set filetype=binary
 write @FOLDER@/transient.raw v(outp) v(outn) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

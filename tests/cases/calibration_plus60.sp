@@ -55,7 +55,7 @@ rmark mark 0 1k
 .control
 set num_threads=1
 option klu
-tran 10n 1.161e-5 0 10n
+tran 10n 1.161e-5 0 50n
 set filetype=binary
 write @FOLDER@/transient.raw v(outp) v(outn) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
