@@ -38,7 +38,7 @@ Each figure has three rows in `signoff/neebal.toml`, because one row cannot hold
 
 ## Results
 
-The cells of commit 8409f64 short the STEP shifter's output to the STEP pin (see the note on the STEP shifter's output node), so every lower-step run on them fails the STEP line check. The figures below come from a copy of that commit whose `cells/neebal.spice` gives the shifter's output its own node, on the schematics of every block, from these commands in the copy:
+The cells of commit 8409f64 shorted the STEP shifter's output to the STEP pin (see the note on the STEP shifter's output node), so every lower-step run on them failed the STEP line check. The figures below come from a copy of that commit whose `cells/neebal.spice` gives the shifter's output its own node, as the cells now do, on the schematics of every block, from these commands in the copy:
 
     signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --at step=1 --samples 0 --schematic -j 1
     signoff sim signoff/neebal.toml calibration --corner ss_hot,ff_cold --at imbalance_ua=60 --at step=1 --samples 0 --schematic -j 1
