@@ -1,15 +1,13 @@
 .PHONY: mismatch
 
 # the receiver's offset in both steps and the dac's range with 30 fixed-seed mismatch samples at typical,
-# then their budget
-# the drawn core has no step switches yet, so the offset runs on the schematics; the dac's range runs on
-# its extracted layout
+# then their budget, with the core, the dac and the output stage extracted
 MISMATCH_JOBS ?= 3
 
 mismatch: layout
 	@mkdir -p build/mismatch
 	@set -o pipefail; $(SIGNOFF) sim signoff/neebal.toml offset_input --corner tt --samples 30 -j $(MISMATCH_JOBS) \
-	  --schematic --out build/mismatch/offset_input | tee build/mismatch/offset_input.txt
+	  --out build/mismatch/offset_input | tee build/mismatch/offset_input.txt
 	@set -o pipefail; $(SIGNOFF) sim signoff/neebal.toml dac_range --corner tt --samples 30 -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/dac_range | tee build/mismatch/dac_range.txt
 	@tclsh benches/dac/budget.tcl | tee build/mismatch/budget.txt
