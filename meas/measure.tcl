@@ -282,3 +282,84 @@ proc measure::crossing {x y level {edge either}} {
     }
     error "measure: no $edge crossing of $level"
 }
+
+# integral of density^2 from F0 to F1, for a density given at increasing frequencies and taken as a
+# power law between neighbouring points, which a log-spaced .noise sweep follows closely
+proc measure::band_power {frequencies densities f0 f1} {
+    variable slack
+    set frequencies [lmap value $frequencies {lindex $value 0}]
+    Samples $frequencies $densities
+    Number "band start" $f0
+    Number "band end" $f1
+    if {$f1 <= $f0} {
+        error "measure: empty band \[$f0,$f1\]"
+    }
+    set first [lindex $frequencies 0]
+    set last [lindex $frequencies end]
+    if {$first <= 0 || $f0 < $first * (1 - $slack) || $f1 > $last * (1 + $slack)} {
+        error "measure: the band \[$f0,$f1\] is outside the sweep \[$first,$last\]"
+    }
+    set total 0.0
+    set final [expr {[llength $frequencies] - 2}]
+    for {set index 0} {$index <= $final} {incr index} {
+        set fa [lindex $frequencies $index]
+        set fb [lindex $frequencies $index+1]
+        set low [expr {max($fa, $f0)}]
+        set high [expr {min($fb, $f1)}]
+        if {$high <= $low} continue
+        set pa [expr {double([lindex $densities $index]) ** 2}]
+        set pb [expr {double([lindex $densities $index+1]) ** 2}]
+        if {$pa <= 0 || $pb <= 0} {
+            error "measure: a density is not positive near $fa Hz"
+        }
+        set exponent [expr {log($pb / $pa) / log($fb / $fa)}]
+        if {abs($exponent + 1) < 1e-9} {
+            set total [expr {$total + $pa * $fa * log($high / $low)}]
+        } else {
+            set scale [expr {$pa / $fa ** $exponent / ($exponent + 1)}]
+            set total [expr {$total + $scale * ($high ** ($exponent + 1) - $low ** ($exponent + 1))}]
+        }
+    }
+    return $total
+}
+
+# largest magnitude of a rate below which every case stays within a limit: CASES is a list of
+# {rate figure}, and the answer is the largest |rate| smaller than that of the first case, in order of
+# |rate|, whose |figure| exceeds LIMIT, or the largest |rate| when none does
+proc measure::tolerable {cases limit} {
+    Number limit $limit
+    if {![llength $cases]} {
+        error "measure: no cases to judge"
+    }
+    set rates {}
+    foreach case $cases {
+        if {[llength $case] != 2} {
+            error "measure: a case must be {rate figure}, got '$case'"
+        }
+        lassign $case rate figure
+        Number rate $rate
+        Number figure $figure
+        lappend rates [list [expr {abs($rate)}] [expr {abs($figure)}]]
+    }
+    set rates [lsort -real -index 0 $rates]
+    set failing {}
+    foreach pair $rates {
+        if {[lindex $pair 1] > $limit} {
+            set failing [lindex $pair 0]
+            break
+        }
+    }
+    if {$failing eq ""} {
+        return [lindex $rates end 0]
+    }
+    set passing {}
+    foreach pair $rates {
+        if {[lindex $pair 0] < $failing} {
+            set passing [lindex $pair 0]
+        }
+    }
+    if {$passing eq ""} {
+        error "measure: the smallest rate $failing already exceeds $limit"
+    }
+    return $passing
+}

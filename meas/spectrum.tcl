@@ -5,6 +5,66 @@ namespace eval spectrum {
 # one-sided amplitude spectrum of equally spaced samples through a Hann window,
 # scaled so that a sine on a bin centre reads its own amplitude
 proc spectrum::amplitudes {values} {
+    lassign [spectrum::Transform $values] real imaginary
+    set count [llength $values]
+
+    # the Hann window's coherent gain is one half
+    set amplitudes {}
+    for {set index 0} {$index <= $count / 2} {incr index} {
+        set scale [expr {$index == 0 || $index == $count / 2 ? 2.0 : 4.0}]
+        lappend amplitudes [expr {$scale * hypot([lindex $real $index], [lindex $imaginary $index]) / $count}]
+    }
+    return $amplitudes
+}
+
+# one-sided power density of equally spaced samples through a Hann window, in units^2/Hz for bins 0 to
+# N/2, scaled by the window's power so that the sum of density times bin width is the mean square
+proc spectrum::densities {values interval} {
+    measure::Number interval $interval
+    if {$interval <= 0} {
+        error "spectrum: the sample interval must be positive, got $interval"
+    }
+    lassign [spectrum::Transform $values] real imaginary
+    set count [llength $values]
+    set densities {}
+    for {set index 0} {$index <= $count / 2} {incr index} {
+        set scale [expr {$index == 0 || $index == $count / 2 ? 1.0 : 2.0}]
+        lappend densities [expr {$scale * ([lindex $real $index] ** 2 + [lindex $imaginary $index] ** 2) *
+                                 $interval / (0.375 * $count)}]
+    }
+    return $densities
+}
+
+# power in the bins whose centres lie from F0 to F1, of densities with the given bin width
+proc spectrum::band_power {densities resolution f0 f1} {
+    measure::Numbers densities $densities
+    measure::Number resolution $resolution
+    if {$resolution <= 0 || $f1 <= $f0} {
+        error "spectrum: no band from $f0 to $f1 at a resolution of $resolution"
+    }
+    set last [expr {([llength $densities] - 1) * $resolution}]
+    if {$f0 < 0 || $f1 > $last * (1 + 1e-9)} {
+        error "spectrum: the band \[$f0,$f1\] leaves the spectrum \[0,$last\]"
+    }
+    set total 0.0
+    set bins 0
+    set index 0
+    foreach density $densities {
+        set frequency [expr {$index * $resolution}]
+        if {$frequency >= $f0 * (1 - 1e-9) && $frequency <= $f1 * (1 + 1e-9)} {
+            set total [expr {$total + $density * $resolution}]
+            incr bins
+        }
+        incr index
+    }
+    if {!$bins} {
+        error "spectrum: no bin lies from $f0 to $f1"
+    }
+    return $total
+}
+
+# Hann-windowed radix-2 transform: {real imaginary}
+proc spectrum::Transform {values} {
     variable pi
     measure::Numbers samples $values
     set count [llength $values]
@@ -58,11 +118,5 @@ proc spectrum::amplitudes {values} {
         }
     }
 
-    # the Hann window's coherent gain is one half
-    set amplitudes {}
-    for {set index 0} {$index <= $count / 2} {incr index} {
-        set scale [expr {$index == 0 || $index == $count / 2 ? 2.0 : 4.0}]
-        lappend amplitudes [expr {$scale * hypot([lindex $real $index], [lindex $imaginary $index]) / $count}]
-    }
-    return $amplitudes
+    return [list $real $imaginary]
 }

@@ -7,6 +7,7 @@ module dac_tb;
   logic [6:0] code = '0;
   logic       half = 1'b0;
   logic       en = 1'b1;
+  logic       step = 1'b0;
   logic       cmp_clk = 1'b0;
   logic       cmp;
   real        differential;

@@ -19,7 +19,7 @@ module fringe_tb;
   localparam real pi = 3.141592653589793;
   localparam real step = 0.02;
 
-  neebal_model #(.STEP(step), .SEED(9)) model (.*);
+  neebal_model #(.TIME_STEP(step), .SEED(9)) model (.*);
 
   initial begin
     string parameters;

@@ -16,7 +16,7 @@ module sweep_tb;
   real        differential;
 
   neebal_cal search (.*);
-  neebal_model #(.STEP(0.5), .SEED(3)) model (.*);
+  neebal_model #(.TIME_STEP(0.5), .SEED(3)) model (.*);
 
   always #500 clk = ~clk;
 

@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
-// a tone at the input with the dac at mid-scale, as in the receiver's own small-signal run
+// a tone at the input with the dac at mid-scale, as in the receiver's own small-signal run, at either step
 module tone_tb;
 
   real        photocurrent = 0.0;
   logic [6:0] code = 7'd64;
   logic       half = 1'b0;
   logic       en = 1'b1;
+  logic       step = 1'b0;
   logic       cmp_clk = 1'b0;
   logic       cmp;
   real        differential;
@@ -16,6 +17,7 @@ module tone_tb;
   real   frequency;
   real   amplitude;
   int    cycles;
+  int    selected;
 
   localparam real pi = 3.141592653589793;
 
@@ -29,8 +31,9 @@ module tone_tb;
 
     if (!$value$plusargs("parameters=%s", parameters) || !$value$plusargs("output=%s", output_path) ||
         !$value$plusargs("frequency=%f", frequency) || !$value$plusargs("amplitude=%f", amplitude) ||
-        !$value$plusargs("cycles=%d", cycles))
-      $fatal(1, "tone_tb: needs +parameters +output +frequency +amplitude +cycles");
+        !$value$plusargs("cycles=%d", cycles) || !$value$plusargs("step=%d", selected))
+      $fatal(1, "tone_tb: needs +parameters +output +frequency +amplitude +cycles +step");
+    step = selected != 0;
     model.read_parameters(parameters);
 
     // settle for 200 ns, then record whole periods at 100 samples each
