@@ -83,9 +83,10 @@ lassign [run_testbench ideal_netlist ideal_plant_tb [list netlist.v [file join $
 set unknowns_rtl [unknowns ideal_rtl $ideal_rtl_output]
 set unknowns_netlist [unknowns ideal_netlist $ideal_netlist_output]
 
-# search around the model, without noise over every plant, with noise at tt
+# search around the model at both steps, without noise over every plant, with noise at tt
+# without noise the model steps at 2 ns, because its poles are stepped exactly and settle long before each decision
 set sources [list $rtl $model [file join $root benches logic model_plant_tb.sv]]
-lassign [run_testbench model_plant model_plant_tb $sources {} [list +plants=plants.txt]] \
+lassign [run_testbench model_plant model_plant_tb $sources [list -Pmodel_plant_tb.TIME_STEP=2] [list +plants=plants.txt]] \
     model_passed model_failed
 lassign [run_testbench model_plant_noise model_plant_tb $sources [list -Pmodel_plant_tb.NOISE=1] \
     [list +plants=plants_noise.txt]] noise_passed noise_failed

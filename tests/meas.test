@@ -528,4 +528,53 @@ test crossing-1.3 {an unknown edge fails} -body {
 } -returnCodes error -match glob -result {measure: edge must be rising, falling or either*}
 
 file delete -force $scratch
+test band-power-1.1 {a flat density integrates to its square times the band} -body {
+    measure::band_power {1e3 1e4 1e5 1e6} {2e-12 2e-12 2e-12 2e-12} 2e3 5e5
+} -match within -result {1.992e-18 1e-27}
+
+test band-power-1.2 {a density rising as f is exact between log-spaced points} -body {
+    set frequencies {1e6 1e7 1e8 1e9}
+    set densities [lmap frequency $frequencies {expr {1e-12 * $frequency / 1e6}}]
+    expr {[measure::band_power $frequencies $densities 1e6 1e9] / (1e-24 / 1e12 * (1e27 - 1e18) / 3)}
+} -match within -result {1.0 1e-9}
+
+test band-power-1.3 {a 1/f density gives its log ratio} -body {
+    set frequencies {1e3 1e4 1e5}
+    set densities [lmap frequency $frequencies {expr {sqrt(1e-20 / $frequency)}}]
+    measure::band_power $frequencies $densities 1e3 1e5
+} -match within -result {4.605170186e-20 1e-28}
+
+test band-power-1.4 {a band beyond the sweep fails} -body {
+    measure::band_power {1e3 1e4} {1e-12 1e-12} 1e3 1e5
+} -returnCodes error -match glob -result {measure: the band*is outside the sweep*}
+
+test band-power-1.5 {a garbled density fails} -body {
+    measure::band_power {1e3 1e4 1e5} {1e-12 nan 1e-12} 1e3 1e5
+} -returnCodes error -match glob -result {measure: ordinate holds a non-numeric value*}
+
+test tolerable-1.1 {the largest rate below the first failing one} -body {
+    measure::tolerable {{0.1 0.5} {0.2 1.5} {0.3 2.3} {0.4 1.0}} 2.0
+} -result 0.2
+
+test tolerable-1.2 {the cases may come in any order and with either sign} -body {
+    list [measure::tolerable {{-0.4 1.0} {0.3 2.3} {-0.2 -1.5} {0.1 0.5}} 2.0] \
+        [measure::tolerable {{0.1 0.5} {-0.2 -1.5} {0.3 2.3} {-0.4 1.0}} 2.0]
+} -result {0.2 0.2}
+
+test tolerable-1.3 {a negative figure beyond the limit fails as a positive one does} -body {
+    measure::tolerable {{0.1 0.5} {0.2 -2.5} {0.3 1.0}} 2.0
+} -result 0.1
+
+test tolerable-1.4 {with no failure the largest rate is tolerable} -body {
+    measure::tolerable {{0.3 0.1} {0.1 0.5} {0.2 1.5}} 2.0
+} -result 0.3
+
+test tolerable-1.5 {a failure at the smallest rate leaves nothing tolerable and fails} -body {
+    measure::tolerable {{0.1 3.0} {0.2 0.5}} 2.0
+} -returnCodes error -match glob -result {measure: the smallest rate 0.1 already exceeds 2.0}
+
+test tolerable-1.6 {a garbled case fails} -body {
+    measure::tolerable {{0.1 0.5} {0.2}} 2.0
+} -returnCodes error -match glob -result {measure: a case must be*}
+
 cleanupTests

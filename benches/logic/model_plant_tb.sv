@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
-// the search RTL calibrating the real-number model, over the corners' parameter files, drawn
-// mismatch and imbalances across the dac range; each search is checked against the same search
+// the search RTL calibrating the real-number model at both steps, over the corners' parameter files,
+// drawn mismatch and imbalances across the dac range; each search is checked against the same search
 // carried out on the plant's own numbers
 module model_plant_tb #(
-  parameter bit NOISE = 1'b0
+  parameter bit  NOISE     = 1'b0,
+  parameter real TIME_STEP = 0.5
 );
 
   logic       clk = 1'b0;
@@ -16,6 +17,7 @@ module model_plant_tb #(
   logic       en;
   logic       cmp_clk;
   logic       done;
+  logic       step = 1'b0;
   real        photocurrent = 0.0;
   real        differential;
 
@@ -25,10 +27,11 @@ module model_plant_tb #(
   int seed = 11;
 
   // spreads of the tt mismatch runs, drawn around each corner: dac gain, bit weight (code 64),
-  // receiver offset and comparator offset
+  // receiver offset at STEP low and high, and comparator offset
   localparam real gain_sigma = 0.0112;
   localparam real weight_sigma = 0.013;
   localparam real offset_sigma = 0.92e-6;
+  localparam real offset_sigma_low = 1.55e-6;
   localparam real comparator_sigma = 0.36e-3;
   localparam int  draws = 4;
 
@@ -36,7 +39,7 @@ module model_plant_tb #(
                            7.5e-6, 15.0e-6, 30.0e-6, 45.0e-6, 60.0e-6, 63.0e-6};
 
   neebal_cal search (.*);
-  neebal_model #(.NOISE(NOISE), .STEP(0.5), .SEED(5)) model (.*);
+  neebal_model #(.NOISE(NOISE), .TIME_STEP(TIME_STEP), .SEED(5)) model (.*);
 
   always #500 clk = ~clk;
   always @(posedge cmp_clk) strobes++;
@@ -59,18 +62,26 @@ module model_plant_tb #(
   function automatic real net_at(input int trial);
     real current;
 
-    current = photocurrent + model.input_offset + model.fixed_source;
+    current = photocurrent + model.input_offset[step] + model.fixed_source;
     for (int bit_index = 0; bit_index < 7; bit_index++)
       if (trial[bit_index]) current -= model.weight[bit_index];
     return current;
   endfunction
 
-  // input current at which the comparator flips, through the tanh of the chain
+  // input current at which the comparator flips, through the chain's static transfer, by bisection
   function automatic real threshold();
-    real ratio;
+    real low;
+    real high;
+    real middle;
 
-    ratio = model.comparator_offset / model.saturation;
-    return model.saturation / model.transimpedance * 0.5 * $ln((1.0 + ratio) / (1.0 - ratio));
+    low = -1.0e-6;
+    high = 1.0e-6;
+    repeat (60) begin
+      middle = 0.5 * (low + high);
+      if (model.transfer(middle) > model.comparator_offset) high = middle;
+      else low = middle;
+    end
+    return 0.5 * (low + high);
   endfunction
 
   function automatic int expected_code();
@@ -140,23 +151,27 @@ module model_plant_tb #(
       if (path.len() > 0 && path[path.len() - 1] == "\n") path = path.substr(0, path.len() - 2);
       if (path.len() == 0) continue;
       plants++;
-      for (int draw = 0; draw <= draws; draw++) begin
-        real gain;
+      for (int selected = 0; selected < 2; selected++)
+        for (int draw = 0; draw <= draws; draw++) begin
+          real gain;
 
-        // draw 0 is the corner as it stands
-        model.read_parameters(path);
-        if (draw > 0) begin
-          gain = 1.0 + gain_sigma * normal();
-          model.fixed_source *= gain;
-          for (int bit_index = 0; bit_index < 7; bit_index++)
-            model.weight[bit_index] *= gain * (1.0 + weight_sigma * normal());
-          model.input_offset += offset_sigma * normal();
-          model.comparator_offset += comparator_sigma * normal();
-          -> model.plant_changed;
+          // draw 0 is the corner as it stands
+          step = selected[0];
+          model.read_parameters(path);
+          if (draw > 0) begin
+            gain = 1.0 + gain_sigma * normal();
+            model.fixed_source *= gain;
+            for (int bit_index = 0; bit_index < 7; bit_index++)
+              model.weight[bit_index] *= gain * (1.0 + weight_sigma * normal());
+            model.input_offset[selected] += (selected ? offset_sigma_low : offset_sigma) * normal();
+            model.comparator_offset += comparator_sigma * normal();
+            -> model.plant_changed;
+          end
+          #1;
+          foreach (imbalances[index])
+            calibrate($sformatf("%s step %0d draw %0d at %.1f uA", path, selected, draw, imbalances[index] * 1e6),
+                      imbalances[index]);
         end
-        foreach (imbalances[index])
-          calibrate($sformatf("%s draw %0d at %.1f uA", path, draw, imbalances[index] * 1e6), imbalances[index]);
-      end
     end
     $fclose(list);
     if (plants == 0) report("plants", 1'b0, "the plant list is empty");
