@@ -21,7 +21,9 @@ tests/cases/model_%.par: FORCE layout
 
 FORCE:
 
-# long records on the model at tt, with the parameters of a fresh model run
+# long records on the model at tt, with the parameters of a fresh model run, which need not meet its rows
 records: layout
-	$(SIGNOFF) sim signoff/neebal.toml model --corner tt $(MODEL_NETLIST) --out build/records/model > build/records-model.log
+	rm -rf build/records/model
+	$(SIGNOFF) sim signoff/neebal.toml model --corner tt $(MODEL_NETLIST) --out build/records/model > build/records-model.log || true
+	grep -q '^receiver_half_step_ua = ' build/records/model/spec/model/tt/command.log
 	tclsh benches/records.tcl build/records/model/spec/model/tt/model.par build/records
