@@ -4,4 +4,4 @@ A first version of the model testbench ran the 40 uA fringe transient of the cha
 
 The chain deck now resets the circuit after its transient. Whether the input stage can hold that second state in a real power-up is not shown by these runs. The start-up row, a transient from the supplies' ramp, settles at the first one at every corner.
 
-The runs were `signoff sim signoff/neebal.toml model --corner tt --schematic` on commit 19280ae's predecessor and a probe deck of the chain with and without the transient and the reset, at tt on the schematic.
+The runs were `signoff sim signoff/neebal.toml model --corner tt --schematic`, before the reset was added in commit 19280ae, and a probe deck of the chain with and without the transient and the reset, at tt on the schematic.
