@@ -98,12 +98,14 @@ module neebal_model #(
   real limit_low;
   real sharpness_high;
   real sharpness_low;
+  real noise_now;
+  real noise_before;
+
+  // exp(A dt)
   real m00;
   real m01;
   real m10;
   real m11;
-  real noise_now;
-  real noise_before;
 
   always @(step or plant_changed) begin
     active = step === 1'b1 ? 1 : 0;
