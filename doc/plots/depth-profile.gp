@@ -26,5 +26,5 @@ set ylabel "Magnitude re the strongest reflector (dB)"
 set yrange [-160:5]
 set grid
 set key top right
-plot data using 1:2 with lines linecolor rgb "#0050c0" title "with the model's noise", \
-     data using 1:3 with lines linecolor rgb "#c04000" title "noiseless"
+plot data using 1:3 with lines linecolor rgb "#c04000" title "noiseless", \
+     data using 1:2 with lines linecolor rgb "#0050c0" title "with the model's noise"

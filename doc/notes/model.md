@@ -89,6 +89,18 @@ The chain and the receiver differ only by the DAC, the comparator and the level 
 
 The drift record runs the search while the imbalance ramps from CAL until DONE, at rates up to 0.4 uA/us either way, from -60 to +60 uA in 7.5 uA steps and every 0.25 uA within 3 uA of zero. The tolerable drift is the largest rate below the first at which a search leaves more than 2 uA.
 
+| Record | Value |
+|---|---|
+| largest fringe within 1 dB of compression, 10 MHz | 61.82 uA |
+| dynamic range, that fringe over the mean noise power of a bin (183.1 kHz) | 79.7 dB |
+| largest spur, noiseless (third harmonic of the strongest fringe, 30.03 MHz) | -26.2 dB |
+| tolerable drift of the imbalance during a search | 0.20 uA/us |
+| worst residual at 0.20 uA/us (-0.75 uA, CODE 63) | 1.939 uA |
+| worst residual at 0.25 uA/us (+0.5 uA falling, CODE 64) | -2.517 uA |
+| calibration from -64 to +64 uA, largest residual within +-60 uA, STEP low and STEP high | 0.744 uA, 0.744 uA |
+
+These come from `tclsh benches/records.tcl build/model/tt/spec/model/tt/model.par OUTPUT` on commit 41bd574, with the tt parameters of `make model-parameters` (schematic core), which is what `make records` runs after its own model run.
+
 ## Not modelled
 
 The DAC's settling through R_inj and C_byp (about 70 ns, against the 500 ns between a trial and its decision), the comparator's decision time and kickback, any dependence of the offsets on the code, the small-signal second harmonic below about 20 uA (the limiter has no quadratic term at its null), the chain's dynamic distortion, and the clipping beyond 1.25 times each compression point.
