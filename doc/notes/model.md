@@ -99,7 +99,7 @@ The drift record runs the search while the imbalance ramps from CAL until DONE, 
 | worst residual at 0.25 uA/us (+0.5 uA falling, CODE 64) | -2.517 uA |
 | calibration from -64 to +64 uA, largest residual within +-60 uA, STEP low and STEP high | 0.744 uA, 0.744 uA |
 
-These come from `tclsh benches/records.tcl build/model/tt/spec/model/tt/model.par OUTPUT` on commit 41bd574, with the tt parameters of `make model-parameters` (schematic core), which is what `make records` runs after its own model run.
+These come from `tclsh benches/records.tcl build/model/tt/spec/model/tt/model.par OUTPUT` on commit 15acffc, with the tt parameters of `make model-parameters` (schematic core), which is what `make records` runs after its own model run.
 
 ## Not modelled
 
