@@ -1,8 +1,7 @@
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
-# the core's layout lacks the step switches, so the plants come from its schematic until it is redrawn;
-# then MODEL_NETLIST is left empty and the plants are made again
-MODEL_NETLIST ?= --schematic
+# the drawn blocks are simulated from their layouts; MODEL_NETLIST=--schematic takes every block's schematic
+MODEL_NETLIST ?=
 
 .PHONY: model-parameters records FORCE
 

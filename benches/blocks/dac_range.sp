@@ -36,7 +36,7 @@ let supply = v(vcc)
 set highlevel = "$&supply"
 
 * current at each code, half step off and on
-foreach code 0 3 4 64 71 72 123 124 127
+foreach code 0 3 4 63 64 71 72 123 124 127
   let rest = $code
   foreach bit 6 5 4 3 2 1 0
     let weight = 2 ^ $bit
@@ -63,6 +63,7 @@ end
 let design = 100 * 21 / 16 / 128
 let step = ($off0 - $off127) / 127
 let step4 = $on3 - $on4
+let step64 = $on63 - $on64
 let step72 = $on71 - $on72
 let step124 = $on123 - $on124
 let gain_error_pct = 100 * (step / design - 1)
@@ -77,6 +78,7 @@ echo "code124_half_ua = $on124"
 echo "code127_ua = $off127"
 echo "code127_half_ua = $on127"
 echo "step4_ua = $&step4"
+echo "step64_ua = $&step64"
 echo "step72_ua = $&step72"
 echo "step124_ua = $&step124"
 echo "step_ua = $&step"
