@@ -53,7 +53,7 @@ foreach row $order {
     set places [lsort -unique $places]
     set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
     switch -- $row {
-        logic_bench - logic_reset { set conditions "no analog corner" }
+        logic_bench - logic_reset - logic_routed - logic_routed_reset { set conditions "no analog corner" }
         setup_slack - hold_slack - route { set conditions "the kit's slow and fast Liberty, 5% derate" }
     }
     dict for {key settings_list} $settings {
@@ -75,18 +75,35 @@ replace_between $datasheet "<!-- specification table: begin -->" "<!-- specifica
 # model parameters and the figures that the model carries, at each corner
 set model [bench_figures $folder model]
 set names {
-    receiver_zt_dbohm "Transimpedance at 10 MHz, whole receiver" dBohm
-    model_zt_dbohm "Transimpedance at 10 MHz, model" dBohm
-    natural_frequency_mhz "Natural frequency of the two poles" MHz
-    quality "Quality factor of the two poles" ""
-    noise_density_pa "Input noise density, 1 to 800 MHz average" pA/rtHz
-    input_offset_ua "Receiver offset at the input, DAC disabled" uA
+    receiver_zt_dbohm "Transimpedance at 10 MHz, whole receiver, STEP low" dBohm
+    model_zt_dbohm "Transimpedance at 10 MHz, model, STEP low" dBohm
+    receiver_zt_low_dbohm "Transimpedance at 10 MHz, whole receiver, STEP high" dBohm
+    model_zt_low_dbohm "Transimpedance at 10 MHz, model, STEP high" dBohm
+    natural_frequency_mhz "Natural frequency of the two poles, STEP low" MHz
+    natural_frequency_low_mhz "Natural frequency of the two poles, STEP high" MHz
+    quality "Quality factor of the two poles, STEP low" ""
+    quality_low "Quality factor of the two poles, STEP high" ""
+    noise_white_pa "White input noise density, STEP low" pA/rtHz
+    noise_white_low_pa "White input noise density, STEP high" pA/rtHz
+    noise_flicker_mhz "Flicker corner of the input noise, STEP low" MHz
+    noise_rising_ghz "Frequency at which the rising noise equals the white, STEP low" GHz
+    noise_error_db "Output noise, model over transistors, 1 to 800 MHz, STEP low" dB
+    noise_error_low_db "Output noise, model over transistors, 1 to 800 MHz, STEP high" dB
+    noise_error_record_db "Output noise, model over transistors, 122 kHz to 1 GHz, STEP low" dB
+    input_offset_ua "Receiver offset at the input, DAC disabled, STEP low" uA
+    input_offset_low_ua "Receiver offset at the input, DAC disabled, STEP high" uA
     comparator_offset_mv "Comparator offset at the output pins" mV
     dac_fixed_ua "DAC current at CODE 0" uA
     dac_full_scale_ua "DAC current at CODE 127" uA
-    compression_low_ua "Input for 1 dB compression, current out of IN" uA
-    compression_high_ua "Input for 1 dB compression, current into IN" uA
-    fringe_distortion_db "Harmonics of a 5 uA fringe at 10 MHz, model" dBc
+    compression_low_ua "Input for 1 dB compression, current out of IN, STEP low" uA
+    compression_high_ua "Input for 1 dB compression, current into IN, STEP low" uA
+    compression_low_out_ua "Input for 1 dB compression, current out of IN, STEP high" uA
+    compression_low_in_ua "Input for 1 dB compression, current into IN, STEP high" uA
+    hd2_transistor_dbc "Second harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low" dBc
+    hd2_model_dbc "Second harmonic of a 40 uA fringe at 10 MHz, model, STEP low" dBc
+    hd3_transistor_dbc "Third harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low" dBc
+    hd3_model_dbc "Third harmonic of a 40 uA fringe at 10 MHz, model, STEP low" dBc
+    fringe_distortion_db "Harmonics of a 5 uA fringe at 10 MHz, model, STEP low" dBc
 }
 set lines [list "Run: $run, model testbench." "" "| Figure | [join $corners { | }] | Unit |" \
     "|---|[string repeat ---| [llength $corners]]---|"]
@@ -134,13 +151,21 @@ set names {
     dac_dnl_lsb "DAC differential nonlinearity, largest" LSB
     dac_inl_lsb "DAC integral nonlinearity against the end points, largest" LSB
     dac_monotonic "DAC monotonic (1 for yes)" ""
-    calibration_imbalances "Imbalances calibrated, -64 to +64 uA in 1 uA steps" ""
-    calibration_misses "Imbalances left with more than 2 uA or with no DONE" ""
-    calibration_missed_at_ua "Imbalances missed" uA
-    calibration_worst_within_60_ua "Largest residual within +-60 uA" uA
+    calibration_imbalances "Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP low" ""
+    calibration_misses "Imbalances left with more than 2 uA or with no DONE, STEP low" ""
+    calibration_worst_within_60_ua "Largest residual within +-60 uA, STEP low" uA
+    calibration_low_imbalances "Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP high" ""
+    calibration_low_misses "Imbalances left with more than 2 uA or with no DONE, STEP high" ""
+    calibration_low_worst_within_60_ua "Largest residual within +-60 uA, STEP high" uA
+    drift_tolerable_ua_per_us "Tolerable drift of the imbalance from CAL to DONE, STEP low" uA/us
+    drift_at_tolerable_worst_ua "Largest residual at that drift" uA
+    drift_beyond_worst_ua "Largest residual at the next rate of the record" uA
     depth_resolution_mhz "Depth profile bin width" MHz
-    depth_dynamic_range_db "Depth profile dynamic range, strongest reflector over the median noise bin" dB
-    depth_largest_other_bin_db "Largest bin away from the reflectors, re the strongest" dB
+    depth_bin_noise_bandwidth_khz "Noise bandwidth of a bin, Hann window over the record" kHz
+    depth_largest_reflector_ua "Largest fringe within 1 dB of compression, 10 MHz, STEP low" uA
+    depth_dynamic_range_db "Depth profile dynamic range, that fringe over the mean noise power of a bin" dB
+    depth_largest_other_bin_db "Largest spur of the noiseless record, re the strongest reflector" dB
+    depth_largest_other_bin_mhz "Frequency of that spur" MHz
 }
 set lines [list "Run: $records_run." "" "| Record | Value | Unit |" "|---|---|---|"]
 foreach {name text unit} $names {

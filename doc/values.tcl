@@ -99,8 +99,10 @@ proc source_of {row netlist mixed} {
     switch -- $row {
         logic_bench { return "search RTL around the model, Icarus" }
         logic_reset { return "RTL and synthesised netlist, Icarus" }
+        logic_routed - logic_routed_reset { return "routed netlist, Icarus" }
         setup_slack - hold_slack - route { return "routed logic, OpenROAD" }
-        model { return "model against transistors, $mixed" }
+        model - model_low { return "model against transistors, $mixed" }
+        compression_low { return "chain of the core and output stage, $mixed" }
     }
     return [string map [list schematic $mixed] $netlist]
 }
