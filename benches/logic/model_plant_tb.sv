@@ -26,12 +26,13 @@ module model_plant_tb #(
   int strobes = 0;
   int seed = 11;
 
-  // spreads of the tt mismatch runs, drawn around each corner: dac gain, bit weight (code 64),
-  // receiver offset at STEP low and high, and comparator offset
-  localparam real gain_sigma = 0.0112;
-  localparam real weight_sigma = 0.013;
-  localparam real offset_sigma = 0.92e-6;
-  localparam real offset_sigma_low = 1.55e-6;
+  // spreads of the tt mismatch runs of make mismatch on the drawn blocks, drawn around each corner:
+  // dac gain, bit weight, receiver offset at STEP low and high, and comparator offset; the bit weight's
+  // 0.66% gives the mid-scale step's 0.50 uA sigma of those runs
+  localparam real gain_sigma = 0.0051;
+  localparam real weight_sigma = 0.0066;
+  localparam real offset_sigma = 0.84e-6;
+  localparam real offset_sigma_low = 1.66e-6;
   localparam real comparator_sigma = 0.36e-3;
   localparam int  draws = 4;
 

@@ -79,6 +79,15 @@ With STEP high, R_F and R_B halve with the transimpedance, and the gain and outp
 
 The range is met in both steps with these draws, but only 0.35 uA is left at +60 uA in the lower step. With the 1.55 uA sigma that the design review of the architecture (row 30) found on a schematic copy with other draws, the +60 uA end would be 0.38 uA short. A search that ends at code 127 in that tail leaves the imbalance beyond the range as residual, and the specification's 2 uA must cover it. The rows residual_low_mismatch and residual_switched_mismatch take 8 whole-receiver samples at +60 uA in the lower step for it (see the note on calibration in the lower step). On the copy of that commit with the STEP shifter's node repaired, their final codes were 120 to 124 and their residuals 0.09 to 0.84 uA, so none of those samples ended at the range's edge.
 
+With the core drawn with its switches, `make mismatch MISMATCH_JOBS=3` on commit 68dbf3a (attempt 8, core, DAC and output stage extracted) gave:
+
+| Step | Offset mean | Offset sigma | +60 uA margin, 3 sigma, left | -60 uA margin, 3 sigma, left |
+|---|---|---|---|---|
+| STEP low | 0.04 uA | 0.84 uA | 4.63, 3.15, 1.48 uA | 4.90, 2.70, 2.19 uA |
+| STEP high | 0.01 uA | 1.66 uA | 4.60, 5.33, -0.73 uA | 4.93, 5.08, -0.15 uA |
+
+In the lower step the range is short at 3 sigma by 0.73 uA at +60 uA and by 0.15 uA at -60 uA. The 2 uA of residual covers that shortfall, and the lower step's residual rows show it on 8 whole-receiver samples. Widening the range would take a larger DAC gain, which moves the upper step's steps and the ends of its range, or a smaller offset from the gain and output stages.
+
 The steps that end the search, from the last row's run:
 
 | Step | Mean | Sigma |
@@ -89,4 +98,4 @@ The steps that end the search, from the last row's run:
 
 ## Limits of these runs
 
-Mismatch was run at tt only. The lower step's offset has not been run on an extracted core, because the drawn core has no step switches yet. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
+Mismatch was run at tt only. At ss_hot the nominal step of the final design is 1.0135 uA, which leaves 4.10 uA of nominal margin at +60 uA against the 3.18 uA that the tt spread needs at 3 sigma. At the crossed corners of `benches/crossed/crossed.toml` the least nominal margin at +60 uA was 4.25 uA with the 125 mV units (ss_hot_bcs, 2.97 uA before the gain was designed); the crossed corners were not run on the final 188 mV units.
