@@ -59,4 +59,4 @@ A calibration run in the lower step (`step = 1`) has no fringe and runs 0.9 us l
 
 The transient's step cap was then raised from 10 ns to 50 ns, because after the supply ramp most of the run is quiet between clock edges, where the cap alone set the step. `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 --schematic` on copies of commit d6cb459 that differed only in the cap took 141.3 s of user CPU with 10 ns and 125.8 s with 40 ns, and gave the same final code (122), residual (0.5049 and 0.5050 uA), untrimmed figure, highest VCE and fringe error. At ss_cold the same command took 136.8 s with 10 ns, and with 100 ns the runs at tt and ss_cold together took 247.3 s, with the ss_cold residual at 0.3757 uA against 0.3764 uA. Beyond 40 ns the saving is small, so the cap is 50 ns. Other simulations shared the machine during these runs.
 
-A lower-step run on the extracted core took longer than on the schematics: at ss_cold and -60 uA, `signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=-60 --at step=1 --samples 0` on commit 6b91694 took 185.1 s of user CPU, beside a run of the planted fault's copy that took 184.3 s.
+A lower-step run on the extracted core took longer than on the schematics: at ss_cold and -60 uA, `signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=-60 --at step=1 --samples 0` on commit d88925f took 185.1 s of user CPU, beside a run of the planted fault's copy that took 184.3 s.
