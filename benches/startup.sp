@@ -35,6 +35,8 @@ cpadn outn 0 150f
 set num_threads=1
 save i(vcc) i(vddl) v(outp) v(outn)
 option klu
+* gear, because the trapezoidal rule stalled at ff_hot at 0.975 us in the bias block's vcb diode
+option method=gear
 tran 10n 20u 0 10n
 let common = (v(outp) + v(outn)) / 2
 let supply = -i(vcc)
@@ -55,6 +57,12 @@ if vecmax(logic_out) > settle
   let settle = vecmax(logic_out)
 end
 let settle_us = settle * 1e6
+let common_us = vecmax(common_out) * 1e6
+let supply_us = vecmax(supply_out) * 1e6
+let logic_us = vecmax(logic_out) * 1e6
 echo "settle_us = $&settle_us"
+echo "settle_common_us = $&common_us"
+echo "settle_supply_us = $&supply_us"
+echo "settle_logic_us = $&logic_us"
 .endc
 .end
