@@ -10,4 +10,4 @@ The trapezoidal rule met a step that it could not converge, in a device that car
 
 ## Fix
 
-The testbench integrates with gear, as the project's other stalls were cured. It also prints when each of its three signals last left 1% of its final value. On copies of commit c896256 at tt, the trapezoidal rule and gear give the same output common mode (0.99 us) and VCC current (1.10 us), but the VDDL current, whose final value is 1.56 nA of leakage, last leaves its 1% band (16 pA) at 2.001 us with the trapezoidal rule and at 1.502 us with gear. That band is below the size of the glitches that the clock's bridges leave on VDDL at each edge, so the row's figure follows the integration method there, and both lie far inside the 10 us limit. With gear, ff_hot settles at 1.501 us.
+The testbench integrates with gear, as the block testbenches of the comparator and the level shifters do. It also prints when each of its three signals last left 1% of its final value. On copies of commit c896256 at tt, the trapezoidal rule and gear give the same output common mode (0.99 us) and VCC current (1.10 us), but the VDDL current, whose final value is 1.56 nA of leakage, last leaves its 1% band (16 pA) at 2.001 us with the trapezoidal rule and at 1.502 us with gear. That band is below the size of the glitches that the clock's bridges leave on VDDL at each edge, so the row's figure follows the integration method there, and both lie far inside the 10 us limit. With gear, ff_hot settles at 1.501 us.
