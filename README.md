@@ -1,6 +1,6 @@
 # neebal
 
-neebal is a DC-coupled balanced-detection transimpedance receiver for a swept-source OCT imaging chip, on the IHP SG13G2 kit. It takes the difference current of a balanced photodiode pair at one input node and gives it as a differential voltage on a 100 ohm load, with 70 dBohm or more from DC to 800 MHz.
+neebal is a DC-coupled balanced-detection transimpedance receiver for a swept-source OCT imaging chip, on the IHP SG13G2 kit. It takes the difference current of a balanced photodiode pair at one input node and gives it as a differential voltage on a 100 ohm load, with 70 dBohm or more from DC to 800 MHz. A pin STEP selects a second transimpedance step about 5.9 dB lower, which takes about twice the input current before it compresses, for strong reflectors.
 
 The pair's DC imbalance, tens of microamps under a fringe of a few, is cancelled once after power-up. A 7-bit DAC injects the cancelling current at the input node through an rppd resistor whose far end is bypassed by a cap_cmim, so the input sees a resistor to AC ground and no coupling capacitor, and the receiver has no low-frequency corner. This is the active bias of a distributed preamplifier ("A 0.2 um GaAs PHEMT Distributed Amplifier for 40 Gb/s Optical Receiver", section 2) applied to a shunt-feedback receiver. The signal path is the line-up of "Differential DC-20 GHz transimpedance amplifier in SiGe BiCMOS technology for an integrated optical receiver" (translated from Russian, section 2): a shunt-feedback input stage, a cascode gain stage with emitter degeneration, and emitter followers back-terminated in 50 ohm.
 
@@ -12,6 +12,7 @@ The pair's DC imbalance, tens of microamps under a fringe of a few, is cancelled
               |  DACN -- [DAC, HALF, EN] <-- up shifters <-- [search logic, 1.2 V] <-- CLK RST_N CAL
             C_byp                                                  ^
  C_dum - INR - [dummy input stage] - XR - R_ref - XF                 +-- down shifter <-- [comparator on OUTP, OUTN]
+ STEP - up shifter -> second R_F and R_B in both input stages
  IBIAS - [bias] -> every block
 ```
 
@@ -63,11 +64,11 @@ Three blocks are drawn, each by one short KLayout script from the kit's PCells w
 
 | Block | Script | Configuration and row | Size |
 |---|---|---|---|
-| core: both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage | `layout/core.py` | `signoff/core.toml`, stability of both input loops with the core alone | 727 by 180 um, 0.131 mm2 |
+| core: both input stages with the lower step's switched R_F and R_B, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage | `layout/core.py` | `signoff/core.toml`, stability of both input loops with the core alone, in each step | 727 by 186 um, 0.135 mm2 |
 | DAC | `layout/dac.py` | `signoff/dac.toml`, every one of the 127 steps within 0.5 uA of 1 uA | 436 by 618 um, 0.270 mm2 |
 | output stage | `layout/output_stage.py` | `signoff/output_stage.toml`, differential output impedance from 10 to 800 MHz within 80 to 120 ohm | 95 by 62 um, 0.0059 mm2 |
 
-In the core, both input stages' Q1 (eight instances each) share one common-centroid group, the gain pair (eight a side) another, and every matched resistor pair stands side by side with a dummy at each edge. Most of its area is the C_ref and C_byp capacitors.
+In the core, both input stages' Q1 (eight instances each) share one common-centroid group, the gain pair (eight a side) another, and every matched resistor pair stands side by side with a dummy at each edge, the lower step's second R_F and second R_B included. The lower step's four switches stand side by side in one orientation, with a 10 fF damping capacitor across each second R_F (see the design notes on the lower step's switches and damping). Most of the core's area is the C_ref and C_byp capacitors.
 
 ![core layout](doc/core-layout.png)
 
@@ -131,6 +132,7 @@ A chip team simulates neebal in its own ngspice deck from the kit's corner libra
 | CLK | input | 1 MHz calibration clock, 1.2 V |
 | RST_N | input | asynchronous reset, active low; holds CODE at 64 and the DAC off |
 | CAL | input | a rising edge starts the search |
+| STEP | input | 1.2 V, high for the lower transimpedance step, about 5.9 dB down, held low while VDDL is absent |
 | CODE[6:0], DONE | output | the trimmed code, and the end of the search |
 | VCC | supply | 2.375 to 2.625 V |
 | VDDL | supply | 1.08 to 1.32 V |
