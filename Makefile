@@ -9,9 +9,9 @@ all: rtl
 
 include $(sort $(wildcard mk/*.mk))
 
-# the whole receiver at typical: power-up, search under +60 uA, then the fringe
+# the whole receiver at typical: power-up, search under +60 uA, then the fringe, and the same search with STEP high
 sim: rtl layout
-	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0
+	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 2
 
 # block testbenches at typical, with 20 mismatch samples where matching matters
 BLOCKS := dac_range comparator_offset comparator_delay comparator_input upshift downshift

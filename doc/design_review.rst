@@ -204,3 +204,53 @@ The receiver signed off with its core drawn was reviewed by reading its netlists
      - ``tests/benches.test`` runs the calibration testbench in a copy of the project with no build folder and expects the failure, and with an empty image expects it to go on. Met.
 
 The same review found that a new user's ``make sim`` scrolled about a hundred "sorry: ifnone" lines of Icarus reading the kit's cell models before its result. The compiler's messages now go to ``build/rtl/iverilog.log``, which is shown in full when the compile fails. The README and the datasheet now say how a chip team simulates neebal in its own testbench.
+
+Review of the transimpedance step
+---------------------------------
+
+The plan's section on the transimpedance step was reviewed against the cells as built, by runs of copies of the input stage with the switches at four corners and of the model against .noise and a transistor transient, and by recomputing the records. No requirement was eased. The fixes below came with the lower step, so the covering runs simulate the core, the DAC and the output stage from their extracted layouts unless the last column says otherwise. The receiver's rows are from the signoff run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 30
+     - With STEP high the gain and output stages' offsets refer to the input through half the transimpedance, so the receiver's own offset spreads 1.55 uA sigma against 0.91 uA (30 samples at tt on a schematic copy), and the range at +60 uA needs 5.6 uA at 3 sigma against 3.97 uA. Calibrating in the imaging step does not help, because the offset takes range. Rows at nominal alone would never show it.
+     - blocks
+     - The range is budgeted in both steps by ``make mismatch`` (``benches/dac/budget.tcl``), and the lower step's residual rows carry 8 mismatch samples at +60 uA, because a search that ends at the range's edge in the 3 sigma tail leaves the shortfall as residual, which the specification's 2 uA must cover.
+     - ``make mismatch`` on commit 68dbf3a (attempt 8, tt, 30 samples, drawn blocks extracted): offset 0.84 uA sigma with STEP low and 1.66 uA with STEP high. The range is met at 3 sigma with STEP low (1.48 uA left at +60 uA, 2.19 uA at -60 uA) and short with STEP high, by 0.73 uA at +60 uA and 0.15 uA at -60 uA. Rows residual_low_mismatch and residual_switched_mismatch: see the README's table.
+   * - 31
+     - The R_F switch cannot be both under 3% of R_F (about 40 um at ss_cold, 103 ohm) and under 20 fF at FB: it puts about 0.12 pF there when on. The loop gain stays at 25.5 dB at 1 MHz, because R_B halves too, while the crossover moves from 2.9 to 4.3 GHz.
+     - minor
+     - The switches stay at 40 um (xmsf) and 10 um (xmsb), with 1.5 to 2.6% and 2.0 to 2.8% of their resistors over the corners (xmsf's worst is ss_hot). Off, xmsf adds 16 fF at FB. Drawn, the lower step peaked by 1.76 dB at ff_cold with 52.8 degrees, because the layout's capacitance at X and IN took 11 degrees at its higher crossover, so a 10 fF cap_cmim across each second R_F (``xcd``) damps the lower step alone (see the notes on the lower step's switches and damping). The branches cost the upper step about 18% of its bandwidth, 1886 MHz at ss_hot against 2298 MHz before.
+     - Rows stability_low, peaking_low, bandwidth_low and noise_low, and stability_low of ``signoff/core.toml``: see the README's table. ``signoff sim signoff/neebal.toml ac stability noise`` at the five corners on commit 48077d7 and later: peaking 0.29 dB at most with STEP high (ff_cold), 67.3 degrees at least. Met.
+   * - 32
+     - The step's rows with every imbalance at every corner, and the dual's three pairs at every corner, would add 15 and 15 transients (31 and about 62 CPU minutes) to the 107 of the time.
+     - costs margin
+     - One imbalance a corner in the lower step (+60 uA at tt, ss_hot and ff_cold, -60 uA at ss_cold and ff_hot) and 8 samples at +60 uA at tt, as separate runs (``step = 1``) with no fringe; the ac, noise and stability decks run each step from one netlist; the calibration transient's step cap rose from 10 to 50 ns, which saved about 11% of its CPU time.
+     - The CPU minutes of the clean-clone run in the run-time note on calibration.
+   * - 33
+     - The model's noise was white at 3.62 pA/rtHz, while .noise gives 14.5 pA/rtHz at 10 kHz, 6.4 at 1 MHz, 3.9 at 800 MHz and 5.5 at 2 GHz, so the model's output noise was 4.1 dB low over all frequencies.
+     - costs margin
+     - The model's input noise is fitted to .noise from 10 kHz to 6 GHz in each step as a white level with a flicker term, a shelf near 3 MHz (the dummy's noise below the reference filter's corner) and a rising term, and the model testbench compares the model's output noise record with the .noise output density in two bands.
+     - Model testbench at the five corners (``make model-parameters`` on commit 68dbf3a, drawn blocks extracted): model over transistors -0.07 dB at tt from 1 to 800 MHz and -0.00 dB from 122 kHz to 1 GHz with STEP low, 0.05 and 0.16 dB with STEP high. Met, as figures without a row.
+   * - 34
+     - The model's limiter was a symmetric tanh, while the transistors compress at 57.9 uA out of IN and 51.8 uA into it, so a 40 uA fringe at 10 MHz gave -49.9 dBc of HD2 on the transistors and -64.9 dBc on the model.
+     - costs margin
+     - Each side of the null has its own limit, set where the transistors' DC transfer compresses by 1 dB, and its own sharpness, fitted up to 1.25 times that point, in each step. The model testbench prints HD2 and HD3 of a 40 uA, 10 MHz fringe from a 300 ns transistor transient beside the model's.
+     - Model testbench at tt: HD2 -50.5 dBc on the transistors and -47.4 dBc on the model, HD3 -37.4 and -36.8 dBc, with STEP low. The model's HD2 is 2 to 5 dB high over the corners. Met, as figures without a row.
+   * - 35
+     - The depth profile's "dynamic range" (63.5 dB) was a fixed 5 uA reflector over the median noise bin, its reflectors were pure tones, the 800 MHz one sat 0.4 bin off centre, and its "largest bin" was a noise bin.
+     - costs margin
+     - The record is a chirped fringe, linear in wavenumber, from reflectors on bin centres, under a Hann window over 16384 samples at 2 GS/s (bin 122.07 kHz, noise bandwidth 183.1 kHz). The dynamic range is the largest fringe within 1 dB of compression over the mean noise power of a bin, and the spurs come from a noiseless run.
+     - ``make records``: see the datasheet's records table and the depth profile's curve.
+   * - 36
+     - A drift of the imbalance during the search breaks the 2 uA limit (0.3 uA/us from CAL to DONE ended at CODE 63 with 2.33 uA at tt on the transistors), and the datasheet said only that the photocurrents must be still.
+     - costs margin
+     - A drift record on the model runs the search under imbalances that ramp from CAL to DONE, from -60 to +60 uA and finely near zero, and the datasheet gives the tolerable rate.
+     - ``make records``: the tolerable drift is in the datasheet's records table and its section on calibration. A redundant decision in the search is the answer if a user needs more.

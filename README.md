@@ -86,7 +86,7 @@ Two commands do everything, from a clone with the tools below installed:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and runs the whole receiver at typical: power-up, the search under +60 uA of imbalance, the residual, then a 5 uA fringe at 100 MHz against the measured transimpedance |
+| `make sim` | builds the logic and runs the whole receiver at typical: power-up, the search under +60 uA of imbalance, the residual, then a 5 uA fringe at 100 MHz against the measured transimpedance, and beside it the same search with STEP high and the residual before and after STEP falls |
 | `make check` | builds the logic and the three layouts, runs the tests, signs off every configuration in `signoff/`, and prints `signoff/pending` |
 
 Longer runs that CI does not make:

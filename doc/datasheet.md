@@ -7,6 +7,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 - One input node for the difference current of a balanced photodiode pair
 - DC-coupled, with no coupling capacitor and no low-frequency corner
 - At least 74.2 dBohm and 2.3 GHz at every corner, and 116 nA of input noise at most from 1 to 800 MHz, with the core, the DAC and the output stage extracted (run of the specification table)
+- A lower transimpedance step, selected by STEP, about 5.9 dB down with about twice the input range before compression
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
@@ -30,6 +31,9 @@ neebal converts the difference current of a balanced photodiode pair into a diff
                   ^                      XR -- dummy input stage      CMP
                   |                               |                    |
                   |                      C_dum -- INR                  |
+                  |                                                    |
+                  |   STEP --> up shifter --> second R_F and R_B,      |
+                  |                           both input stages        |
                   |                                                    |
                   +---------------- search logic on VDDL <-------------+
                                      ^     ^     ^     |
@@ -69,6 +73,8 @@ Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22
 | Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
 | Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8737 | 0.9246 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
+
+Every row is taken with STEP low, the specification's step, unless its description says STEP high. The rows of STEP high are the receiver's own, with the limits of the specification's rows where they have a counterpart, and a step of 5.5 to 6.5 dB and 1.8 times the input range for the step itself.
 
 The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
 
@@ -113,6 +119,7 @@ Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22
 | CLK | input | VDDL | Calibration clock, 1 MHz. |
 | RST_N | input | VDDL | Asynchronous reset, active low. Holds CODE at 64, DONE and HALF low and the DAC off. |
 | CAL | input | VDDL | A rising edge starts the search. It is synchronised to CLK on the chip. |
+| STEP | input | VDDL | High selects the lower transimpedance step. An up shifter holds the step low while VDDL is absent. |
 | CODE[6:0] | output | VDDL | DAC code, the result of the last search. |
 | DONE | output | VDDL | High from the end of a search until the next reset or the start of the next search. |
 | VCC | supply | | Analog supply, 2.5 V. |
@@ -174,6 +181,12 @@ A dummy input stage, identical to the signal stage, has its input INR loaded by 
 ### Gain stage
 
 The gain stage is a differential pair of npn13G2 (eight instances a side) with emitter degeneration R_E between split tails, npn cascodes and rppd loads to VCC. X drives one side and XF the other, so the stage amplifies X against its own quiescent level, and OUTP - OUTN rises for current into IN. The cascodes' base line VCASC is a resistor divider from VCC at about VCC - 0.38 V, which stands whether IBIAS is present or not. A replica of one pair device returns the pair's base current into XF, so R_ref carries no DC current. The replica's thin-oxide tail sits under a thick-oxide cascode whose gate is on XF, so the tail stays within its rating while IBIAS is absent.
+
+### Lower transimpedance step
+
+Each input stage, the dummy alike, holds a second R_F and a second R_B, each equal to the first and each in series with an sg13_hv NMOS switch. STEP high closes all four switches, so R_F and R_B halve together, the transimpedance falls by about 5.9 dB, and X keeps its level within 16 mV, the same in both stages, so the gain stage sees no shift. R_F's switch (40 um) sits at its FB end, where its source is near IN and its gate drive is largest, and keeps under 2.6% of R_F at every corner. R_B's switch (10 um) sits at its VSS end. A 10 fF cap_cmim across each second R_F damps the lower step, whose loop crosses over higher than the upper step's, and hangs from X through an open switch in the upper step. STEP reaches the switches through an eleventh up shifter, so the receiver is in the upper step while VDDL is absent.
+
+In the lower step the receiver takes about twice the input current before it compresses, because the input stage's headroom and the gain pair's degeneration limit the output, not the input. The input noise rises by about 25%, because R_F and R_B each add about the square root of 2 more and the gain stage's share doubles. The receiver's own offset about doubles too, because the gain and output stages' offsets refer to the input through half the transimpedance. The DAC and the search are the same in both steps.
 
 ### Output stage
 
@@ -246,6 +259,8 @@ Ripple on VCC reaches the differential output as below, at CODE 64 with no imbal
 RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low CODE is 64, DONE and HALF are low, and the DAC injects nothing. EN rises on the first rising CLK edge after RST_N is released. RST_N is released without a synchroniser, so it must not be released close to a rising CLK edge. The calibration testbench releases it 50 ns before one and the power testbench 300 ns before one. Its recovery time against CLK has not been characterised.
 
 A rising edge of CAL then starts the search. CAL may rise at any time relative to CLK, but it must stay high for at least two CLK periods, because a pulse that falls before the next rising CLK edge never reaches the synchroniser and is lost. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. From idle, DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64, but DONE and CODE of the earlier search stand until the third rising CLK edge after CAL, and a search that was about to end may still raise DONE in that window. After raising CAL, the host must therefore wait for DONE to fall and then to rise again.
+
+The host calibrates in the step that it images with. A trim made with STEP high holds with STEP high, and the row residual_switched gives what it leaves after STEP is switched low: 2 uA at most at the corners and in the 8 mismatch samples of the signoff run, but with a spread that reaches about 3 uA at 3 sigma (see below), because the offsets of the two steps differ. Switching STEP needs no new search only where that is acceptable. The lower step's range at +/-60 uA is short at 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a), which then stays as residual.
 
 The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
