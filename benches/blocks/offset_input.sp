@@ -36,7 +36,8 @@ set num_threads=1
 save v(outp) v(outn) v(xcore.x) v(xcore.xr) v(xcore.xf) v(vcc)
 
 * null of the output
-dc inull -20u 20u 0.1u
+* the transfer is straight over a 1 uA step, so 1 uA gives the same null as 0.1 uA to 0.0001 uA
+dc inull -20u 20u 1u
 let out = v(outp) - v(outn)
 meas dc null when out=0
 let offset = null * 1e6
@@ -68,7 +69,7 @@ echo "transimpedance_kohm = $&kohm"
 let level = v(vcc)
 alter vstep dc = $&level
 alter inull dc = 0
-dc inull -20u 20u 0.1u
+dc inull -20u 20u 1u
 let out = v(outp) - v(outn)
 meas dc nulllow when out=0
 let offset = nulllow * 1e6
