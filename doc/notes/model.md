@@ -61,25 +61,25 @@ The model testbench compares the model with the transistors at its corner and pr
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| model against receiver at 10 MHz, STEP low (dB) | 0.0006 | 0.0004 | 0.0006 | 0.0007 | 0.0004 |
-| model against receiver at 10 MHz, STEP high (dB) | 5.64 | 5.48 | 5.45 | 5.78 | 5.47 |
+| model against receiver at 10 MHz, STEP low (dB) | 0.0003 | 0.0002 | 0.0004 | 0.0003 | 0.0000 |
+| model against receiver at 10 MHz, STEP high (dB) | 0.0007 | 0.0005 | 0.0006 | 0.0008 | 0.0006 |
 | 1 dB compression out of IN, STEP low (uA) | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 |
 | 1 dB compression into IN, STEP low (uA) | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 |
 | 1 dB compression out of IN, STEP high (uA) | 112.25 | 111.05 | 108.10 | 114.44 | 116.91 |
 | 1 dB compression into IN, STEP high (uA) | 101.45 | 100.93 | 98.58 | 103.60 | 105.28 |
 | compression ratio, out of IN and into IN | 1.975, 1.987 | 1.949, 1.967 | 1.969, 1.986 | 1.986, 1.994 | 1.977, 1.986 |
-| HD2 of a 40 uA fringe at 10 MHz, transistors (dBc) | -50.7 | -53.5 | -52.6 | -50.3 | -50.0 |
+| HD2 of a 40 uA fringe at 10 MHz, transistors (dBc) | -50.5 | -53.1 | -52.4 | -50.1 | -49.8 |
 | HD2, model (dBc) | -47.4 | -48.8 | -48.9 | -47.6 | -47.8 |
 | HD3, transistors (dBc) | -37.4 | -37.0 | -36.9 | -37.9 | -38.0 |
 | HD3, model (dBc) | -36.8 | -36.7 | -36.4 | -37.4 | -37.3 |
-| output noise, model over transistors, 1 to 800 MHz, STEP low (dB) | -0.12 | -0.17 | -0.06 | -0.25 | -0.24 |
-| the same from 122 kHz to 1 GHz (dB) | -0.04 | -0.07 | -0.05 | -0.22 | -0.16 |
-| output noise, 1 to 800 MHz, STEP high (dB) | -0.14 | -0.05 | 0.02 | -0.30 | -0.30 |
-| the same from 122 kHz to 1 GHz (dB) | -0.09 | 0.09 | 0.03 | -0.32 | -0.28 |
+| output noise, model over transistors, 1 to 800 MHz, STEP low (dB) | -0.07 | -0.13 | 0.02 | -0.10 | -0.24 |
+| the same from 122 kHz to 1 GHz (dB) | -0.00 | -0.11 | -0.01 | -0.04 | -0.19 |
+| output noise, 1 to 800 MHz, STEP high (dB) | 0.05 | -0.02 | 0.15 | -0.03 | -0.14 |
+| the same from 122 kHz to 1 GHz (dB) | 0.16 | 0.05 | 0.16 | 0.03 | -0.06 |
 
-These come from `make model-parameters` on commit 15acffc (`signoff sim signoff/neebal.toml model --corner C --schematic` at each corner), with the core, the DAC and the output stage on their schematics, because the drawn core does not have the step switches yet. The model's transimpedance at STEP high agrees with the core and output stage's chain, but the whole receiver does not step, because the step select is shorted to its pin in `cells/neebal.spice` (see the note on the step net's name). With that net renamed in a scratch copy, the same run at tt gave 0.0009 dB.
+These come from `make model-parameters` on commit 68dbf3a (`signoff sim signoff/neebal.toml model --corner C` at each corner), with the core, the DAC and the output stage extracted from their layouts (capacitance only) and the other blocks on their schematics. The compression points equal those of the schematic run on commit 15acffc to the printed digit, because a capacitance-only extraction leaves the DC transfer alone. On that schematic run the whole receiver did not step, because the step select was shorted to its pin in `cells/neebal.spice` (see the note on the step net's name), and the model missed the receiver with STEP high by 5.45 to 5.78 dB.
 
-The harmonics of the transistors come from a 300 ns transient of the core, output stage and bias block with a 40 uA sine at 10 MHz, over its last two periods, and the model's from the same fringe in Icarus, both at STEP low. The model's second harmonic is 2.3 to 4.7 dB above the transistors', and its third within 0.7 dB. The output noise is the model's own record at CODE 64 (32768 samples at 0.25 ns, Hann window, its mean removed) against the .noise output density, integrated over the same band. The second band runs from the depth profile's first bin to its Nyquist frequency.
+The harmonics of the transistors come from a 300 ns transient of the core, output stage and bias block with a 40 uA sine at 10 MHz, over its last two periods, and the model's from the same fringe in Icarus, both at STEP low. The model's second harmonic is 2.0 to 4.3 dB above the transistors', and its third within 0.7 dB. The output noise is the model's own record at CODE 64 (32768 samples at 0.25 ns, Hann window, its mean removed) against the .noise output density, integrated over the same band. The second band runs from the depth profile's first bin to its Nyquist frequency.
 
 The chain and the receiver differ only by the DAC, the comparator and the level shifters on their nodes, which barely load them at 10 MHz. The planted fault that biases the output stage from the DAC's line moves the receiver by 6.2 dB and not the chain, and the model row catches it.
 
