@@ -243,7 +243,7 @@ The plan's section on the transimpedance step was reviewed against the cells as 
      - The model's limiter was a symmetric tanh, while the transistors compress at 57.9 uA out of IN and 51.8 uA into it, so a 40 uA fringe at 10 MHz gave -49.9 dBc of HD2 on the transistors and -64.9 dBc on the model.
      - costs margin
      - Each side of the null has its own limit, set where the transistors' DC transfer compresses by 1 dB, and its own sharpness, fitted up to 1.25 times that point, in each step. The model testbench prints HD2 and HD3 of a 40 uA, 10 MHz fringe from a 300 ns transistor transient beside the model's.
-     - Model testbench at tt: HD2 -50.5 dBc on the transistors and -47.4 dBc on the model, HD3 -37.4 and -36.8 dBc, with STEP low. The model's HD2 is 2 to 5 dB high over the corners. Met, as figures without a row.
+     - Model testbench at tt: HD2 -50.5 dBc on the transistors and -47.4 dBc on the model, HD3 -37.4 and -36.8 dBc, with STEP low. The model's HD2 is 2.0 to 4.3 dB high over the corners. Met, as figures without a row.
    * - 35
      - The depth profile's "dynamic range" (63.5 dB) was a fixed 5 uA reflector over the median noise bin, its reflectors were pure tones, the 800 MHz one sat 0.4 bin off centre, and its "largest bin" was a noise bin.
      - costs margin
