@@ -62,8 +62,8 @@ foreach row $order {
     if {[llength $samples]} {
         append conditions ", [llength $samples] mismatch samples"
     }
-    set typ [expr {[llength $typical] && ![llength $samples] ? [lindex $typical [lindex [measure::worst $typical $kind] 0]] : ""}]
-    set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
+    set typ [expr {[llength $typical] && ![llength $samples] ? [lindex $typical [worst_index $typical $kind $bound]] : ""}]
+    set limit [limit_text $kind $bound]
     if {[dict exists $stretch $row]} {
         append limit " (stretch)"
     }

@@ -20,9 +20,9 @@ foreach row $order {
     lassign [dict get $limits $row] kind bound
     set values [dict get $rows $row]
     set figures [lmap entry $values {lindex $entry 0}]
-    lassign [measure::worst $figures $kind] index
+    set index [worst_index $figures $kind $bound]
     lassign [lindex $values $index] value where unit netlist
-    set limit [expr {$kind eq "min" ? "at least $bound" : "at most $bound"}]
+    set limit [limit_text $kind $bound]
     set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
     set netlist [source_of $row $netlist $mixed]
     lappend lines "| $name | $limit | $value | [measure::minimum $figures] | [measure::maximum $figures] | $unit | $where | $netlist |"

@@ -55,7 +55,13 @@ proc read_limits {paths} {
     }
     foreach {name line} $pairs {
         if {[regexp {^(min|max) = (\S+)} $line -> kind bound]} {
-            dict set limits $name [list $kind $bound]
+            if {[dict exists $limits $name]} {
+                lassign [dict get $limits $name] other first
+                set bounds [expr {$other eq "min" ? [list $first $bound] : [list $bound $first]}]
+                dict set limits $name [list range $bounds]
+            } else {
+                dict set limits $name [list $kind $bound]
+            }
         }
         if {$line eq "stretch = true"} {
             dict set stretch $name 1
@@ -65,6 +71,23 @@ proc read_limits {paths} {
         }
     }
     return [list $limits $stretch $about]
+}
+
+# the limit in words, and the index of the worst figure; a row with both bounds is worst nearest either
+proc limit_text {kind bound} {
+    switch -- $kind {
+        min { return "at least $bound" }
+        max { return "at most $bound" }
+        range { return "[lindex $bound 0] to [lindex $bound 1]" }
+    }
+}
+
+proc worst_index {figures kind bound} {
+    if {$kind ne "range"} {
+        return [lindex [measure::worst $figures $kind] 0]
+    }
+    lassign $bound low high
+    return [lindex [measure::worst [lmap value $figures {expr {min($value - $low, $high - $value)}}] min] 0]
 }
 
 # signoff calls a row "schematic" whenever any block in it is, so the drawn cells are named here
