@@ -208,7 +208,7 @@ The same review found that a new user's ``make sim`` scrolled about a hundred "s
 Review of the transimpedance step
 ---------------------------------
 
-The plan's section on the transimpedance step was reviewed against the cells as built, by runs of copies of the input stage with the switches at four corners and of the model against .noise and a transistor transient, and by recomputing the records. No requirement was eased. The fixes below came with the lower step, so the covering runs simulate the core, the DAC and the output stage from their extracted layouts unless the last column says otherwise. The receiver's rows are from the signoff run named in the README.
+The plan's section on the transimpedance step was reviewed against the cells as built, by runs of copies of the input stage with the switches at four corners and of the model against .noise and a transistor transient, and by recomputing the records. No requirement was eased. The fixes below came with the lower step, so the covering runs simulate the core, the DAC and the output stage from their extracted layouts unless the last column says otherwise. The receiver's rows are from the signoff run that ``make check`` made in a fresh clone of commit 6d1af94, at the five corners and with 8 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -223,17 +223,17 @@ The plan's section on the transimpedance step was reviewed against the cells as 
      - With STEP high the gain and output stages' offsets refer to the input through half the transimpedance, so the receiver's own offset spreads 1.55 uA sigma against 0.91 uA (30 samples at tt on a schematic copy), and the range at +60 uA needs 5.6 uA at 3 sigma against 3.97 uA. Calibrating in the imaging step does not help, because the offset takes range. Rows at nominal alone would never show it.
      - blocks
      - The range is budgeted in both steps by ``make mismatch`` (``benches/dac/budget.tcl``), and the lower step's residual rows carry 8 mismatch samples at +60 uA, because a search that ends at the range's edge in the 3 sigma tail leaves the shortfall as residual, which the specification's 2 uA must cover.
-     - ``make mismatch`` on commit 68dbf3a (attempt 8, tt, 30 samples, drawn blocks extracted): offset 0.84 uA sigma with STEP low and 1.66 uA with STEP high. The range is met at 3 sigma with STEP low (1.48 uA left at +60 uA, 2.19 uA at -60 uA) and short with STEP high, by 0.73 uA at +60 uA and 0.15 uA at -60 uA. Rows residual_low_mismatch and residual_switched_mismatch: see the README's table.
+     - ``make mismatch`` on commit 68dbf3a (attempt 8, tt, 30 samples, drawn blocks extracted): offset 0.84 uA sigma with STEP low and 1.66 uA with STEP high. The range is met at 3 sigma with STEP low (1.48 uA left at +60 uA, 2.19 uA at -60 uA) and short with STEP high, by 0.73 uA at +60 uA and 0.15 uA at -60 uA. Rows residual_low_mismatch and residual_switched_mismatch met in all 8 samples, 0.84 uA and 1.83 uA at most (codes 119 to 126), so none of these samples ended at the range's edge.
    * - 31
      - The R_F switch cannot be both under 3% of R_F (about 40 um at ss_cold, 103 ohm) and under 20 fF at FB: it puts about 0.12 pF there when on. The loop gain stays at 25.5 dB at 1 MHz, because R_B halves too, while the crossover moves from 2.9 to 4.3 GHz.
      - minor
      - The switches stay at 40 um (xmsf) and 10 um (xmsb), with 1.5 to 2.6% and 2.0 to 2.8% of their resistors over the corners (xmsf's worst is ss_hot). Off, xmsf adds 16 fF at FB. Drawn, the lower step peaked by 1.76 dB at ff_cold with 52.8 degrees, because the layout's capacitance at X and IN took 11 degrees at its higher crossover, so a 10 fF cap_cmim across each second R_F (``xcd``) damps the lower step alone (see the notes on the lower step's switches and damping). The branches cost the upper step about 18% of its bandwidth, 1886 MHz at ss_hot against 2298 MHz before.
-     - Rows stability_low, peaking_low, bandwidth_low and noise_low, and stability_low of ``signoff/core.toml``: see the README's table. ``signoff sim signoff/neebal.toml ac stability noise`` at the five corners on commit 48077d7 and later: peaking 0.29 dB at most with STEP high (ff_cold), 67.3 degrees at least. Met.
+     - Rows stability_low (67.3 degrees at least, ff_cold), peaking_low (0.29 dB at most, ff_cold), bandwidth_low (2352 MHz at least, ss_hot) and noise_low (148.9 nA at most, ff_hot), and stability_low of ``signoff/core.toml`` with the core alone (67.3 degrees). Met.
    * - 32
-     - The step's rows with every imbalance at every corner, and the dual's three pairs at every corner, would add 15 and 15 transients (31 and about 62 CPU minutes) to the 107 of the time.
+     - The step's rows with every imbalance at every corner, and the dual's three pairs at every corner, would add 15 and 15 transients (31 and about 62 CPU minutes) to the 107 CPU minutes that CI took then, past 150 and 200.
      - costs margin
      - One imbalance a corner in the lower step (+60 uA at tt, ss_hot and ff_cold, -60 uA at ss_cold and ff_hot) and 8 samples at +60 uA at tt, as separate runs (``step = 1``) with no fringe; the ac, noise and stability decks run each step from one netlist; the calibration transient's step cap rose from 10 to 50 ns, which saved about 11% of its CPU time.
-     - The CPU minutes of the clean-clone run in the run-time note on calibration.
+     - The clean-clone run of commit 6d1af94 took 215 CPU-minutes (189 for the same work in that of commit 2ccf7d2), against 150. Missed, three attempts under ``runs/ci-cpu/``, and the item stands in ``signoff/pending``.
    * - 33
      - The model's noise was white at 3.62 pA/rtHz, while .noise gives 14.5 pA/rtHz at 10 kHz, 6.4 at 1 MHz, 3.9 at 800 MHz and 5.5 at 2 GHz, so the model's output noise was 4.1 dB low over all frequencies.
      - costs margin

@@ -60,3 +60,5 @@ A calibration run in the lower step (`step = 1`) has no fringe and runs 0.9 us l
 The transient's step cap was then raised from 10 ns to 50 ns, because after the supply ramp most of the run is quiet between clock edges, where the cap alone set the step. `signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 --schematic` on copies of commit d6cb459 that differed only in the cap took 141.3 s of user CPU with 10 ns and 125.8 s with 40 ns, and gave the same final code (122), residual (0.5049 and 0.5050 uA), untrimmed figure, highest VCE and fringe error. At ss_cold the same command took 136.8 s with 10 ns, and with 100 ns the runs at tt and ss_cold together took 247.3 s, with the ss_cold residual at 0.3757 uA against 0.3764 uA. Beyond 40 ns the saving is small, so the cap is 50 ns. Other simulations shared the machine during these runs.
 
 A lower-step run on the extracted core took longer than on the schematics: at ss_cold and -60 uA, `signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=-60 --at step=1 --samples 0` on commit d88925f took 185.1 s of user CPU, beside a run of the planted fault's copy that took 184.3 s.
+
+The clean-clone run of `.ci/run` on commit 2ccf7d2, the first with every row of the lower step, took 11,270 s of user and 89 s of system CPU, about 189 CPU-minutes, and failed: the start-up testbench stalled at ff_hot (see the note on the start-up time step), and the run stopped before the output stage's configuration. Its 52 calibration transients averaged 146 s, the 13 of the lower step 140 s. The clean-clone run on commit 6d1af94, with the start-up testbench on gear and the offset testbench's coarser sweep, passed every check of the four configurations. It took 34 minutes 23 seconds of wall time and 12,799 s of user plus 108 s of system CPU, about 215 CPU-minutes, on eight cores, alone on the machine. Its 52 calibration transients averaged 172 s, so the machine ran them about 18% slower than in the run before. Spread over two cores, 215 CPU-minutes would take at least 108 minutes, close to CI's 120. The attempts to shorten the calibration runs, a larger trtol and gear among them, are recorded under `runs/ci-cpu/`.
