@@ -114,12 +114,12 @@ Longer runs that CI does not make:
 | Command | What it does |
 |---|---|
 | `make blocks` | the block testbenches at typical, with mismatch samples for the DAC and the comparator |
-| `make mismatch` | the receiver's offset and the DAC's range with 30 fixed-seed mismatch samples at typical, into `build/mismatch/` |
+| `make mismatch` | the receiver's offset in both steps and the DAC's range with 30 fixed-seed mismatch samples at typical, then the range budget of each step, into `build/mismatch/` |
 | `make crossed` | every block's shortest testbench at the crossed corners of `benches/crossed/crossed.toml`, into `build/crossed/` |
 | `make layout-picture` | renders the pictures of the three drawn blocks into `doc/` |
 | `make orders` | the whole receiver at +60 uA under other supply orders, a 100 us VCC ramp and two VCC dips, the VCC rejection and the output's common-mode load limit, into `build/orders/` |
-| `make records` | the long records on the real-number model at tt, into `build/records/`: the DAC over all 128 codes, the calibration from -64 to +64 uA in 1 uA steps, and the depth profile of a fringe record |
-| `make model-parameters` | the model's parameters at the five corners, written to `tests/cases/model_*.par` as the plants of the logic testbench |
+| `make records` | the long records on the real-number model at tt, into `build/records/`: the DAC over all 128 codes, the calibration from -64 to +64 uA in 1 uA steps in both steps, the search under a drifting imbalance, and the depth profile of a chirped fringe |
+| `make model-parameters` | the model's parameters of both steps at the five corners, written to `tests/cases/model_*.par` as the plants of the logic testbench |
 | `make flow` | the search logic through the stock OpenROAD flow for ihp-sg13g2, into `build/flow/` |
 | `make plots` | the datasheet's curves, from their testbenches and records, into `doc/` |
 
