@@ -6,8 +6,8 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 
 - One input node for the difference current of a balanced photodiode pair
 - DC-coupled, with no coupling capacitor and no low-frequency corner
-- At least 74.2 dBohm and 2.3 GHz at every corner, and 116 nA of input noise at most from 1 to 800 MHz, with the core, the DAC and the output stage extracted (run of the specification table)
-- A lower transimpedance step, selected by STEP, about 5.9 dB down with about twice the input range before compression
+- At least 74.2 dBohm and 1.88 GHz at every corner, and 120 nA of input noise at most from 1 to 800 MHz, with the core, the DAC and the output stage extracted (run of the specification table)
+- A lower transimpedance step, selected by STEP, 5.8 to 5.9 dB down with 1.95 to 1.99 times the input current before 1 dB compression
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
@@ -45,33 +45,49 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22 minutes of wall time and 131 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch.
+Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34 minutes of wall time and 215 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (extracted core) | five corners | 74.2385 | 75.2795 | 75.9889 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth (extracted core) | five corners | 2297.57 | 3078.17 | 4045.32 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.12159 | 0.30968 | 0.59865 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10694 | 0.12906 | 0.15509 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 93.1995 | 102.243 | 115.322 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth at the worst corner (stretch) | five corners | 2297.57 | 3078.17 | 4045.32 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 93.1995 | 102.243 | 115.322 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0111 | 0.505 | 0.505 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0276 |  | 0.7003 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance at 10 MHz (extracted core) | five corners | 74.2388 | 75.2798 | 75.9891 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 1886.18 | 2520.69 | 3301.89 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.10122 | 0.12362 | 0.25122 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10122 | 0.12362 | 0.15055 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 97.506 | 106.554 | 119.753 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 1886.18 | 2520.69 | 3301.89 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 97.506 | 106.554 | 119.753 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0109 | 0.505 | 0.505 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0288 |  | 0.6527 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.437 | 7.502 | 60.063 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0 | 0.0 | 0.0 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0 | 0.0 | 0.0035 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1655 | 1.3454 | 1.4387 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 62.0323 | 66.206 | 92.3804 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
-| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.77116 | 2.001 | 2.00124 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
-| Power from both supplies | tt | 44.9646 | 44.9646 | 44.9646 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
-| Model against transistors, transimpedance at 10 MHz | five corners | 0.0002 | 0.0006 | 0.0006 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0007 | 0.0007 | 0.0007 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0004 | 0.0007 | 0.0041 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1697 | 1.3513 | 1.4491 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 63.2071 | 67.2858 | 93.8242 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.5007 | 1.50156 | 1.50348 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
+| Power from both supplies | tt | 44.9652 | 44.9652 | 44.9652 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
+| Model against transistors, transimpedance at 10 MHz | five corners | 0.0 | 0.0003 | 0.0004 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
 | Self-checking bench around the model, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | search RTL around the model, Icarus |
 | Reset test, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | RTL and synthesised netlist, Icarus |
 | Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249.45 | 249.45 | 249.45 | ns | at least 0 | routed logic, OpenROAD |
 | Worst hold slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | routed logic, OpenROAD |
 | Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
-| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8737 | 0.9246 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8736 | 0.9253 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance at 10 MHz, STEP low less STEP high (extracted core) | five corners | 5.79237 | 5.88071 | 5.92285 | dB | 5.5 to 6.5 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth, STEP high (extracted core) | five corners | 2351.89 | 3053.62 | 3941.01 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance, STEP high (extracted core) | five corners | 0.11029 | 0.16458 | 0.28526 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, STEP high (extracted core) | five corners | 0.11029 | 0.13191 | 0.15879 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127, STEP high (.noise, extracted core) | five corners, code 0, 64, 127 | 120.43 | 131.952 | 148.897 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy, STEP high (extracted core) | five corners | 67.3044 | 70.0168 | 95.6136 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.2437 | 0.5065 | 0.5065 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0973 |  | 0.4237 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0276 |  | 0.8371 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.1496 | 0.5068 | 0.5068 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0956 |  | 0.4135 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.1873 |  | 1.8336 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Ideal-plant testbench on the routed netlist of the flow, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | routed netlist, Icarus |
+| Reset test on the routed netlist of the flow, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | routed netlist, Icarus |
+| Real-number model against the whole receiver, transimpedance at 10 MHz, STEP high | five corners | 0.0005 | 0.0007 | 0.0008 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
+| Input current for 1 dB compression, STEP high over STEP low, out of IN and into IN (core and output stage) | five corners | 1.949 | 1.975 | 1.994 |  | at least 1.8 | chain of the core and output stage, extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
 
 Every row is taken with STEP low, the specification's step, unless its description says STEP high. The rows of STEP high are the receiver's own, with the limits of the specification's rows where they have a counterpart, and a step of 5.5 to 6.5 dB and 1.8 times the input range for the step itself.
@@ -88,25 +104,42 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 
 ### Real-number model
 
-The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a tanh limit that compresses where the transistors do, and adds the input noise density as a seeded random current, the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. The model testbench takes each parameter from short block runs at the corner (the core and output stage for gain, poles and compression, the noise testbench at CODE 64, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
+The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a limiter whose two sides compress where the transistors do, out of IN and into IN. It adds a seeded input noise current shaped like the receiver's (a white level, a flicker corner, a shelf near 3 MHz from the dummy stage and a term that rises with frequency), the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. STEP selects one of two sets of gain, poles, limiter, noise and offset, and the DAC and comparator are shared. The model testbench takes each parameter from short block runs at the corner in both steps (the core and output stage for gain, poles and the limiter, a .noise run from 10 kHz to 6 GHz, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated, in each step. It also compares the second and third harmonics of a 40 uA fringe at 10 MHz with a transistor transient, and the model's output noise with the .noise output density in two bands. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22 minutes of wall time and 131 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34 minutes of wall time and 215 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, whole receiver | 75.280 | 75.135 | 75.989 | 75.050 | 74.239 | dBohm |
-| Transimpedance at 10 MHz, model | 75.279 | 75.135 | 75.988 | 75.050 | 74.238 | dBohm |
-| Natural frequency of the two poles | 2279.5 | 1802.2 | 2004.9 | 2865.3 | 2545.7 | MHz |
-| Quality factor of the two poles | 0.936 | 0.872 | 0.918 | 1.000 | 0.942 |  |
-| Input noise density, 1 to 800 MHz average | 3.612 | 3.926 | 3.297 | 3.475 | 4.072 | pA/rtHz |
-| Receiver offset at the input, DAC disabled | 0.002 | -0.063 | -0.004 | 0.008 | 0.006 | uA |
+| Transimpedance at 10 MHz, whole receiver, STEP low | 75.280 | 75.136 | 75.989 | 75.051 | 74.239 | dBohm |
+| Transimpedance at 10 MHz, model, STEP low | 75.279 | 75.135 | 75.989 | 75.051 | 74.239 | dBohm |
+| Transimpedance at 10 MHz, whole receiver, STEP high | 69.399 | 69.343 | 70.123 | 69.128 | 68.357 | dBohm |
+| Transimpedance at 10 MHz, model, STEP high | 69.398 | 69.343 | 70.122 | 69.127 | 68.356 | dBohm |
+| Natural frequency of the two poles, STEP low | 1970.9 | 1566.8 | 1735.2 | 2466.3 | 2200.2 | MHz |
+| Natural frequency of the two poles, STEP high | 2358.5 | 1885.7 | 2073.3 | 2938.3 | 2642.5 | MHz |
+| Quality factor of the two poles, STEP low | 0.888 | 0.828 | 0.872 | 0.945 | 0.893 |  |
+| Quality factor of the two poles, STEP high | 0.887 | 0.851 | 0.863 | 0.925 | 0.909 |  |
+| White input noise density, STEP low | 3.486 | 3.744 | 3.149 | 3.381 | 3.959 | pA/rtHz |
+| White input noise density, STEP high | 4.429 | 4.704 | 3.994 | 4.321 | 5.041 | pA/rtHz |
+| Flicker corner of the input noise, STEP low | 0.117 | 0.321 | 0.149 | 0.060 | 0.088 | MHz |
+| Frequency at which the rising noise equals the white, STEP low | 1.439 | 1.225 | 1.245 | 1.719 | 1.641 | GHz |
+| Output noise, model over transistors, 1 to 800 MHz, STEP low | -0.07 | -0.13 | 0.02 | -0.10 | -0.24 | dB |
+| Output noise, model over transistors, 1 to 800 MHz, STEP high | 0.05 | -0.02 | 0.15 | -0.03 | -0.14 | dB |
+| Output noise, model over transistors, 122 kHz to 1 GHz, STEP low | -0.00 | -0.11 | -0.01 | -0.04 | -0.19 | dB |
+| Receiver offset at the input, DAC disabled, STEP low | 0.002 | -0.063 | -0.004 | 0.008 | 0.006 | uA |
+| Receiver offset at the input, DAC disabled, STEP high | 0.003 | -0.150 | -0.011 | 0.015 | 0.009 | uA |
 | Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
 | DAC current at CODE 0 | 65.456 | 65.097 | 65.192 | 65.698 | 65.715 | uA |
 | DAC current at CODE 127 | -64.277 | -63.995 | -64.112 | -64.446 | -64.411 | uA |
-| Input for 1 dB compression, current out of IN | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 | uA |
-| Input for 1 dB compression, current into IN | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 | uA |
-| Harmonics of a 5 uA fringe at 10 MHz, model | -71.4 | -71.5 | -70.9 | -71.6 | -72.0 | dBc |
+| Input for 1 dB compression, current out of IN, STEP low | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 | uA |
+| Input for 1 dB compression, current into IN, STEP low | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 | uA |
+| Input for 1 dB compression, current out of IN, STEP high | 112.25 | 111.05 | 108.10 | 114.44 | 116.91 | uA |
+| Input for 1 dB compression, current into IN, STEP high | 101.45 | 100.93 | 98.58 | 103.60 | 105.28 | uA |
+| Second harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -50.5 | -53.1 | -52.4 | -50.1 | -49.8 | dBc |
+| Second harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -47.4 | -48.8 | -48.9 | -47.6 | -47.8 | dBc |
+| Third harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -37.4 | -37.0 | -36.9 | -37.9 | -38.0 | dBc |
+| Third harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -36.8 | -36.7 | -36.4 | -37.4 | -37.3 | dBc |
+| Harmonics of a 5 uA fringe at 10 MHz, model, STEP low | -95.2 | -93.1 | -103.2 | -97.6 | -89.0 | dBc |
 <!-- model figures: end -->
 
 ## Pin description
@@ -130,30 +163,30 @@ Run: the signoff run that make check made in a fresh clone of commit 2da5b2b (22
 
 ![Transimpedance against frequency](transimpedance.png)
 
-*Transimpedance at the five corners, from the ac testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
+*Transimpedance at the five corners with STEP low (solid) and STEP high (dashed), from the ac testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
 
 ![Input-referred noise current density against frequency](input-noise.png)
 
-*Input-referred noise current density at tt and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
+*Input-referred noise current density at tt, STEP low, and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
 
 ![Calibration transient](calibration.png)
 
-*Power-up and search at tt under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit 2da5b2b, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
+*Power-up and search at tt, STEP low, under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 2da5b2b, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 6d1af94, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of seven reflectors, fringes of 5 uA at 10 MHz down to 50 nA at 800 MHz, 16384 samples at 2 GS/s through a Hann window, with the model's input noise, from the fringe record of `make records` in a fresh clone of commit 2da5b2b, on the real-number model at tt (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of a chirped fringe from seven reflectors on bin centres, the strongest at 10 MHz the largest fringe within 1 dB of compression (61.8 uA) and the others 21 to 72 dB below it, 16384 samples at 2 GS/s under a Hann window over the whole record (bin 122.07 kHz, noise bandwidth 183.1 kHz), with the model's input noise (blue) and without it (orange), from the fringe record of `make records` in a fresh clone of commit 6d1af94, on the real-number model at tt with STEP low (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in a fresh clone of commit 2da5b2b.
+Run: make records in a fresh clone of commit 6d1af94.
 
 | Record | Value | Unit |
 |---|---|---|
@@ -161,13 +194,21 @@ Run: make records in a fresh clone of commit 2da5b2b.
 | DAC differential nonlinearity, largest | 0.039 | LSB |
 | DAC integral nonlinearity against the end points, largest | 0.020 | LSB |
 | DAC monotonic (1 for yes) | 1 |  |
-| Imbalances calibrated, -64 to +64 uA in 1 uA steps | 129 |  |
-| Imbalances left with more than 2 uA or with no DONE | 0 |  |
-| Imbalances missed | none | uA |
-| Largest residual within +-60 uA | 0.672 | uA |
+| Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP low | 129 |  |
+| Imbalances left with more than 2 uA or with no DONE, STEP low | 0 |  |
+| Largest residual within +-60 uA, STEP low | -0.787 | uA |
+| Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP high | 129 |  |
+| Imbalances left with more than 2 uA or with no DONE, STEP high | 0 |  |
+| Largest residual within +-60 uA, STEP high | -0.786 | uA |
+| Tolerable drift of the imbalance from CAL to DONE, STEP low | 0.20 | uA/us |
+| Largest residual at that drift | 1.939 | uA |
+| Largest residual at the next rate of the record | -2.517 | uA |
 | Depth profile bin width | 0.1221 | MHz |
-| Depth profile dynamic range, strongest reflector over the median noise bin | 63.5 | dB |
-| Largest bin away from the reflectors, re the strongest | -52.1 | dB |
+| Noise bandwidth of a bin, Hann window over the record | 183.1 | kHz |
+| Largest fringe within 1 dB of compression, 10 MHz, STEP low | 61.82 | uA |
+| Depth profile dynamic range, that fringe over the mean noise power of a bin | 80.9 | dB |
+| Largest spur of the noiseless record, re the strongest reflector | -26.2 | dB |
+| Frequency of that spur | 30.029 | MHz |
 <!-- records: end -->
 
 ## Theory of operation
@@ -212,7 +253,7 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 
 | Block | Size | Matching |
 |---|---|---|
-| core | 727 by 180 um, 0.131 mm2 | both input stages' Q1 in one common-centroid group, the gain pair in another, matched resistor pairs side by side with dummies |
+| core | 727 by 186 um, 0.135 mm2 | both input stages' Q1 in one common-centroid group, the gain pair in another, matched resistor pairs side by side with dummies, the second R_F and R_B of the lower step among them, its four switches side by side |
 | DAC | 436 by 618 um, 0.270 mm2 | the reference, the fixed-source copy and bits 6 to 3 as one unit in two rows, the second the first turned about the centre, with dummy units at the ends |
 | output stage | 95 by 62 um, 0.0059 mm2 | followers interleaved ABBA ABBA, sinks side by side, each back-termination at its end of the row |
 
@@ -260,9 +301,9 @@ RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low
 
 A rising edge of CAL then starts the search. CAL may rise at any time relative to CLK, but it must stay high for at least two CLK periods, because a pulse that falls before the next rising CLK edge never reaches the synchroniser and is lost. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. From idle, DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64, but DONE and CODE of the earlier search stand until the third rising CLK edge after CAL, and a search that was about to end may still raise DONE in that window. After raising CAL, the host must therefore wait for DONE to fall and then to rise again.
 
-The host calibrates in the step that it images with. A trim made with STEP high holds with STEP high, and the row residual_switched gives what it leaves after STEP is switched low: 2 uA at most at the corners and in the 8 mismatch samples of the signoff run, but with a spread that reaches about 3 uA at 3 sigma (see below), because the offsets of the two steps differ. Switching STEP needs no new search only where that is acceptable. The lower step's range at +/-60 uA is short at 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a), which then stays as residual.
+The host calibrates in the step that it images with. A search made with STEP high left 0.84 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of commit 6d1af94). The same trims with STEP then switched low left up to 1.83 uA (row residual_switched_mismatch), with a spread of 1.16 uA sigma about -0.51 uA over the 8 samples, because the offsets of the two steps differ. A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a), which then stays as residual.
 
-The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
+The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.20 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 6d1af94) leaves at most 1.94 uA at that rate over imbalances from -60 to +60 uA, and 2.52 uA at 0.25 uA/us, for a search that starts near zero and crosses the mid-scale code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
 The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's range is +63.5 steps at CODE 0 to -63.5 steps at CODE 127, about +/-65 uA with the designed step of 1.0254 uA.
 
@@ -293,5 +334,7 @@ For system simulation of the calibration and of long fringe records, `model/neeb
 ## Open items
 
 <!-- open items: begin -->
-Nothing is open.
+| Item | Reason |
+|---|---|
+| `ci:cpu_minutes` | make check took 215 CPU-minutes in the clean-clone run of commit 6d1af94 (189 in that of 2ccf7d2, which stopped before the output stage's configuration), against a budget of 150. The lower step's 13 calibration transients and its planted fault add about 40, and three attempts to shorten the runs are recorded under runs/ci-cpu/. |
 <!-- open items: end -->
