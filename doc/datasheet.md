@@ -327,7 +327,7 @@ The receiver is `cells/neebal.spice`, which instantiates one subcircuit a block.
 4. The drawn blocks, either as extracted netlists or as schematics. `signoff extract signoff/core.toml core`, `signoff extract signoff/dac.toml dac` and `signoff extract signoff/output_stage.toml output_stage` write `build/extracted/core.spice`, `dac.spice` and `output_stage.spice`, flat subcircuits with the schematics' ports and capacitance only. The schematics are `cells/core.spice` with `cells/input_stage.spice` and `cells/gain_stage.spice`, `cells/dac.spice` and `cells/output_stage.spice`. Each block is included from one of the two, never both.
 5. `cells/neebal.spice`, the top level.
 
-The logic's ports (CODE6 to CODE0, HALF, EN, CMPCLK and CMP) are 1.2 V CMOS levels. The receiver expects them from the kit's standard cells on VDDL, as `benches/cosim.inc` drives them with sg13g2_buf_1 from the search RTL in d_cosim (`make rtl` builds its image). A chip with its own logic connects its synthesised search there instead.
+The logic's ports (CODE6 to CODE0, HALF, EN, CMPCLK and CMP) and STEP are 1.2 V CMOS levels. The receiver expects them from the kit's standard cells on VDDL, as `benches/cosim.inc` drives them with sg13g2_buf_1 from the search RTL in d_cosim (`make rtl` builds its image). A chip with its own logic connects its synthesised search there instead.
 
 For system simulation of the calibration and of long fringe records, `model/neebal_model.sv` is a real-number SystemVerilog model of the whole receiver. It reads its parameters at one corner from a file that `make model-parameters` writes (`tests/cases/model_tt.par` and the other four corners), and runs in Icarus with `-g2012`. Its limits are listed under "Real-number model".
 
