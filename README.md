@@ -74,7 +74,7 @@ The host calibrates in the step that it images with. A trim made with STEP high 
 
 The DAC's range at +/-60 uA and its gain error are met by design in the upper step (`make mismatch` on commit 68dbf3a, tt, 30 samples, drawn blocks extracted: 1.48 uA left at +60 uA and 2.19 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, and a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA), recorded as the eighth attempt under `runs/dac-range-offset/`. With STEP high the receiver's own offset spreads 1.66 uA sigma against 0.84 uA, and the range is short by 0.73 uA at +60 uA and 0.15 uA at -60 uA at 3 sigma. A search in that tail ends at CODE 127 or 0 and leaves the shortfall as residual, inside the 2 uA.
 
-`signoff/pending` holds one item of the project's own: `make check` took 215 CPU-minutes in the run above, against its budget of 150, because the lower step's 13 calibration transients and its planted fault add about 40. Three attempts to shorten it are recorded under `runs/ci-cpu/`. On a machine with two cores the run would take at least 108 minutes of CI's 120.
+`signoff/pending` holds one item of the project's own: `make check` took 215 CPU-minutes in the run above (206 in the clean-clone run of commit f291a73, with the same figures), against its budget of 150, because the lower step's 13 calibration transients and its planted fault add about 40. Three attempts to shorten it are recorded under `runs/ci-cpu/`. On a machine with two cores such a run would take at least 103 to 108 minutes of CI's 120.
 
 The datasheet, `doc/datasheet.md`, gives the specification table with its minimum, typical and maximum, the model's figures at each corner, the records on the model and the curves.
 

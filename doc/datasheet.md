@@ -336,5 +336,5 @@ For system simulation of the calibration and of long fringe records, `model/neeb
 <!-- open items: begin -->
 | Item | Reason |
 |---|---|
-| `ci:cpu_minutes` | make check took 215 CPU-minutes in the clean-clone run of commit 6d1af94 (189 in that of 2ccf7d2, which stopped before the output stage's configuration), against a budget of 150. The lower step's 13 calibration transients and its planted fault add about 40, and three attempts to shorten the runs are recorded under runs/ci-cpu/. |
+| `ci:cpu_minutes` | make check took 206 CPU-minutes in the clean-clone run of commit f291a73 and 215 in that of 6d1af94, with the same figures, against a budget of 150. The lower step's 13 calibration transients and its planted fault add about 40, and three attempts to shorten the runs are recorded under runs/ci-cpu/. |
 <!-- open items: end -->

@@ -62,3 +62,5 @@ The transient's step cap was then raised from 10 ns to 50 ns, because after the 
 A lower-step run on the extracted core took longer than on the schematics: at ss_cold and -60 uA, `signoff sim signoff/neebal.toml calibration --corner ss_cold --at imbalance_ua=-60 --at step=1 --samples 0` on commit d88925f took 185.1 s of user CPU, beside a run of the planted fault's copy that took 184.3 s.
 
 The clean-clone run of `.ci/run` on commit 2ccf7d2, the first with every row of the lower step, took 11,270 s of user and 89 s of system CPU, about 189 CPU-minutes, and failed: the start-up testbench stalled at ff_hot (see the note on the start-up time step), and the run stopped before the output stage's configuration. Its 52 calibration transients averaged 146 s, the 13 of the lower step 140 s. The clean-clone run on commit 6d1af94, with the start-up testbench on gear and the offset testbench's coarser sweep, passed every check of the four configurations. It took 34 minutes 23 seconds of wall time and 12,799 s of user plus 108 s of system CPU, about 215 CPU-minutes, on eight cores, alone on the machine. Its 52 calibration transients averaged 172 s, so the machine ran them about 18% slower than in the run before. Spread over two cores, 215 CPU-minutes would take at least 108 minutes, close to CI's 120. The attempts to shorten the calibration runs, a larger trtol and gear among them, are recorded under `runs/ci-cpu/`.
+
+The clean-clone run on commit f291a73, which changes only documents, pictures, the document generators and the pending list after 6d1af94, passed every check of the four configurations with the same figures in every row of `signoff/neebal.toml`. It took 33 minutes 60 seconds of wall time and 12,265 s of user plus 107 s of system CPU, about 206 CPU-minutes, on eight cores, with its 52 calibration transients at 164 s each on average.
