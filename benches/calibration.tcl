@@ -22,6 +22,21 @@ if {[info exists env(SIGNOFF_STEP)]} {
     }
 }
 
+# the stress figures of the whole run, and where they were found
+proc print_stress {stress} {
+    puts "vce_max_v = [format %.4f [dict get $stress vce_max]]"
+    puts "lv_max_v = [format %.4f [dict get $stress lv_max]]"
+    if {[dict get $stress shifter_max] ne ""} {
+        puts "shifter_lv_max_v = [format %.4f [dict get $stress shifter_max]]"
+    }
+}
+
+proc log_stress {stress prefix} {
+    puts stderr "calibration:$prefix highest VCE in [dict get $stress vce_device], highest thin-oxide voltage\
+        [dict get $stress lv_device] and in the up shifters [dict get $stress shifter_device];\
+        transient took [dict get $stress seconds] s"
+}
+
 # timeline in seconds
 set reset_release 1.45e-6
 set cal_rise 1.46e-6
@@ -115,15 +130,10 @@ if {$lower} {
     puts "residual_low_signed_ua = [format %.4f [expr {$residual_low * 1e6}]]"
     puts "residual_switched_ua = [format %.4f [expr {abs($residual_switched) * 1e6}]]"
     puts "residual_switched_signed_ua = [format %.4f [expr {$residual_switched * 1e6}]]"
-    puts "vce_max_v = [format %.4f [dict get $stress vce_max]]"
-    puts "lv_max_v = [format %.4f [dict get $stress lv_max]]"
-    if {[dict get $stress shifter_max] ne ""} {
-        puts "shifter_lv_max_v = [format %.4f [dict get $stress shifter_max]]"
-    }
+    print_stress $stress
     puts "zt_dc_dbohm = [format %.3f [measure::db20 $zt_dc]]"
     puts "zt_low_dc_dbohm = [format %.3f [measure::db20 $zt_low]]"
-    puts stderr "calibration: lower step; highest VCE in [dict get $stress vce_device], highest thin-oxide voltage\
-        [dict get $stress lv_device] and in the up shifters [dict get $stress shifter_device]; transient took [dict get $stress seconds] s"
+    log_stress $stress " lower step;"
     exit 0
 }
 
@@ -142,16 +152,11 @@ puts "final_code = $code"
 puts "residual_ua = [format %.4f [expr {abs($residual) * 1e6}]]"
 puts "residual_signed_ua = [format %.4f [expr {$residual * 1e6}]]"
 puts "untrimmed_ua = [format %.3f [expr {abs($null) * 1e6}]]"
-puts "vce_max_v = [format %.4f [dict get $stress vce_max]]"
-puts "lv_max_v = [format %.4f [dict get $stress lv_max]]"
-if {[dict get $stress shifter_max] ne ""} {
-    puts "shifter_lv_max_v = [format %.4f [dict get $stress shifter_max]]"
-}
+print_stress $stress
 puts "zt_dc_dbohm = [format %.3f [measure::db20 $zt_dc]]"
 puts "zt_fringe_dbohm = [format %.3f [measure::db20 $zt_fringe]]"
 if {$with_fringe} {
     set error [measure::db20 [expr {$fringe_output / ($zt_fringe * $fringe_amplitude)}]]
     puts "fringe_error_db = [format %.4f [expr {abs($error)}]]"
 }
-puts stderr "calibration: highest VCE in [dict get $stress vce_device], highest thin-oxide voltage\
-    [dict get $stress lv_device] and in the up shifters [dict get $stress shifter_device]; transient took [dict get $stress seconds] s"
+log_stress $stress ""
