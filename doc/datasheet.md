@@ -7,7 +7,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 - One input node for the difference current of a balanced photodiode pair
 - DC-coupled, with no coupling capacitor and no low-frequency corner
 - At least 74.2 dBohm and 1.88 GHz at every corner, and 120 nA of input noise at most from 1 to 800 MHz, with the core, the DAC and the output stage extracted (run of the specification table)
-- A lower transimpedance step, selected by STEP, 5.8 to 5.9 dB down with 1.95 to 1.99 times the input current before 1 dB compression
+- A lower transimpedance step, selected by STEP, 5.8 to 5.9 dB down with 1.95 to 1.99 times the input current before 1 dB compression, extracted core (run of the specification table)
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
@@ -225,7 +225,7 @@ The gain stage is a differential pair of npn13G2 (eight instances a side) with e
 
 ### Lower transimpedance step
 
-Each input stage, the dummy alike, holds a second R_F and a second R_B, each equal to the first and each in series with an sg13_hv NMOS switch. STEP high closes all four switches, so R_F and R_B halve together, the transimpedance falls by about 5.9 dB, and X keeps its level within 16 mV, the same in both stages, so the gain stage sees no shift. R_F's switch (40 um) sits at its FB end, where its source is near IN and its gate drive is largest, and keeps under 2.6% of R_F at every corner. R_B's switch (10 um) sits at its VSS end. A 10 fF cap_cmim across each second R_F damps the lower step, whose loop crosses over higher than the upper step's, and hangs from X through an open switch in the upper step. STEP reaches the switches through an eleventh up shifter, so the receiver is in the upper step while VDDL is absent.
+Each input stage, the dummy alike, holds a second R_F and a second R_B, each equal to the first and each in series with an sg13_hv NMOS switch. STEP high closes all four switches, so R_F and R_B halve together, the transimpedance falls by about 5.9 dB, and X keeps its level within 16 mV, the same in both stages, so the gain stage sees no shift (operating points of the schematic and the extracted core at the five corners, in the design note on the lower step's switches). R_F's switch (40 um) sits at its FB end, where its source is near IN and its gate drive is largest, and keeps under 2.6% of R_F at every corner. R_B's switch (10 um) sits at its VSS end. A 10 fF cap_cmim across each second R_F damps the lower step, whose loop crosses over higher than the upper step's, and hangs from X through an open switch in the upper step. STEP reaches the switches through an eleventh up shifter, so the receiver is in the upper step while VDDL is absent.
 
 In the lower step the receiver takes about twice the input current before it compresses, because the input stage's headroom and the gain pair's degeneration limit the output, not the input. The input noise rises by about 25%, because R_F and R_B each add about the square root of 2 more and the gain stage's share doubles. The receiver's own offset about doubles too, because the gain and output stages' offsets refer to the input through half the transimpedance. The DAC and the search are the same in both steps.
 
