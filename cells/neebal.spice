@@ -6,6 +6,9 @@ xcore IN IN inr inr dacn gp gn vcb vcasc ibg step_hv VCC VSS core
 xout gp gn OUTP OUTN ibo VCC VSS output_stage
 xdac b6 b5 b4 b3 b2 b1 b0 bh ben dacn ibd VCC VSS dac
 
+* supply decoupling, damped against the bond wires
+xdecap VCC VSS decoupling
+
 * comparator on the output pins
 xcmp OUTP OUTN clk q qb VCC VSS comparator
 xdown q CMP VDDL VSS downshift

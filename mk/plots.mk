@@ -1,4 +1,4 @@
-.PHONY: plots plot-transimpedance plot-noise plot-calibration plot-records
+.PHONY: plots plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-records
 
 # datasheet curves, outside CI; the runs go to build/plots and the pictures to doc/
 # each picture is drawn into build/plots first, so a failed generator leaves the committed one alone
@@ -7,7 +7,7 @@ PLOTS_JOBS ?= 2
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 RECORDS := build/records
 
-plots: plot-transimpedance plot-noise plot-calibration plot-records
+plots: plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-records
 
 plot-transimpedance: layout
 	@mkdir -p $(PLOTS_OUT)
@@ -29,6 +29,13 @@ plot-calibration: rtl layout
 	  $(PLOTS_OUT)/calibration.dat
 	gnuplot -c doc/plots/calibration.gp $(PLOTS_OUT)/calibration.dat $(PLOTS_OUT)/calibration.png
 	mv $(PLOTS_OUT)/calibration.png doc/calibration.png
+
+# the die's supply impedance through the package, receiver biased
+plot-supply-impedance: layout
+	@mkdir -p $(PLOTS_OUT)
+	$(SIGNOFF) sim signoff/neebal.toml package --corner $(PLOT_CORNERS) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/package
+	gnuplot -c doc/plots/supply-impedance.gp $(PLOTS_OUT)/package/spec/package $(PLOTS_OUT)/supply-impedance.png
+	mv $(PLOTS_OUT)/supply-impedance.png doc/supply-impedance.png
 
 # records of the real-number model
 plot-records:

@@ -88,7 +88,7 @@ proc transient_deck {root settings} {
     write_text [file join $bin ngspice] "#!/bin/sh\necho 'Error: stand-in ngspice'\nexit 1\n"
     file attributes [file join $bin ngspice] -permissions 0755
     set cells {}
-    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift} {
+    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling} {
         lappend cells ".include $root/cells/$cell.spice"
     }
     lappend cells ".subckt sg13g2_buf_1 X A VDD VSS" "rbuffer A X 1" ".ends sg13g2_buf_1"
