@@ -1,6 +1,6 @@
 # Package testbench with the input pads on the die's VSS
 
-The package testbench refers the two 150 fF pads at IN to the board's ground, like the photodiode pair. With both pads referred to node 0, the die's VSS, and everything else unchanged, `signoff sim signoff/neebal.toml package --corner ff_cold` on the tree of commit e7ab15d peaked 5.19 dB, against the 1 dB of the package's peaking row, with the transimpedance and bandwidth in band unchanged (75.07 dBohm, 3148 MHz).
+The package testbench refers the two 150 fF pads at IN to the board's ground, like the photodiode pair. With both pads referred to node 0, the die's VSS, and everything else unchanged, `signoff sim signoff/neebal.toml package --corner ff_cold` on the tree of commit e7ab15d peaked 5.19 dB, against the 1 dB of the package's peaking row, with 75.07 dBohm at 10 MHz and 3148 MHz of bandwidth.
 
 ## Cause
 
