@@ -1,8 +1,8 @@
 * neebal in its package, transimpedance and the die's supply impedance
 .include $ROOT/cells/neebal.spice
 
-* node 0 is the die's VSS, because the logic's bridges refer to it; board is the board's ground
 * 1 nH and 0.2 ohm a pin
+* node 0 stays the die's VSS, as in the testbenches with the logic's bridges, and board is the board's ground
 lvss board bvss 1n
 rvss bvss 0 0.2
 lvcc board_vcc bvcc 1n
@@ -38,7 +38,7 @@ rload board_outp board_outn 100
 cpadp board_outp board 150f
 cpadn board_outn board 150f
 
-* logic inputs from the die's own logic, through 100 ohm: CODE 64, HALF and EN high, CMPCLK and STEP low
+* logic inputs from the die's own logic through 100 ohm, at CODE 64 with HALF and EN high
 vlogic logic_high 0 {vddl}
 rcode6 logic_high code6 100
 rcode5 code5 0 100

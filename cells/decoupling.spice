@@ -1,10 +1,10 @@
 .subckt decoupling VCC VSS
 
 * ten damped units, 50.5 pF and 7.0 ohm in all at typical
-* area: 33,640 um2 of mim (0.0336 mm2) and 168 um2 of rppd body
-* the resistors hold the bank near sqrt(2 nH / 50 pF) = 6.3 ohm, so that with the two supply bond wires
-* it forms a parallel resonance of Q below 1 in place of one near 500 MHz of Q about 13
-* each resistor, 8.4 by 2 um, is 70 ohm, 88% of it body, so the contacts' spread hardly moves it
+* area 33,640 um2 of mim (0.0336 mm2) and 168 um2 of rppd body
+* the series rppd holds the bank near sqrt(2 nH / 50 pF) = 6.3 ohm, so that against the two supply
+* bond wires it gives a broad maximum of about 9 ohm in place of a resonance near 500 MHz with a Q of 16
+* 8.4 by 2 um makes 70 ohm with 88% of it in the body, so the contacts' spread hardly moves it
 xc0 VCC d0 cap_cmim w=58u l=58u
 xr0 d0 VSS VSS rppd w=8.4u l=2u
 xc1 VCC d1 cap_cmim w=58u l=58u
