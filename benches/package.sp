@@ -21,17 +21,15 @@ vcc board_vcc board {vdd}
 vddl board_vddl board {vddl}
 ibias board_vcc ibias 100u
 
-* photodiode pair on the board's rails, signal current into IN
+* photodiode pair with its pads on the board, signal current into IN
 ipa board_vcc pa dc 200u ac 1
 cpa board_vcc pa 50f
 rpa pa board_in 5
 ipb pb board dc 200u
 cpb pb board 50f
 rpb board_in pb 5
-
-* input pads on the die side, referred to the board like the pair
-cpad1 in board 150f
-cpad2 in board 150f
+cpad1 board_in board 150f
+cpad2 board_in board 150f
 
 * load and output pads on the board
 rload board_outp board_outn 100
@@ -59,11 +57,11 @@ izs 0 vcc dc 0 ac 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vcc)
+save v(board_outp) v(board_outn) v(vcc)
 
-* transimpedance on the die side, as in the ac testbench
+* transimpedance at the load on the board
 ac dec 40 1k 20g
-let zdb = db(v(outp) - v(outn))
+let zdb = db(v(board_outp) - v(board_outn))
 wrdata transimpedance_package.dat zdb
 meas ac zt10 find zdb at=10e6
 meas ac zmax max zdb from=1e3 to=20e9
