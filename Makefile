@@ -14,7 +14,7 @@ sim: rtl layout
 	$(SIGNOFF) sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --samples 0 -j 2
 
 # block testbenches at typical, with 20 mismatch samples where matching matters
-BLOCKS := dac_range comparator_offset comparator_delay comparator_input upshift downshift
+BLOCKS := dac_range dac_dacn comparator_offset comparator_delay comparator_input upshift downshift
 blocks: layout
 	@for bench in $(BLOCKS); do \
 	  $(SIGNOFF) sim signoff/neebal.toml $$bench --corner tt || exit 1; \
