@@ -46,8 +46,16 @@ op
 let bitbc = v(xdac.vb6) - 0.46
 let fixedbc = v(ibd) - v(xdac.cfix)
 let vds = v(xdac.dfix) - v(xdac.cfix)
+let collector = v(xdac.cfix)
 echo "bc_bit6_v = $&bitbc"
 echo "bc_fixed_v = $&fixedbc"
 echo "vds_cascode_v = $&vds"
+echo "cfix_v = $&collector"
+
+* the fixed copy with the dac off
+alter ven dc = 0
+op
+let collector = v(xdac.cfix)
+echo "cfix_off_v = $&collector"
 .endc
 .end
