@@ -62,7 +62,8 @@ xrfix7 efix7 VSS VSS rsil w=0.5u l=1740u
 * the cascode gate sits one VGS above a replica of the copy's base, so the copy keeps
 * its collector near its base at every corner; EN low grounds the gate and the collector
 xmcas dfix vcas cfix VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.2p as=5.6p pd=26u ps=32u
-xrcas VCC vcas VSS rppd w=1u l=180u
+* drawn bent in five legs; the kit's model takes l=34.255u with b=4 as 176.35 um
+xrcas VCC vcas VSS rppd w=1u l=34.255u b=4
 xmcasr vcas vcas vcasm VSS sg13_hv_nmos w=4u l=0.45u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 xrcasr vcasm vcasd VSS rppd w=1u l=48u
 xqcas vcasd vcasd VSS VSS npn13G2 Nx=8
