@@ -20,6 +20,10 @@ The kit's rsil PCell has no bends. It folds a resistor only into separate segmen
 
 Each rsil is therefore one serpentine, drawn by the script with the PCell's own layers (PolyRes, RES and HeatRes over the body, EXTBlock 0.18 um around it) and the PCell's heads (poly, one contact and Metal1 at each end). The legs are 0.5 um wide at a 1.2 um pitch, and every count of legs is odd, so the first head is at the top of the first leg and the last at the bottom of the last. Magic measures a serpentine as its legs plus each bend's run of one pitch and one width, so the script sets the leg length from the schematic's l, and the extracted lengths agree with the schematic within 0.01%. With the 1160 um units of the first sizing, the extracted DAC held 1,015 capacitors and 52 floating nets, the steps testbench took 55 s a corner, and a whole calibration run at +60 uA and tt took 143 s. The 1740 um units of the final sizing keep the same number of legs, so the netlist has the same size.
 
+## The cascode line's bent rppd
+
+`xrcas`, the 176 um rppd that feeds the cascode's gate line, is the one resistor drawn by the kit's PCell with bends: five legs of 34.255 um (b=4). The schematic first gave it l=180u, 2% more than the 176.35 um that the kit's model makes of the drawn l and b, and LVS matched both. Simulations of the extraction used the drawn resistor, those of the schematic the longer one. The schematic now gives the PCell's own l=34.255u with b=4, which the kit's model takes as 176.35 um. With the schematic of commit 700c60c, `signoff run signoff/dac.toml -j 2` ended in SIGNOFF PASS with LVS matched and a worst step error of 0.0258 uA (ff_hot, extracted DAC). `signoff sim signoff/neebal.toml dac_range --corner tt` on the extracted DAC printed the same figures before and after, to the last digit, since the extraction did not change. On the schematic (`--schematic`, tt) the change moved the fixed copy's base-collector bias from -0.011 to -0.015 V and its cascode's VDS from 0.531 to 0.527 V, the values of the extraction, and moved no figure of `dac_range` by more than 0.0002 uA.
+
 ## Runs
 
 `signoff extract signoff/dac.toml dac` matches the layout to `cells/dac.spice`, and `signoff run signoff/dac.toml --only drc` finds no violation. With the 1160 um units, `signoff sim signoff/dac.toml dac_steps --corner tt` on the extracted DAC gave a worst step error of 0.023 uA (code 1) and a mean step of 1.0203 uA. The full sign-off of the DAC's configuration, on the final sizing, is in the README's run.
