@@ -10,7 +10,7 @@ logic_image $root
 set folder $env(SIGNOFF_DIR)
 
 # the case is a number, because signoff also passes it to ngspice as a parameter
-set cases {1 ibias_first 2 vddl_first 3 slow_ramp 4 dip 5 dropout}
+set cases {1 ibias_first 2 vddl_first 3 slow_ramp 4 dip 5 dropout 6 vcc_last}
 set number $env(SIGNOFF_ORDER)
 if {[string is double -strict $number]} {
     set number [expr {int($number)}]
@@ -40,6 +40,15 @@ vddl vddl 0 pwl(0 0 1.0u 0 1.2u {vddl})
 vddl vddl 0 pwl(0 0 0.1u 0 0.3u {vddl})
 vcc vcc 0 pwl(0 0 0.4u 0 0.9u {vdd})
 ibias vcc ibias pwl(0 0 1.0u 0 1.2u 100u)
+}
+    }
+    vcc_last {
+        set start 0
+        set supplies {
+* VDDL, then IBIAS, then VCC
+vddl vddl 0 pwl(0 0 0.1u 0 0.3u {vddl})
+ibias vcc ibias pwl(0 0 0.4u 0 0.6u 100u)
+vcc vcc 0 pwl(0 0 0.7u 0 1.2u {vdd})
 }
     }
     slow_ramp {

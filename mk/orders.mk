@@ -2,8 +2,9 @@
 
 # supply orders and dips at +60 uA, VCC rejection and the load's common-mode limit, outside CI
 # ORDERS_FLAGS=--schematic runs them on the core's schematic in place of its extraction
-# 1 IBIAS first, 2 VDDL first, 3 VCC over 100 us, 4 VCC dip to 2.0 V, 5 VCC to 0 V and back
-ORDERS := 1,2,3,4,5
+# 1 IBIAS first, 2 VDDL first, 3 VCC over 100 us, 4 VCC dip to 2.0 V, 5 VCC to 0 V and back,
+# 6 VDDL and IBIAS both ahead of VCC
+ORDERS := 1,2,3,4,5,6
 ORDERS_CORNERS ?= tt
 ORDERS_JOBS ?= 2
 ORDERS_FLAGS ?=
