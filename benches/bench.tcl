@@ -104,7 +104,9 @@ proc unknowns {name output} {
     return $count
 }
 
-# the receiver and its surroundings: photodiodes, pads and the 100 ohm load
+# the receiver and its surroundings: photodiodes, pads and the 100 ohm load on the board, joined to the
+# die by the package's 0.2 ohm a pin; node 0 is the die's VSS, and the caller's supplies drive
+# board_vcc and board_vddl against board
 # the step select is held at STEP_LEVEL, a level or the body of a source, through 100 ohm
 proc circuit {root folder imbalance {step_level 0}} {
     set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]
@@ -112,21 +114,29 @@ proc circuit {root folder imbalance {step_level 0}} {
     return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance @STEP@ $step_level] {
 .include @ROOT@/cells/neebal.spice
 
-* photodiode pair on their own rail
-vpd vpd 0 {vdd}
+* package, 0.2 ohm a pin
+rpin_vss 0 board 0.2
+rpin_vcc board_vcc vcc 0.2
+rpin_vddl board_vddl vddl 0.2
+rpin_in board_in in 0.2
+rpin_outp outp board_outp 0.2
+rpin_outn outn board_outn 0.2
+
+* photodiode pair with its pads on the board
+vpd vpd board {vdd}
 ipa vpd pa dc {200u + @IMBALANCE@ / 2} ac 1
 cpa vpd pa 50f
-rpa pa in 5
-ipb pb 0 {200u - @IMBALANCE@ / 2}
-cpb pb 0 50f
-rpb in pb 5
-cpad1 in 0 150f
-cpad2 in 0 150f
+rpa pa board_in 5
+ipb pb board {200u - @IMBALANCE@ / 2}
+cpb pb board 50f
+rpb board_in pb 5
+cpad1 board_in board 150f
+cpad2 board_in board 150f
 
-* load and output pads
-rload outp outn 100
-cpadp outp 0 150f
-cpadn outn 0 150f
+* load and its pads on the board
+rload board_outp board_outn 100
+cpadp board_outp board 150f
+cpadn board_outn board 150f
 
 * step select
 vstep step_source 0 @STEP@
@@ -341,9 +351,9 @@ proc held_code {header common folder code {low_step ""}} {
 @COMMON@
 
 * supplies and reference
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
-ibias vcc ibias 100u
+vcc board_vcc board {vdd}
+vddl board_vddl board {vddl}
+ibias board_vcc ibias 100u
 
 * logic held at the code, with HALF and EN high and the comparator idle
 @SOURCES@

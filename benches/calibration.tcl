@@ -64,9 +64,9 @@ set header "* calibration\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_
 # transient deck
 set supplies {
 * supplies, VCC first, then VDDL, then the bias reference
-vcc vcc 0 pwl(0 0 0.1u 0 0.6u {vdd})
-vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})
-ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
+vcc board_vcc board pwl(0 0 0.1u 0 0.6u {vdd})
+vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})
+ibias board_vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
 }
 set transient [receiver_transient $common $folder $supplies $reset_release $cal_rise]
 

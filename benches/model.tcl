@@ -271,9 +271,9 @@ set receiver [run_deck receiver [string map [list @CIRCUIT@ [circuit $root $fold
 @CIRCUIT@
 
 * supplies and reference
-vcc vcc 0 {vdd}
-vddl vddl 0 {vddl}
-ibias vcc ibias 100u
+vcc board_vcc board {vdd}
+vddl board_vddl board {vddl}
+ibias board_vcc ibias 100u
 
 * logic held at code 64 with EN high, HALF low and the comparator idle
 @SOURCES@

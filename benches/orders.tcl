@@ -28,36 +28,36 @@ switch -- $order {
         set start 0
         set supplies {
 * IBIAS, then VCC, then VDDL
-ibias vcc ibias pwl(0 0 0.1u 0 0.3u 100u)
-vcc vcc 0 pwl(0 0 0.4u 0 0.9u {vdd})
-vddl vddl 0 pwl(0 0 1.0u 0 1.2u {vddl})
+ibias board_vcc ibias pwl(0 0 0.1u 0 0.3u 100u)
+vcc board_vcc board pwl(0 0 0.4u 0 0.9u {vdd})
+vddl board_vddl board pwl(0 0 1.0u 0 1.2u {vddl})
 }
     }
     vddl_first {
         set start 0
         set supplies {
 * VDDL, then VCC, then IBIAS
-vddl vddl 0 pwl(0 0 0.1u 0 0.3u {vddl})
-vcc vcc 0 pwl(0 0 0.4u 0 0.9u {vdd})
-ibias vcc ibias pwl(0 0 1.0u 0 1.2u 100u)
+vddl board_vddl board pwl(0 0 0.1u 0 0.3u {vddl})
+vcc board_vcc board pwl(0 0 0.4u 0 0.9u {vdd})
+ibias board_vcc ibias pwl(0 0 1.0u 0 1.2u 100u)
 }
     }
     vcc_last {
         set start 0
         set supplies {
 * VDDL, then IBIAS, then VCC
-vddl vddl 0 pwl(0 0 0.1u 0 0.3u {vddl})
-ibias vcc ibias pwl(0 0 0.4u 0 0.6u 100u)
-vcc vcc 0 pwl(0 0 0.7u 0 1.2u {vdd})
+vddl board_vddl board pwl(0 0 0.1u 0 0.3u {vddl})
+ibias board_vcc ibias pwl(0 0 0.4u 0 0.6u 100u)
+vcc board_vcc board pwl(0 0 0.7u 0 1.2u {vdd})
 }
     }
     slow_ramp {
         set start 100e-6
         set supplies {
 * VCC over 100 us, then VDDL, then IBIAS
-vcc vcc 0 pwl(0 0 0.1u 0 100.1u {vdd})
-vddl vddl 0 pwl(0 0 100.3u 0 100.5u {vddl})
-ibias vcc ibias pwl(0 0 100.7u 0 100.9u 100u)
+vcc board_vcc board pwl(0 0 0.1u 0 100.1u {vdd})
+vddl board_vddl board pwl(0 0 100.3u 0 100.5u {vddl})
+ibias board_vcc ibias pwl(0 0 100.7u 0 100.9u 100u)
 }
     }
     dip {
@@ -65,9 +65,9 @@ ibias vcc ibias pwl(0 0 100.7u 0 100.9u 100u)
         set back 11.7e-6
         set supplies {
 * VCC first, and after DONE down to 2.0 V for 0.5 us
-vcc vcc 0 pwl(0 0 0.1u 0 0.6u {vdd} 11.0u {vdd} 11.1u 2.0 11.6u 2.0 11.7u {vdd})
-vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})
-ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
+vcc board_vcc board pwl(0 0 0.1u 0 0.6u {vdd} 11.0u {vdd} 11.1u 2.0 11.6u 2.0 11.7u {vdd})
+vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})
+ibias board_vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
 }
     }
     dropout {
@@ -75,9 +75,9 @@ ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
         set back 12.1e-6
         set supplies {
 * VCC first, and after DONE down to 0 V for 0.5 us, then up again in 0.5 us
-vcc vcc 0 pwl(0 0 0.1u 0 0.6u {vdd} 11.0u {vdd} 11.1u 0 11.6u 0 12.1u {vdd})
-vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})
-ibias vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
+vcc board_vcc board pwl(0 0 0.1u 0 0.6u {vdd} 11.0u {vdd} 11.1u 0 11.6u 0 12.1u {vdd})
+vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})
+ibias board_vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
 }
     }
 }
