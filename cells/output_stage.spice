@@ -24,8 +24,9 @@ xmnd IBO IBO sd VSS sg13_hv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 xrsd sd VSS VSS rppd w=1u l=15.1u
 
 * back-termination
-* 33 ohm, because the followers' own 17 ohm completes each side's 50 ohm
-xrt1 ep OUTP VSS rppd w=10u l=1.03u
-xrt2 en OUTN VSS rppd w=10u l=1.03u
+* 31 ohm, because the followers' own 17 ohm and the 2.7 ohm of metal and vias from the emitters to the pad
+* complete each side's 50 ohm
+xrt1 ep OUTP VSS rppd w=10u l=0.92u
+xrt2 en OUTN VSS rppd w=10u l=0.92u
 
 .ends output_stage

@@ -4,7 +4,7 @@ LAYERS = {
     "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "Metal1.text": (8, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "TopMetal1.text": (126, 25),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25), "Metal4.text": (50, 25), "TopMetal1.text": (126, 25),
     "TopMetal2.text": (134, 25), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]

@@ -36,48 +36,51 @@ def ends(device):
 
 # buses, bottom and top of each
 VCF = (1.25, 6.3)
-EP = (-8.0, -5.0)
-EN = (-12.0, -9.0)
-INP = (-15.0, -14.0)
-INN = (-17.0, -16.0)
-VSS = (-48.0, -44.0)
+INP = (-4.6, -3.6)
+INN = (-6.0, -5.0)
+EP = (-10.0, -5.5)
+EN = (-15.5, -11.0)
+TERMINATION_Y = -23.0
 
-# followers ABBA ABBA, frames abutting so that their pSD merges
+# followers ABBA BAAB, frames abutting so that their pSD merges; the order is its own mirror image
+# with A and B exchanged, so each side's path to its pad mirrors the other's
 PITCH = 6.7
 TAP = 1.06
-ORDER = "abbaabba"
+ORDER = "abbabaab"
 row_right = len(ORDER) * PITCH
 middle = row_right / 2
+STRIP = 2.4
+feeds = {}
 
 for index, side in enumerate(ORDER):
     device = Device("npn13G2", {"Nx": 1}, index * PITCH)
     bars = device.boxes("Metal1.pin")
     collector, base = max(bars, key=lambda b: b.top), min(bars, key=lambda b: b.top)
-    emitter = device.boxes("Metal2")[0]
-    centre = emitter.center().x
+    centre = device.boxes("Metal2")[0].center().x
 
     # collector up to the shared bus
     box("Metal1", collector.left, collector.bottom, collector.right, 3.2)
     joined("Metal1", "Metal2", collector.left, VCF[0], collector.right, 3.2, 1.25)
 
-    # emitter down to its side's bus
+    # emitter on a wide Metal2 pad, then down on Metal3 to its side's bus
     bus = EP if side == "a" else EN
-    joined("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top, 1.25)
-    wire("Metal3", emitter.left, emitter.top, emitter.right, bus[0], 1.25)
-    joined("Metal3", "Metal4", emitter.left, bus[0], emitter.right, bus[1], 1.25)
+    joined("Metal2", "Metal3", centre - STRIP, -3.2, centre + STRIP, 1.0, 1.25)
+    wire("Metal3", centre - STRIP, bus[0], centre + STRIP, -3.2, 1.25)
+    joined("Metal3", "Metal4", centre - STRIP, bus[0], centre + STRIP, bus[1], 1.25)
+    feeds.setdefault(side, []).append(centre)
 
-    # base down to its input bus, under the emitter buses
+    # base down on Metal1 to its input bus on Metal2
     bus = INP if side == "a" else INN
-    box("Metal1", base.left, -3.3, base.right, base.top)
-    plate("Metal1", "Metal2", centre - 0.5, -3.3, centre + 0.5, -2.0)
-    box("Metal2", centre - 0.5, -2.0, centre + 0.5, bus[0])
-    plate("Metal2", "Metal3", centre - 0.5, bus[0], centre + 0.5, bus[1])
+    box("Metal1", base.left, bus[0], base.right, base.top)
+    plate("Metal1", "Metal2", base.left, bus[0], base.right, bus[1])
 
 wire("Metal2", 0.0, VCF[0], row_right, VCF[1], 10.0)
-box("Metal3", 2.0, INP[0], row_right - 2.0, INP[1])
-box("Metal3", 2.0, INN[0], row_right - 2.0, INN[1])
-label("Metal3.text", "INP", 2.5, sum(INP) / 2)
-label("Metal3.text", "INN", 2.5, sum(INN) / 2)
+box("Metal2", 1.0, INP[0], row_right - 1.0, INP[1])
+box("Metal2", 1.0, INN[0], row_right - 1.0, INN[1])
+label("Metal2.text", "INP", 1.5, sum(INP) / 2)
+label("Metal2.text", "INN", 1.5, sum(INN) / 2)
+wire("Metal4", feeds["a"][0] - STRIP, EP[0], feeds["a"][-1] + STRIP, EP[1], 5.0)
+wire("Metal4", feeds["b"][0] - STRIP, EN[0], feeds["b"][-1] + STRIP, EN[1], 5.0)
 
 # R_CC above the row, 20 um wide for its 10 mA (0.5 mA/um)
 rcc = Device("rppd", {"w": "20u", "l": "2.04u"}, middle - 10.2, 7.6)
@@ -88,50 +91,56 @@ VCC = (upper.top + 1.0, upper.top + 5.0)
 box("Metal1", upper.left, upper.bottom, upper.right, VCC[0] + 2.0)
 joined("Metal1", "TopMetal1", upper.left, VCC[0], upper.right, VCC[0] + 2.0, 10.0)
 
+# pull-down sinks and VSS below the back-termination
+sink_y = TERMINATION_Y - 12.0
+VSS = (sink_y - 25.5, sink_y - 21.5)
+
 
 # substrate ties, each on Metal5 down to the VSS bus
-def tie(x, y):
+def tie(x, y, landing=True):
     device = Device("ptap1", {"w": "1u", "l": "1u"}, x, y)
     pad = device.boxes("Metal1")[0]
     plate("Metal1", "Metal5", pad.left, pad.bottom, pad.right, pad.top)
     cx = pad.center().x
     box("Metal5", cx - 1.0, VSS[1], cx + 1.0, pad.top)
-    plate("Metal5", "TopMetal1", cx - 1.0, VSS[0], cx + 1.0, VSS[1])
+    if landing:
+        plate("Metal5", "TopMetal1", cx - 1.0, VSS[0], cx + 1.0, VSS[1])
+    else:
+        box("Metal5", cx - 1.0, VSS[0], cx + 1.0, VSS[1])
 
 
 tie(-1.0 - TAP, 0.0)
 tie(row_right + 1.0, 0.0)
 
 
-# back-termination at each end of the row, level with the emitter buses,
-# its inner end on the emitter bus and its outer end up to the pad on TopMetal2
-def termination(inner_edge, inward, net, length):
-    # the rppd frame is l + 1.22 um long
-    x = inner_edge - (length + 1.22) if inward > 0 else inner_edge
-    device = Device("rppd", {"w": "10u", "l": f"{length}u"}, x, (EP[1] + EN[0]) / 2, rotate=True)
-    left, right = ends(device)
-    inner, outer = (right, left) if inward > 0 else (left, right)
-    near = inner.right if inward > 0 else inner.left
-    box("Metal1", inner.left, inner.bottom, inner.right, inner.top)
-    joined("Metal1", "Metal4", near, inner.bottom, near + 1.6 * inward, inner.top, 5.0)
-    far = outer.left if inward > 0 else outer.right
-    box("Metal1", outer.left, outer.bottom, outer.right, outer.top)
-    plate("Metal1", "TopMetal2", far, outer.bottom, far - 3.4 * inward, outer.top)
-    pad = (far - 13.4 * inward, outer.bottom, far, outer.top)
-    box("TopMetal2", *pad)
+# back-termination under the buses, fed from the bus at the follower nearest the middle
+# (A at index 3, B at index 4), its outer end up to a TopMetal2 landing at the stage's edge
+LANDING = 13.4
+
+
+def termination(feed, outward, net, bus, length):
+    # the rppd frame is l + 1.22 um long and stands outward of the feed's strip
+    edge = feed + outward * STRIP
+    x = edge if outward > 0 else edge - (length + 1.22)
+    device = Device("rppd", {"w": "10u", "l": f"{length}u"}, x, TERMINATION_Y, rotate=True)
+    near, far = sorted(ends(device), key=lambda b: outward * b.center().x)
+    inner = near.left if outward > 0 else near.right
+    joined("Metal1", "Metal3", inner, near.bottom, feed - outward * STRIP, near.top, 5.0)
+    wire("Metal3", feed - STRIP, near.bottom, feed + STRIP, bus[1], 5.0)
+    outer = far.right if outward > 0 else far.left
+    plate("Metal1", "TopMetal2", outer, far.bottom, outer + outward * 4.8, far.top)
+    side = row_right + 1.0 + TAP + 3.0 if outward > 0 else -1.0 - TAP - 3.0
+    pad = (side, far.bottom, side + outward * LANDING, far.top)
+    box("TopMetal2", outer, far.bottom, pad[2], far.top)
     label("TopMetal2.text", net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2)
-    return pad, near + 1.6 * inward
+    return pad[2]
 
 
-outp, reach = termination(-1.0 - TAP - 3.0, 1, "OUTP", 1.03)
-box("Metal4", reach - 0.2, EP[0], row_right - PITCH + 4.275, EP[1])
-outn, reach = termination(row_right + 1.0 + TAP + 3.0, -1, "OUTN", 1.03)
-box("Metal4", PITCH + 2.425, EN[0], reach + 0.2, EN[1])
-left_edge, right_edge = outp[0], outn[0]
+left_edge = termination(feeds["a"][1], -1, "OUTP", EP, 0.92)
+right_edge = termination(feeds["b"][2], 1, "OUTN", EN, 0.92)
 
-# pull-down sinks side by side under the row, their diode between them
+# pull-down sinks side by side, their diode between them
 GAP = 1.5
-sink_y = -22.5
 diode = Device("nmosHV", {"w": "2u", "l": "0.5u", "ng": "1"}, middle - 0.86, sink_y - 1.5)
 sinks = [Device("nmosHV", {"w": "100u", "l": "0.5u", "ng": "20"}, middle - 0.86 - GAP - 18.44, sink_y),
          Device("nmosHV", {"w": "100u", "l": "0.5u", "ng": "20"}, middle + 0.86 + GAP, sink_y)]
@@ -188,18 +197,24 @@ for device, bus in zip(sinks, (EP, EN)):
     wire("Metal1", lower.left, VSS[1], lower.right, lower.top, 5.0)
     joined("Metal1", "TopMetal1", lower.left, VSS[0], lower.right, VSS[1], 5.0)
 
-    # drains on Metal3 over the channel, then up on Metal5 to the emitter bus
+    # drains on Metal3 over the channel, then up on Metal5 to the emitter bus from the sink's outer end,
+    # clear of the back-termination
     for rail in drains:
         x = rail.center().x
         box("Metal2", x - 0.25, rail.bottom + 0.05, x + 0.25, rail.top - 0.05)
         joined("Metal2", "Metal3", x - 0.25, rail.bottom + 0.05, x + 0.25, rail.top - 0.05, 0.5)
     x1, x2 = drains[0].left - 0.2, drains[-1].right + 0.2
     joined("Metal3", "Metal5", x1, sink_y - 2.45, x2, sink_y + 2.45, 5.0)
-    wire("Metal5", cx - 2.0, sink_y + 2.45, cx + 2.0, bus[1], 5.0)
-    joined("Metal4", "Metal5", cx - 2.0, bus[0], cx + 2.0, bus[1], 5.0)
+    rx = frame.left + 3.0 if bus == EP else frame.right - 3.0
+    wire("Metal5", rx - 2.0, sink_y + 2.45, rx + 2.0, bus[1], 5.0)
+    joined("Metal4", "Metal5", rx - 2.0, bus[0], rx + 2.0, bus[1], 5.0)
 
 tie(sinks[0].frame.left - 1.0 - TAP, sink_y)
 tie(sinks[1].frame.right + 1.0, sink_y)
+
+# one more between the back-termination's feeds, because the diode is farther than 20 um from the others (LU.b);
+# it lands on xrsd's via stack to VSS, which lies on the same line
+tie(middle - TAP / 2, TERMINATION_Y, landing=False)
 
 # supplies on TopMetal1 across the whole stage
 box("TopMetal1", left_edge, VCC[0], right_edge, VCC[1])
