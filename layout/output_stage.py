@@ -197,20 +197,23 @@ for device, bus in zip(sinks, (EP, EN)):
     wire("Metal1", lower.left, VSS[1], lower.right, lower.top, 5.0)
     joined("Metal1", "TopMetal1", lower.left, VSS[0], lower.right, VSS[1], 5.0)
 
-    # drains on Metal3 over the channel, then up on Metal5 to the emitter bus from the sink's outer end,
-    # clear of the back-termination
+    # drains on Metal3 over the channel, then on Metal5 out past the sink's outer end and up to the
+    # emitter bus there, clear of the back-termination however long it is drawn
     for rail in drains:
         x = rail.center().x
         box("Metal2", x - 0.25, rail.bottom + 0.05, x + 0.25, rail.top - 0.05)
         joined("Metal2", "Metal3", x - 0.25, rail.bottom + 0.05, x + 0.25, rail.top - 0.05, 0.5)
     x1, x2 = drains[0].left - 0.2, drains[-1].right + 0.2
     joined("Metal3", "Metal5", x1, sink_y - 2.45, x2, sink_y + 2.45, 5.0)
-    rx = frame.left + 3.0 if bus == EP else frame.right - 3.0
-    wire("Metal5", rx - 2.0, sink_y + 2.45, rx + 2.0, bus[1], 5.0)
-    joined("Metal4", "Metal5", rx - 2.0, bus[0], rx + 2.0, bus[1], 5.0)
+    outer = feeds["a"][0] - STRIP if bus == EP else feeds["b"][-1] + STRIP
+    riser = (outer, outer + 2.6) if bus == EP else (outer - 2.6, outer)
+    wire("Metal5", min(riser[0], x1), sink_y - 2.45, max(riser[1], x2), sink_y + 2.45, 5.0)
+    wire("Metal5", riser[0], sink_y - 2.45, riser[1], bus[1], 5.0)
+    joined("Metal4", "Metal5", riser[0], bus[0], riser[1], bus[1], 5.0)
 
-tie(sinks[0].frame.left - 1.0 - TAP, sink_y)
-tie(sinks[1].frame.right + 1.0, sink_y)
+# the ties beside the sinks stand lower, under the drains' Metal5
+tie(sinks[0].frame.left - 1.0 - TAP, sink_y - 4.5)
+tie(sinks[1].frame.right + 1.0, sink_y - 4.5)
 
 # one more between the back-termination's feeds, because the diode is farther than 20 um from the others (LU.b);
 # it lands on xrsd's via stack to VSS, which lies on the same line
