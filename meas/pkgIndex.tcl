@@ -4,6 +4,7 @@ package ifneeded neebal::meas 1.0 [list apply {{dir} {
     source [file join $dir netlist.tcl]
     source [file join $dir fit.tcl]
     source [file join $dir spectrum.tcl]
+    source [file join $dir wiring.tcl]
     package provide neebal::meas 1.0
 }} $dir]
 package ifneeded neebal::flow 1.0 [list apply {{dir} {

@@ -1,7 +1,7 @@
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: layout layout-picture
+.PHONY: layout layout-picture wiring
 
 layout: build/gds/core.gds build/gds/dac.gds build/gds/output_stage.gds
 
@@ -19,3 +19,8 @@ layout-picture: build/gds/core.gds build/gds/dac.gds build/gds/output_stage.gds
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core-layout.png -rd height=360 -r layout/picture.py
 	klayout -zz -rd gds=build/gds/dac.gds -rd png=doc/dac-layout.png -rd width=800 -r layout/picture.py
 	klayout -zz -rd gds=build/gds/output_stage.gds -rd png=doc/output-stage-layout.png -rd width=800 -r layout/picture.py
+
+# wiring resistance of each output from the resistive extraction of the output stage
+wiring: build/gds/output_stage.gds
+	$(SIGNOFF) extract signoff/output_stage.toml output_stage
+	tclsh layout/wiring.tcl build/extracted/output_stage.spice

@@ -88,6 +88,18 @@ The package `neebal::flow`, in the same folder, reads the reports of the OpenROA
 
 report_checks lists the worst path of each path group over all corners, so the least of its slacks is the worst of the session. Every line of the violation report must belong to an entry of a `violation type:`, a `srcs:` and a `bbox =` line.
 
+## Wiring
+
+`wiring.tcl`, in the same package, sums the wire resistors of a flat netlist that Magic extracted with resistance (`parasitics = "rc"`). Every error message starts with `wiring:`. A resistor line that is not a name, two nodes and a plain positive number of ohms, an end that no resistor reaches, and two ends that no path of resistors joins are errors.
+
+| Command | Result |
+|---|---|
+| `wiring::resistors LINES` | `{node node ohms}` for every R line |
+| `wiring::between RESISTORS FROM TO` | resistance between two nodes through those resistors alone, by nodal analysis |
+| `wiring::terminations LINES PORTS` | for each port, `{port emitter inner outer}` of the one rppd that joins a piece of the port (PORT or PORT__...) to a piece of a net that npn13G2 emitters share |
+
+`layout/wiring.tcl` prints, for OUTP and OUTN of the extracted output stage, the resistance from the emitters' node to the back-termination and from the back-termination to the port's label, and `make wiring` extracts the stage first.
+
 ## Tests
 
 The tests are run from the repository root with `tclsh tests/all.tcl`. It runs every `tests/*.test` file in its own process, prints each file's result and ends with the line `N passed, N failed`. It exits with 1 when a test fails, is skipped, or a file cannot be loaded. ngspice must be on `PATH`, because the raw files are made at test time from the decks in `tests/cases/`, and without it those tests fail. Temporary files are written under `TMPDIR` (or `/tmp`) and removed afterwards.
