@@ -6,13 +6,17 @@ package require neebal::meas 1.0
 set path [lindex [concat $argv build/extracted/output_stage.spice] 0]
 set lines [netlist::read $path]
 set resistors [wiring::resistors $lines]
-if {![llength $resistors]} {
-    puts stderr "wiring: $path holds no wire resistor; extract the output stage with parasitics = \"rc\""
-    exit 1
+set terminations [wiring::terminations $lines {OUTP OUTN}]
+foreach termination $terminations {
+    lassign $termination port emitter inner outer
+    if {$inner eq $emitter || $outer eq $port} {
+        puts stderr "wiring: $port has no wire resistor in $path; extract the output stage with parasitics = \"rc\""
+        exit 1
+    }
 }
 
 puts [format "%-6s %12s %12s %12s" side emitters pad total]
-foreach termination [wiring::terminations $lines {OUTP OUTN}] {
+foreach termination $terminations {
     lassign $termination port emitter inner outer
     set near [wiring::between $resistors $emitter $inner]
     set far [wiring::between $resistors $outer $port]
