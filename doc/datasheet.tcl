@@ -67,8 +67,10 @@ foreach row $order {
     if {[dict exists $stretch $row]} {
         append limit " (stretch)"
     }
-    lappend lines "| [dict get $about $row] | $conditions | [measure::minimum $figures] | $typ |\
-        [measure::maximum $figures] | $unit | $limit | [source_of $row $netlist $mixed] |"
+    set bounds [bounds_of $kind $bound]
+    lappend lines "| [dict get $about $row] | $conditions | [rounded [measure::minimum $figures] $bounds] |\
+        [rounded $typ $bounds] | [rounded [measure::maximum $figures] $bounds] | $unit | $limit |\
+        [source_of $row $netlist $mixed] |"
 }
 replace_between $datasheet "<!-- specification table: begin -->" "<!-- specification table: end -->" [join $lines \n]
 
@@ -113,7 +115,7 @@ foreach {name text unit} $names {
         if {![dict exists $model $corner $name]} {
             fail "the model testbench printed no $name at $corner"
         }
-        lappend cells [dict get $model $corner $name]
+        lappend cells [rounded [dict get $model $corner $name]]
     }
     lappend lines "| $text | [join $cells { | }] | $unit |"
 }
@@ -131,7 +133,7 @@ if {$power eq ""} {
     fail "the flow testbench printed no logic_power_uw"
 }
 replace_between $datasheet "<!-- logic power: begin -->" "<!-- logic power: end -->" \
-    "The search logic itself draws an estimated $power uW from VDDL at 1 MHz, from the power report of the OpenROAD flow in the flow testbench of the same run."
+    "The search logic itself draws an estimated [rounded $power] uW from VDDL at 1 MHz, from the power report of the OpenROAD flow in the flow testbench of the same run."
 
 # records on the model
 set path [file join $records summary.txt]
@@ -172,7 +174,7 @@ foreach {name text unit} $names {
     if {![dict exists $summary $name]} {
         fail "$path holds no $name"
     }
-    lappend lines "| $text | [dict get $summary $name] | $unit |"
+    lappend lines "| $text | [rounded [dict get $summary $name]] | $unit |"
 }
 replace_between $datasheet "<!-- records: begin -->" "<!-- records: end -->" [join $lines \n]
 

@@ -25,6 +25,8 @@ foreach row $order {
     set limit [limit_text $kind $bound]
     set name [expr {[dict exists $stretch $row] ? "$row (stretch)" : $row}]
     set netlist [source_of $row $netlist $mixed]
-    lappend lines "| $name | $limit | $value | [measure::minimum $figures] | [measure::maximum $figures] | $unit | $where | $netlist |"
+    set bounds [bounds_of $kind $bound]
+    set shown [lmap figure [list $value [measure::minimum $figures] [measure::maximum $figures]] {rounded $figure $bounds}]
+    lappend lines "| $name | $limit | [join $shown { | }] | $unit | $where | $netlist |"
 }
 replace_between README.md "<!-- results -->" "<!-- end of results -->" [join $lines \n]

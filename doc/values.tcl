@@ -90,6 +90,34 @@ proc worst_index {figures kind bound} {
     return [lindex [measure::worst [lmap value $figures {expr {min($value - $low, $high - $value)}}] min] 0]
 }
 
+# a figure to three significant figures, as a datasheet prints it
+# a figure near a bound keeps one significant figure of its margin, so that 1.4966 against 1.5 is not shown
+# as 1.50; the integer digits are never rounded away, and no digit is added beyond those that the run printed
+proc rounded {value {bounds {}}} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    if {$value == 0} {
+        return 0
+    }
+    set decimals [expr {max(0, 2 - int(floor(log10(abs($value)))))}]
+    foreach bound $bounds {
+        set margin [expr {abs($value - $bound)}]
+        if {$margin > 0} {
+            set decimals [expr {max($decimals, -int(floor(log10($margin))))}]
+        }
+    }
+    if {[regexp {^[-+]?\d*\.?(\d*)$} $value -> fraction]} {
+        set decimals [expr {min($decimals, [string length $fraction])}]
+    }
+    return [format %.*f $decimals $value]
+}
+
+# the bounds of a row's limit, as a list
+proc bounds_of {kind bound} {
+    return [expr {$kind eq "range" ? $bound : [list $bound]}]
+}
+
 # signoff calls a row "schematic" whenever any block in it is, so the drawn cells are named here
 proc netlist_words {} {
     set drawn {}
