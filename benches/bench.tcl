@@ -404,10 +404,13 @@ proc run_transient {header transient folder stop saved} {
     # trtol stays at the 1 that ngspice sets once XSPICE devices are present, because with 7
     # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated;
     # the step cap of 50 ns only bounds the quiet stretches, where 10 ns cost about 12% more CPU
+    # the transient takes ngspice's default reltol of 1e-3 in place of the 1e-4 of the small-signal
+    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA
     append transient "
 .control
 set num_threads=1
 option klu
+option reltol=1e-3
 save [join [concat $saved $nodes] { }]
 tran 10n $stop 0 50n
 [join [dict get $probes lines] \n]

@@ -136,7 +136,7 @@ test calibration-step-not-a-number {a step setting that is not a number voids th
     list $status [regexp {SIGNOFF_STEP} $output]
 } -result {1 1}
 
-# the decks of the locked rows' runs, as written before the lower step's runs were added
+# the decks of the locked rows' runs, recorded so that a change to the lower step's runs cannot move them
 test calibration-deck-plus60 {without a step setting the +60 uA deck is the recorded one} -body {
     set deck [transient_deck [with_image [project_copy plus60]] {SIGNOFF_IMBALANCE_UA 60}]
     string equal $deck [read_text [file join $caseDirectory calibration_plus60.sp]]
@@ -158,7 +158,7 @@ test calibration-deck-step {a lower-step run raises STEP with VDDL, drops it aft
         [regexp -line {^ifringe } $deck] [regexp -line {^vmark } $deck] \
         [control_line $deck {^vddl .*$}]
 } -result [list {vstep step_source 0 pwl(0 0 0.8u 0 1.0u {vddl} 11.5u {vddl} 11.501u 0)} \
-    {tran 10n 12.5e-6 0 50n} 0 0 {vddl vddl 0 pwl(0 0 0.8u 0 1.0u {vddl})}]
+    {tran 10n 12.5e-6 0 50n} 0 0 {vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})}]
 
 # the procedures of the benches, in this interpreter
 lappend auto_path [file join $projectRoot meas]
