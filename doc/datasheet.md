@@ -231,7 +231,11 @@ In the lower step the receiver takes about twice the input current before it com
 
 ### Output stage
 
-Emitter followers (four instances a side) drive OUTP and OUTN through the back-termination resistors R_BT. Each R_BT is 33 ohm, because a follower's own output resistance of about 17 ohm completes the 50 ohm of each side. The followers' collectors share one resistor R_CC that carries a constant 10 mA, which keeps the followers' VCE low when the gain stage is fully steered. The pull-down sinks are thick-oxide NMOS with source degeneration, so that no HBT sees the full supply while IBIAS is absent.
+Emitter followers (four instances a side) drive OUTP and OUTN through the back-termination resistors R_BT. Each R_BT is 31 ohm (rppd, l = 0.92 um), because a follower's own output resistance of 14 to 20 ohm and about 3.7 ohm of metal and vias between the emitters and the pad complete the 50 ohm of each side. The followers' collectors share one resistor R_CC that carries a constant 10 mA, which keeps the followers' VCE low when the gain stage is fully steered. The pull-down sinks are thick-oxide NMOS with source degeneration, so that no HBT sees the full supply while IBIAS is absent.
+
+### Decoupling
+
+The receiver carries its own decoupling from VCC to VSS: ten units, each a cap_cmim of 58 by 58 um in series with an rppd of 70 ohm, 50.5 pF with 7.0 ohm in series at typical (`cells/decoupling.spice`). Without it the signal current returns from the input stage through the VSS bond wire to the photodiodes' rails on the board, and IN moves against those rails. The series resistance is near the square root of the supply bond wires' 2 nH over the bank's 50 pF, so the bank and the wires form no resonance (undamped they would resonate near 500 MHz with a Q of about 16), and the die's supply impedance has a broad maximum of about 9 ohm near 600 MHz instead. The bank takes 0.0336 mm2 of MIM and is not drawn yet.
 
 ### Imbalance cancellation
 
@@ -249,13 +253,13 @@ The comparator's clock is the inverted CLK, passed by the kit's latch-based cloc
 
 ### Layout
 
-The core, the DAC and the output stage are drawn from the kit's PCells by the scripts in `layout/`, and every row of the specification table simulates them from their extracted layouts (capacitance only). The bias block, the comparator and the level shifters are simulated from their schematics with estimated wire loads.
+The core, the DAC and the output stage are drawn from the kit's PCells by the scripts in `layout/`, and every row of the specification table simulates them from their extracted layouts. The core and the DAC are extracted with capacitance only. The output stage is extracted with its wiring resistance too, because its output impedance is a sum of resistances of a few ohms, of which the metal and vias from the emitters to each pad are about 3.7 ohm. The bias block, the comparator, the level shifters and the decoupling are simulated from their schematics with estimated wire loads.
 
 | Block | Size | Matching |
 |---|---|---|
 | core | 727 by 186 um, 0.135 mm2 | both input stages' Q1 in one common-centroid group, the gain pair in another, matched resistor pairs side by side with dummies, the second R_F and R_B of the lower step among them, its four switches side by side |
 | DAC | 436 by 618 um, 0.270 mm2 | the reference, the fixed-source copy and bits 6 to 3 as one unit in two rows, the second the first turned about the centre, with dummy units at the ends |
-| output stage | 95 by 62 um, 0.0059 mm2 | followers interleaved ABBA ABBA, sinks side by side, each back-termination at its end of the row |
+| output stage | 90.5 by 74.5 um, 0.0067 mm2 | followers interleaved ABBA BAAB, so that both sides' emitter buses, back-terminations and straps to the pads are mirror images, sinks at the stage's edges |
 
 ![core layout](core-layout.png)
 
@@ -317,14 +321,26 @@ A common-mode current drawn from the outputs flows through the followers and the
 
 IBIAS must be 100 uA into the pin from a reference current source. It feeds the gain stage's tails, the output stage's sinks and the DAC's reference, so an error in IBIAS scales the DAC's steps and range. The input stages are biased by their own resistors and do not depend on IBIAS.
 
+### Package
+
+The package rows (transimpedance_package to supply_impedance_package) are taken on the package testbench, `benches/package.sp`, at the five corners. It places 1 nH in series with 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN, between the die and the board. Node 0 is the die's VSS. The supplies, the IBIAS reference, the photodiode pair with its rails and its two 150 fF pads, and the 100 ohm load with its pads are on the board and refer to the board's ground. The logic inputs come from the die's own logic and refer to node 0, with CODE at 64, HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the load on the board. The die's supply impedance is the die's VCC over an AC current from its VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. The whole-receiver transients (the calibration, order and model testbenches) carry the package's 0.2 ohm a pin with the same references, but not its inductance, which would triple their run time and which the package rows cover.
+
+@PACKAGE@
+
+![Die supply impedance through the package](supply-impedance.png)
+
+@PACKAGE_CAPTION@
+
+The decoupling's damping leaves the transimpedance alone: with each rppd of the bank shorted, the package's peaking was still 0.33 dB at ff_cold, but the supply impedance rose to 51.5 ohm at 514 MHz (the planted fault decoupling_damping_left_out, caught by supply_impedance_package). The two 150 fF pads at IN belong to the photodiodes in this testbench. Input capacitance on the die's side of the IN bond wire resonates with it: with both pads moved there, referred to the die's VSS, the package testbench peaked 5.19 dB near 8.4 GHz at ff_cold (see the design note on the package's input pads). A chip that bonds the pair should keep the IN wire short and its pad small.
+
 ### Simulating neebal in a chip's testbench
 
 The receiver is `cells/neebal.spice`, which instantiates one subcircuit a block. A chip's ngspice deck needs the kit's models, the leaf cells and then the levels above them, in this order:
 
 1. The kit's corner libraries, one section each, as `signoff` writes them for a corner: `cornerMOSlv.lib`, `cornerMOShv.lib`, `cornerRES.lib`, `cornerCAP.lib`, `cornerHBT.lib` and `cornerDIO.lib` from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`, for example `.lib .../cornerHBT.lib hbt_typ` and `.lib .../cornerRES.lib res_typ` at typical, and `hbt_wcs`, `res_wcs` or `hbt_bcs`, `res_bcs` at the slow and fast corners.
 2. The compiled OSDI models that those libraries call, loaded in `.spiceinit` or the deck's control block before the netlist is read: `psp103.osdi` for every MOS and `r3_cmc.osdi` for rppd and rsil, from `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi` (the kit's own `.spiceinit` there loads both).
-3. The leaf blocks that stay schematics: `cells/bias.spice`, `cells/comparator.spice`, `cells/upshift.spice` and `cells/downshift.spice`.
-4. The drawn blocks, either as extracted netlists or as schematics. `signoff extract signoff/core.toml core`, `signoff extract signoff/dac.toml dac` and `signoff extract signoff/output_stage.toml output_stage` write `build/extracted/core.spice`, `dac.spice` and `output_stage.spice`, flat subcircuits with the schematics' ports and capacitance only. The schematics are `cells/core.spice` with `cells/input_stage.spice` and `cells/gain_stage.spice`, `cells/dac.spice` and `cells/output_stage.spice`. Each block is included from one of the two, never both.
+3. The leaf blocks that stay schematics: `cells/bias.spice`, `cells/comparator.spice`, `cells/upshift.spice`, `cells/downshift.spice` and `cells/decoupling.spice`.
+4. The drawn blocks, either as extracted netlists or as schematics. `signoff extract signoff/core.toml core`, `signoff extract signoff/dac.toml dac` and `signoff extract signoff/output_stage.toml output_stage` write `build/extracted/core.spice`, `dac.spice` and `output_stage.spice`, flat subcircuits with the schematics' ports, with capacitance only for the core and the DAC and with resistance too for the output stage. The schematics are `cells/core.spice` with `cells/input_stage.spice` and `cells/gain_stage.spice`, `cells/dac.spice` and `cells/output_stage.spice`. Each block is included from one of the two, never both.
 5. `cells/neebal.spice`, the top level.
 
 The logic's ports (CODE6 to CODE0, HALF, EN, CMPCLK and CMP) and STEP are 1.2 V CMOS levels. The receiver expects them from the kit's standard cells on VDDL, as `benches/cosim.inc` drives them with sg13g2_buf_1 from the search RTL in d_cosim (`make rtl` builds its image). A chip with its own logic connects its synthesised search there instead.

@@ -17,7 +17,7 @@ The kit's cap_cmim gives 1.5 fF/um2 at typical and 10% less at cap_bcs. A unit o
 
 The VCC and VSS bond wires form a loop of 2 nH and 0.4 ohm with the bank. Undamped, 50 pF resonates with it at 500 MHz with a Q of about 16 (sqrt(2 nH / 50 pF) = 6.3 ohm against 0.4 ohm). A resistor near 6.3 ohm in series with the capacitance nearly completes a constant-resistance network with the wires, so the die sees a broad maximum of about 1.4 times 6.3 ohm at the crossover in place of a resonance. A resistor in each unit was chosen over an undamped part beside a damped part, because any undamped part resonates with the wires on its own and needs a larger damped part to hold it down.
 
-The damping does not lower the peaking of the transimpedance, which an undamped bank meets as well. It holds the die's supply impedance down, which sets how much of a supply or neighbour's current reaches the die's rails. No row judges the supply impedance yet; the package testbench prints it.
+The damping does not lower the peaking of the transimpedance, which an undamped bank meets as well. It holds the die's supply impedance down, which sets how much of a supply or neighbour's current reaches the die's rails. The row supply_impedance_package holds the highest supply impedance from 1 MHz to 2 GHz to 12 ohm, under twice sqrt(2 nH / 50 pF), so that no peak has a Q above about 2.
 
 ## Package testbench
 
@@ -28,35 +28,39 @@ The damping does not lower the peaking of the transimpedance, which an undamped 
 | VCC, VDDL and the IBIAS reference | the board's ground |
 | photodiode A, 5 ohm and 50 fF | the board's VCC |
 | photodiode B, 5 ohm and 50 fF | the board's ground |
-| two 150 fF pads at IN, on the die side of the IN wire | the board's ground |
+| two 150 fF pads at IN, with the pair on the board side of the IN wire | the board's ground |
 | 100 ohm load and two 150 fF pads, on the board side of the output wires | the board's ground |
 | logic inputs, each 100 ohm to a DC level | node 0 |
 
-The logic inputs hold CODE at 64 with HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the die's output pins, from 1 kHz to 20 GHz as in the AC testbench. The supply impedance is the die's VCC over a 1 A AC current from the die's VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. Its curve is written to `supply_impedance.dat` in the run folder and drawn by `make plot-supply-impedance` into `doc/supply-impedance.png`.
+The logic inputs hold CODE at 64 with HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the 100 ohm load on the board, from 1 kHz to 20 GHz as in the AC testbench. The supply impedance is the die's VCC over a 1 A AC current from the die's VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. Its curve is written to `supply_impedance.dat` in the run folder and drawn by `make plot-supply-impedance` into `doc/supply-impedance.png`.
 
-The pads at IN are referred to the board. Referred to the die's VSS instead, the testbench shows a resonance of the die against the board near 8.4 GHz (see the note on the package's input pads).
+The specification models each photodiode with its 150 fF of pad, so the pads stand with the pair on the board. Moved to the die's side of the IN wire and referred to the die's VSS, they resonate with the wire near 8.4 GHz (see the note on the package's input pads).
+
+The whole-receiver transients (`benches/bench.tcl`, used by the calibration, orders and model testbenches) carry the same references with the package's 0.2 ohm a pin but no inductance, because the inductance moved no code in a two-channel copy and would cost CPU time that the ac rows spend better.
 
 ## Results
 
-`signoff sim signoff/neebal.toml package --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out /tmp/package/pkg` on commit e7ab15d, with the core, DAC and output stage extracted (capacitance only) and the bias, comparator, shifters and decoupling on their schematics:
+`signoff sim signoff/neebal.toml package --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` on commit 96f12b5, with the core and DAC extracted with capacitance, the output stage extracted with resistance, and the bias, comparator, shifters and decoupling on their schematics:
 
 | Corner | Transimpedance | Bandwidth | Peaking | Flatness | Supply impedance, maximum | at |
 |---|---|---|---|---|---|---|
-| tt | 75.30 dBohm | 2236 MHz | 0.13 dB | 0.13 dB | 8.19 ohm | 632 MHz |
-| ss_hot | 75.15 dBohm | 1757 MHz | 0.10 dB | 0.10 dB | 7.85 ohm | 726 MHz |
-| ss_cold | 76.00 dBohm | 1972 MHz | 0.11 dB | 0.11 dB | 7.87 ohm | 743 MHz |
-| ff_cold | 75.07 dBohm | 2707 MHz | 0.28 dB | 0.15 dB | 8.84 ohm | 590 MHz |
-| ff_hot | 74.25 dBohm | 2484 MHz | 0.15 dB | 0.15 dB | 8.84 ohm | 590 MHz |
+| tt | 75.26 dBohm | 2222 MHz | 0.13 dB | 0.13 dB | 8.19 ohm | 632 MHz |
+| ss_hot | 75.13 dBohm | 1752 MHz | 0.10 dB | 0.10 dB | 7.85 ohm | 726 MHz |
+| ss_cold | 75.99 dBohm | 1962 MHz | 0.11 dB | 0.11 dB | 7.87 ohm | 743 MHz |
+| ff_cold | 75.01 dBohm | 2682 MHz | 0.41 dB | 0.15 dB | 8.82 ohm | 590 MHz |
+| ff_hot | 74.19 dBohm | 2467 MHz | 0.15 dB | 0.14 dB | 8.85 ohm | 590 MHz |
 
-The supply impedance is 0.40 ohm at 1 MHz and 0.42 ohm at 10 MHz (the wires' 0.4 ohm) and 1.37 ohm at 100 MHz at every corner. Every row of the package is met, with the most peaking at ff_cold.
+The supply impedance is 0.40 ohm at 1 MHz and 0.42 ohm at 10 MHz (the wires' 0.4 ohm) and 1.37 ohm at 100 MHz at every corner. Every package row is met, with the most peaking at ff_cold, at 1.4 GHz.
 
-The same command at ff_cold alone, on the same tree with one change each, gave:
+Earlier runs at ff_cold alone, on commit e7ab15d with the pads on the die's side of the IN wire referred to the board, and on commit dc104c7 with the pads on the board, each with one change to the bank:
 
-| Bank | Peaking | Bandwidth | Supply impedance, maximum |
+| Bank | Commit | Peaking | Supply impedance, maximum |
 |---|---|---|---|
-| as designed | 0.28 dB | 2707 MHz | 8.84 ohm at 590 MHz |
-| returned to VCC, so no decoupling (the planted fault) | 1.13 dB, at 2.1 GHz | 2945 MHz | 41.8 ohm at 2 GHz, still rising |
-| each rppd replaced by a short | 0.21 dB | 2695 MHz | 51.5 ohm at 514 MHz |
-| returned to VDDL | 0.88 dB | 3165 MHz | not recorded |
+| as designed | e7ab15d | 0.28 dB | 8.84 ohm at 590 MHz |
+| returned to VCC, so no decoupling | e7ab15d | 1.13 dB, at 2.1 GHz | 41.8 ohm at 2 GHz, still rising |
+| each rppd replaced by a short | e7ab15d | 0.21 dB | 51.5 ohm at 514 MHz |
+| returned to VDDL | e7ab15d | 0.88 dB | not recorded |
+| as designed | dc104c7 | 0.42 dB | 8.84 ohm at 590 MHz |
+| each capacitor returned straight to VSS past its rppd | dc104c7 | 0.33 dB | 51.5 ohm at 514 MHz |
 
-Returning the bank to VDDL was tried as a planted fault and is not caught by the rows. The undamped bank is not caught either, which is why the fault returns the bank to VCC.
+The planted fault decoupling_damping_left_out is the last of these, caught by supply_impedance_package. A bank returned to VCC was caught by peaking_package by only 0.13 dB and a bank returned to VDDL not at all, so neither is planted.
