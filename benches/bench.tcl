@@ -41,8 +41,13 @@ proc logic_image {root} {
 }
 
 # ngspice in batch mode; any error line voids the run
-proc simulate {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+# with stall_allowed, a run that stopped on 'timestep too small' returns an empty log for the caller to retry
+proc simulate {deck log {stall_allowed 0}} {
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    if {$stall_allowed && [file exists $log] && [regexp -nocase {Timestep too small} [read_file $log]]} {
+        return ""
+    }
+    if {$failed} {
         fail "ngspice failed on [file tail $deck]: see $log"
     }
     set text [read_file $log]
@@ -405,12 +410,13 @@ proc run_transient {header transient folder stop saved} {
     # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated;
     # the step cap of 50 ns only bounds the quiet stretches, where 10 ns cost about 12% more CPU
     # the transient takes ngspice's default reltol of 1e-3 in place of the 1e-4 of the small-signal
-    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA
+    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA; one mismatch sample
+    # in 52 stalled there, so a run that stalls is run again at 1e-4 and says so
     append transient "
 .control
 set num_threads=1
 option klu
-option reltol=1e-3
+option reltol=@RELTOL@
 save [join [concat $saved $nodes] { }]
 tran 10n $stop 0 50n
 [join [dict get $probes lines] \n]
@@ -419,10 +425,20 @@ write $folder/transient.raw [join $saved { }]
 .endc
 .end
 "
-    write_file $deck "$header$transient"
     set started [clock milliseconds]
-    set log [simulate $deck [file join $folder transient.log]]
+    set log_file [file join $folder transient.log]
+    write_file $deck "$header[string map {@RELTOL@ 1e-3} $transient]"
+    set reltol 1e-3
+    set log [simulate $deck $log_file 1]
+    if {$log eq ""} {
+        file rename -force $log_file [file join $folder transient_stalled.log]
+        puts stderr "$::bench: the transient stalled at reltol 1e-3 (see transient_stalled.log) and runs again at 1e-4"
+        set reltol 1e-4
+        write_file $deck "$header[string map {@RELTOL@ 1e-4} $transient]"
+        set log [simulate $deck $log_file]
+    }
     set stress [stress_figures $log $probes]
     dict set stress seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict set stress reltol $reltol
     return $stress
 }

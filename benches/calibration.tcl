@@ -34,7 +34,7 @@ proc print_stress {stress} {
 proc log_stress {stress prefix} {
     puts stderr "calibration:$prefix highest VCE in [dict get $stress vce_device], highest thin-oxide voltage\
         [dict get $stress lv_device] and in the up shifters [dict get $stress shifter_device];\
-        transient took [dict get $stress seconds] s"
+        transient took [dict get $stress seconds] s at reltol [dict get $stress reltol]"
 }
 
 # timeline in seconds

@@ -254,3 +254,53 @@ The plan's section on the transimpedance step was reviewed against the cells as 
      - costs margin
      - A drift record on the model runs the search under imbalances that ramp from CAL to DONE, from -60 to +60 uA and finely near zero, and the datasheet gives the tolerable rate.
      - ``make records``: the tolerable drift is in the datasheet's records table and its section on calibration. A redundant decision in the search is the answer if a user needs more.
+
+Review of the drawn DAC and output stage, and of the second channel's plan
+--------------------------------------------------------------------------
+
+The DAC and the output stage as drawn and signed off were reviewed by reading their cells, layout scripts, testbenches and notes, and by runs of copies: the output stage extracted with its wiring resistance, a sweep of DACN at CODE 127 on the extracted DAC, and the kit's antenna deck. The second channel's plan was reviewed against the cells as built, by runs of a two-channel copy over a package of 1 nH and 0.2 ohm a pin with the photodiode rails on the board. No requirement was eased. Rows 40 to 42 belong to the second channel and stay open until it is built. Unless the last column says otherwise, the receiver's rows are from the signoff run that ``make check`` made in a fresh clone of commit @LANDING@, at the five corners and with 8 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and state
+   * - 38
+     - The output impedance row was judged on a capacitance-only extraction, so the 33 ohm back-termination was seen without the metal and vias between the emitters and the pad. Extracted with resistance, the earlier layout had 4.873 ohm of path on OUTP and 6.257 ohm on OUTN, and the differential output impedance read 122.4 ohm at ss_hot against 120 ohm (110.1 ohm at tt).
+     - blocks
+     - The output stage is extracted with its resistance (``parasitics = "rc"``) in ``signoff/output_stage.toml`` and in the receiver's listing in ``benches/receiver.toml``; the core and the DAC stay capacitance-only. The followers are interleaved ABBA BAAB, so both sides' buses, back-terminations and straps are mirror images and extract 3.668 and 3.676 ohm (``make wiring``), and the back-termination is 31 ohm (l = 0.92 um). See the design notes on the output stage's layout and wiring resistance.
+     - Row back_termination of ``signoff/output_stage.toml`` on the resistive extraction: @ZOUT@. Rows transimpedance and bandwidth of the receiver with it: @ZT@. Met.
+   * - 39
+     - Every testbench shared one ideal ground and supply, and the cells had no on-die decoupling. Over a package of 1 nH and 0.2 ohm a pin, the signal current returns through the VSS bond wire to the photodiodes' rails, and IN moves against them.
+     - blocks
+     - ``cells/decoupling.spice``: ten cap_cmim units of 5.05 pF, each in series with a 70 ohm rppd, 50.5 pF with 7.0 ohm at typical and 0.0336 mm2 of MIM, so the bank forms no resonance with the supply bond wires. The package testbench ``benches/package.sp`` and the rows transimpedance_package, bandwidth_package, peaking_package, flatness_package and supply_impedance_package (at most 12 ohm from 1 MHz to 2 GHz), at every corner. The planted fault decoupling_damping_left_out returns every unit past its rppd and is caught by supply_impedance_package.
+     - @PACKAGE@ Met.
+   * - 40
+     - Between two channels on one VSS pin the crosstalk depends on the bond wire, and decoupling alone puts a resonance in the band.
+     - costs margin
+     - Each channel of the second-channel product gets its own VCC and VSS pins, and crosstalk is judged with 1 nH and with 2 nH a pin.
+     - Open: the second channel is not built. The package testbench that its rows will reuse is.
+   * - 41
+     - A dual calibration transient costs 614 s of CPU without the package's inductance and 927 s with it, against 167 s for one channel.
+     - blocks
+     - The residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. The whole-receiver transients of this receiver already do (``benches/bench.tcl``).
+     - Open for the second channel. This receiver's clean-clone run took @CPU@ CPU-minutes.
+   * - 42
+     - The IBIAS split of the second channel is not sized.
+     - costs margin
+     - The split's fixed error within 0.5% at every corner and its spread in the dual's range budget at 3 sigma.
+     - Open: the second channel is not built.
+   * - 43
+     - ``benches/cosim.inc`` refers the logic's bridges to node 0, and the testbenches tied the photodiode rail and the pads to node 0, so a package testbench built on them would put the rails on the die's VSS and hide rows 39 and 40.
+     - minor
+     - Node 0 is the die's VSS. In ``benches/package.sp`` and in the whole-receiver transients of ``benches/bench.tcl`` (calibration, orders and the model's receiver deck) the package stands between node 0 and a board node, to which the supplies, the IBIAS reference, the photodiode pair with its rails and pads, and the load refer. The logic's inputs refer to node 0, as the on-die logic does.
+     - The package rows above, and every calibration row of the run, which carry the package's 0.2 ohm a pin. Met.
+   * - 44
+     - Small items: the DACN and cascode notes kept the 125 mV figures; xrcas was l=180u in the schematic but drawn 34.255 um with b=4; ``layout/draw.py.orig`` was committed; ``make model-parameters`` printed an unexplained Error 2 once; the crossed corners were not rerun on the final DAC; VDDL and IBIAS both ahead of VCC were not simulated; the datasheet's tables printed six digits.
+     - minor
+     - @SMALL@
+     - @SMALLRUN@

@@ -166,6 +166,33 @@ package require neebal::meas 1.0
 set bench benches.test
 source [file join $projectRoot benches bench.tcl]
 
+# a stand-in ngspice that prints one line and exits with the given status
+proc stand_in_ngspice {name line status} {
+    set bin [file join $::scratch $name bin]
+    file mkdir $bin
+    write_text [file join $bin ngspice] "#!/bin/sh\necho '$line'\nexit $status\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
+test simulate-stall-retry {a run that stalls returns an empty log when the caller retries it} -body {
+    set bin [stand_in_ngspice stall {doAnalyses: TRAN:  Timestep too small; time = 4e-06} 1]
+    set folder [file join $scratch stall]
+    write_text [file join $folder deck.sp] "* deck\n.end\n"
+    with_environment [list PATH "$bin:$::env(PATH)"] {
+        simulate [file join $folder deck.sp] [file join $folder deck.log] 1
+    }
+} -result {}
+
+test simulate-clean-run {a clean run returns its log whether or not a stall may be retried} -body {
+    set bin [stand_in_ngspice clean {vce xq 1.2} 0]
+    set folder [file join $scratch clean]
+    write_text [file join $folder deck.sp] "* deck\n.end\n"
+    with_environment [list PATH "$bin:$::env(PATH)"] {
+        string trim [simulate [file join $folder deck.sp] [file join $folder deck.log] 1]
+    }
+} -result {vce xq 1.2}
+
 test core-step-line {the node on the core's STEP port, through a shifter with the pin's name in another case} -setup {
     set folder [file join $scratch step_line]
     file mkdir $folder
