@@ -410,8 +410,9 @@ proc run_transient {header transient folder stop saved} {
     # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated;
     # the step cap of 50 ns only bounds the quiet stretches, where 10 ns cost about 12% more CPU
     # the transient takes ngspice's default reltol of 1e-3 in place of the 1e-4 of the small-signal
-    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA; one mismatch sample
-    # in 52 stalled there, so a run that stalls is run again at 1e-4 and says so
+    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA; some runs stall there
+    # (most of the lower step's, while STEP rises with VDDL), so a run that stalls is run again at a
+    # tighter reltol, down to 1e-4, and says so
     append transient "
 .control
 set num_threads=1
@@ -427,15 +428,15 @@ write $folder/transient.raw [join $saved { }]
 "
     set started [clock milliseconds]
     set log_file [file join $folder transient.log]
-    write_file $deck "$header[string map {@RELTOL@ 1e-3} $transient]"
-    set reltol 1e-3
-    set log [simulate $deck $log_file 1]
-    if {$log eq ""} {
-        file rename -force $log_file [file join $folder transient_stalled.log]
-        puts stderr "$::bench: the transient stalled at reltol 1e-3 (see transient_stalled.log) and runs again at 1e-4"
-        set reltol 1e-4
-        write_file $deck "$header[string map {@RELTOL@ 1e-4} $transient]"
-        set log [simulate $deck $log_file]
+    set tolerances {1e-3 5e-4 1e-4}
+    foreach reltol $tolerances {
+        write_file $deck "$header[string map [list @RELTOL@ $reltol] $transient]"
+        set log [simulate $deck $log_file [expr {$reltol ne [lindex $tolerances end]}]]
+        if {$log ne ""} {
+            break
+        }
+        file rename -force $log_file [file join $folder transient_stalled_$reltol.log]
+        puts stderr "$::bench: the transient stalled at reltol $reltol (see transient_stalled_$reltol.log)"
     }
     set stress [stress_figures $log $probes]
     dict set stress seconds [expr {([clock milliseconds] - $started) / 1000.0}]
