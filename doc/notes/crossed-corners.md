@@ -53,3 +53,35 @@ At ss_hot_bcs the DAC's full scale is the smallest: code 127 with the half step 
 ## Earlier runs
 
 The first run of `make crossed`, with the core alone extracted and before the DAC's gain was designed, met every copied row too. Its comparator input-load testbench found no operating point at ss_cold_high, and a `.nodeset` on the comparator's latch and outputs made it converge, with its figures at tt unchanged to the last digit. The fringe row was then also judged at -60 uA, where the testbench applies no fringe, because the imbalances were forced on the command line, so `make crossed` now leaves them to the rows.
+
+## Supply orders
+
+`make orders ORDERS_JOBS=2 ORDERS_CORNERS=tt,ff_hot` on commit f997d6b ran the whole receiver at +60 uA under each supply order and dip of `benches/orders.tcl`, with the core, the DAC and the output stage extracted and every other block on its schematic. Case 6, VDDL and then IBIAS both ahead of VCC, is new in that commit. The run took 18.6 minutes of wall time and 36.4 CPU-minutes (2,169 s user and 13 s system), the VCC rejection and common-mode load testbenches at both corners included.
+
+| Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
+|---|---|---|---|---|
+| 1, IBIAS, then VCC, then VDDL | tt | 122 | 1.205 | 0.467 |
+| 1, IBIAS, then VCC, then VDDL | ff_hot | 122 | 1.243 | 0.450 |
+| 2, VDDL, then VCC, then IBIAS | tt | 122 | 1.351 | 0.624 |
+| 2, VDDL, then VCC, then IBIAS | ff_hot | 122 | 1.280 | 0.636 |
+| 3, VCC ramped over 100 us, then VDDL, then IBIAS | tt | 122 | 1.205 | 0.747 |
+| 3, VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 122 | 1.306 | 0.663 |
+| 6, VDDL, then IBIAS, then VCC | tt | 122 | 1.205 | 0.467 |
+| 6, VDDL, then IBIAS, then VCC | ff_hot | 122 | 1.242 | 0.450 |
+
+| Dip of VCC after DONE | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
+|---|---|---|---|---|---|
+| 4, to 2.0 V for 0.5 us | tt | yes | 0.063 | 1.351 | 0.653 |
+| 4, to 2.0 V for 0.5 us | ff_hot | yes | 0.051 | 1.300 | 0.655 |
+| 5, to 0 V, back in 0.5 us | tt | yes | 0.064 | 1.351 | 0.653 |
+| 5, to 0 V, back in 0.5 us | ff_hot | yes | 0.069 | 1.300 | 0.655 |
+
+Every order brought the receiver up and ended the search at CODE 122, the code of the calibration testbench at the same imbalance, and no figure missed the specification's 1.5 V or the thin-oxide 1.32 V. In case 6 the highest VCE and thin-oxide voltage are those of case 1, in the output stage and the core, because the receiver meets IBIAS before VCC in both. The up shifters' input inverters saw 1.246 V at tt and 1.355 V at ff_hot in every case, as in the calibration runs.
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| VCC to output at 1 kHz, 10 MHz and 100 MHz | -61.2, -18.9, -16.5 dB | -61.4, -19.6, -17.1 dB |
+| VCC ripple input-referred at 1 kHz, 10 MHz and 100 MHz | 0.149, 19.6, 25.3 nA/mV | 0.164, 20.3, 26.5 nA/mV |
+| common-mode load limit at balance | 12.8 mA | 13.5 mA |
+| common-mode load limit at -64 and +64 uA | 2.10, 1.54 mA | 3.34, 2.74 mA |
+| load centre tied to VSS through 50 ohm | 12.9 mA, followers forward biased by 0.303 V | 15.3 mA, 0.348 V |
