@@ -76,7 +76,7 @@ The first run of `make crossed`, with the core alone extracted and before the DA
 | 5, to 0 V, back in 0.5 us | tt | yes | 0.064 | 1.351 | 0.653 |
 | 5, to 0 V, back in 0.5 us | ff_hot | yes | 0.069 | 1.300 | 0.655 |
 
-Every order brought the receiver up and ended the search at CODE 122, the code of the calibration testbench at the same imbalance, and no figure missed the specification's 1.5 V or the thin-oxide 1.32 V. In case 6 the highest VCE and thin-oxide voltage are those of case 1, in the output stage and the core, because the receiver meets IBIAS before VCC in both. The up shifters' input inverters saw 1.246 V at tt and 1.355 V at ff_hot in every case, as in the calibration runs.
+Every order brought the receiver up and ended the search at CODE 122, and no figure missed the specification's 1.5 V or the thin-oxide 1.32 V. In case 6 the highest VCE and thin-oxide voltage lie in the same devices as in case 1 and agree with it within 0.3 mV. The up shifters' input inverters saw 1.246 V at tt and 1.355 V at ff_hot in every case, as in the calibration runs.
 
 | Figure | tt | ff_hot |
 |---|---|---|
