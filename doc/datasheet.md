@@ -11,6 +11,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 - DC imbalance of the pair cancelled by a 7-bit current DAC at the input node
 - On-chip successive-approximation search for the DAC code, started by CAL
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
+- On-die decoupling from VCC to VSS, damped so that it forms no resonance with the package's bond wires, and the receiver's rows held again in a package of 1 nH and 0.2 ohm a pin
 - 2.5 V analog supply (VCC) and 1.2 V logic supply (VDDL)
 
 ## Functional block diagram
@@ -40,6 +41,8 @@ neebal converts the difference current of a balanced photodiode pair into a diff
                                     CLK  RST_N  CAL    +--> CODE[6:0], DONE
 
  IBIAS -- bias -- gain stage, output stage, DAC reference
+
+ VCC -- decoupling, 50.5 pF with 7 ohm in series -- VSS
 ```
 
 ## Specifications
@@ -92,7 +95,11 @@ Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34
 
 Every row is taken with STEP low, the specification's step, unless its description says STEP high. The rows of STEP high are the receiver's own, with the limits of the specification's rows where they have a counterpart, and a step of 5.5 to 6.5 dB and 1.8 times the input range for the step itself.
 
-The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) simulated from its extracted layout (capacitance only) and the other blocks from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz.
+The transistor-level figures are taken at the five corners below, unless a row names fewer, with the core (both input stages, R_inj, C_byp, C_dum, R_ref, C_ref and the gain stage) and the DAC simulated from their extracted layouts with capacitance only, the output stage from its extracted layout with its wiring resistance, and the other blocks, the decoupling among them, from their schematics. The typical corner tt has VCC at 2.5 V, VDDL at 1.2 V and 27 C. The slow corners ss_hot and ss_cold have VCC at 2.375 V and VDDL at 1.08 V, at 85 C and -10 C, with the kit's wcs resistors, capacitors and HBTs. The fast corners ff_cold and ff_hot have VCC at 2.625 V and VDDL at 1.32 V, at -10 C and 85 C, with the bcs resistors, capacitors and HBTs. Each photodiode is modelled as a current source with 50 fF across it and 5 ohm in series, and IN carries 150 fF of pad capacitance for each photodiode. The load is 100 ohm between OUTP and OUTN with 150 fF from each output pad to VSS. IBIAS is 100 uA from an ideal source in the testbench, and CLK runs at 1 MHz. The whole-receiver transients (the calibration rows, thin_oxide and the model's receiver deck) put the package's 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN, with the supplies, the pair with its pads and the load on the board side. The package rows add 1 nH to each of those resistances (see "Package" under the application information).
+
+### Crossed corners
+
+The specification's ranges also allow corners in which process, passives and supplies do not move together: ss_cold_high (slow, wcs, VCC 2.625 V, VDDL 1.08 V, -10 C), ff_hot_low (fast, bcs, VCC 2.375 V, VDDL 1.32 V, 85 C), ss_hot_bcs (slow MOS and HBTs with bcs passives, VCC 2.375 V, VDDL 1.32 V, 85 C) and ff_cold_wcs (fast MOS and HBTs with wcs passives, VCC 2.625 V, VDDL 1.08 V, -10 C). `make crossed` on commit f997d6b ran every block's shortest testbench there, outside CI, with the core, the DAC and the output stage extracted with capacitance only and without the package's resistance or the decoupling, which came later. Every copied row of the specification was met at every crossing. The closest figure was the highest VCE, 1.489 V at ss_cold_high and -60 uA, in the gain stage's base-current replica. At ss_hot_bcs the DAC at CODE 127 with the half step sinks 64.24 uA, the least full scale of the crossings. The crossed-corner design note gives every figure.
 
 ### Power
 
@@ -271,25 +278,27 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 
 ### Supply sequencing and supply rejection
 
-Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, and a VCC ramp of 100 us. Orders with both VDDL and IBIAS ahead of VCC have not been simulated. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit 50b7391, with the core, the DAC and the output stage extracted. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit 2da5b2b), as the kit's own cells on VDDL do.
+Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, VDDL and then IBIAS both ahead of VCC, and a VCC ramp of 100 us. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit f997d6b, with the core, the DAC and the output stage extracted with capacitance only and without the package's resistance or the decoupling, which came later. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit 2da5b2b), as the kit's own cells on VDDL do.
 
 | Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|
 | IBIAS, then VCC, then VDDL | tt | 122 | 1.205 | 0.467 |
 | IBIAS, then VCC, then VDDL | ff_hot | 122 | 1.243 | 0.450 |
-| VDDL, then VCC, then IBIAS | tt | 122 | 1.345 | 0.624 |
+| VDDL, then VCC, then IBIAS | tt | 122 | 1.351 | 0.624 |
 | VDDL, then VCC, then IBIAS | ff_hot | 122 | 1.280 | 0.636 |
+| VDDL, then IBIAS, then VCC | tt | 122 | 1.205 | 0.467 |
+| VDDL, then IBIAS, then VCC | ff_hot | 122 | 1.242 | 0.450 |
 | VCC ramped over 100 us, then VDDL, then IBIAS | tt | 122 | 1.205 | 0.747 |
-| VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 122 | 1.307 | 0.663 |
+| VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 122 | 1.306 | 0.663 |
 
 After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip in the time given below, counted from the moment VCC was back at its full value.
 
 | Dip of VCC | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|---|
-| to 2.0 V | tt | yes | 0.064 | 1.345 | 0.653 |
-| to 2.0 V | ff_hot | yes | 0.058 | 1.300 | 0.655 |
-| to 0 V, back in 0.5 us | tt | yes | 0.080 | 1.345 | 0.653 |
-| to 0 V, back in 0.5 us | ff_hot | yes | 0.065 | 1.300 | 0.655 |
+| to 2.0 V | tt | yes | 0.063 | 1.351 | 0.653 |
+| to 2.0 V | ff_hot | yes | 0.051 | 1.300 | 0.655 |
+| to 0 V, back in 0.5 us | tt | yes | 0.064 | 1.351 | 0.653 |
+| to 0 V, back in 0.5 us | ff_hot | yes | 0.069 | 1.300 | 0.655 |
 
 Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, run at the five corners by `signoff sim` on commit 50b7391, drawn blocks extracted). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
 
