@@ -395,7 +395,8 @@ proc transimpedance {folder frequencies {name ac.raw}} {
 
 # a transient of the receiver with its stress probes, written as transient.sp and transient.raw
 # with the saved vectors; returns the stress figures and the run's seconds
-proc run_transient {header transient folder stop saved} {
+# the run starts at the first of TOLERANCES and steps down the list while it stalls
+proc run_transient {header transient folder stop saved {tolerances {1e-3 5e-4 1e-4}}} {
     set deck [file join $folder transient.sp]
     write_file $deck "$header$transient\n.end\n"
     set probes [stress_probes $deck]
@@ -410,9 +411,8 @@ proc run_transient {header transient folder stop saved} {
     # three of 24 mismatch samples stalled with 'timestep too small' while the comparator regenerated;
     # the step cap of 50 ns only bounds the quiet stretches, where 10 ns cost about 12% more CPU
     # the transient takes ngspice's default reltol of 1e-3 in place of the 1e-4 of the small-signal
-    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA; some runs stall there
-    # (most of the lower step's, while STEP rises with VDDL), so a run that stalls is run again at a
-    # tighter reltol, down to 1e-4, and says so
+    # decks, which halves its CPU time and moved the residual at tt by 0.0002 uA; some runs stall there,
+    # so a run that stalls is run again at a tighter reltol, down to 1e-4, and says so
     append transient "
 .control
 set num_threads=1
@@ -428,7 +428,6 @@ write $folder/transient.raw [join $saved { }]
 "
     set started [clock milliseconds]
     set log_file [file join $folder transient.log]
-    set tolerances {1e-3 5e-4 1e-4}
     foreach reltol $tolerances {
         write_file $deck "$header[string map [list @RELTOL@ $reltol] $transient]"
         set log [simulate $deck $log_file [expr {$reltol ne [lindex $tolerances end]}]]

@@ -87,7 +87,10 @@ if {$lower} {
     set step_line [core_step_line $header $transient $folder]
     lappend saved "v($step_line)"
 }
-set stress [run_transient $header $transient $folder $stop $saved]
+# the lower step's runs raise STEP with VDDL, and 18 of 28 such runs stalled at reltol 1e-3 near the
+# end of the ramp, so they start at 5e-4
+set stress [run_transient $header $transient $folder $stop $saved \
+    [expr {$lower ? {5e-4 1e-4} : {1e-3 5e-4 1e-4}}]]
 
 set plots [raw::read [file join $folder transient.raw]]
 set plot [raw::plot $plots Transient*]
