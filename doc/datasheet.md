@@ -48,49 +48,54 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34 minutes of wall time and 215 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch.
+Run: the signoff run that make check made in a fresh clone of commit 901a8da (27 minutes of wall time and 147 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (extracted core) | five corners | 74.2388 | 75.2798 | 75.9891 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth (extracted core) | five corners | 1886.18 | 2520.69 | 3301.89 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.10122 | 0.12362 | 0.25122 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.10122 | 0.12362 | 0.15055 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 97.506 | 106.554 | 119.753 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth at the worst corner (stretch) | five corners | 1886.18 | 2520.69 | 3301.89 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 97.506 | 106.554 | 119.753 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0109 | 0.505 | 0.505 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0288 |  | 0.6527 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.437 | 7.502 | 60.063 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0007 | 0.0007 | 0.0007 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0004 | 0.0007 | 0.0041 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.1697 | 1.3513 | 1.4491 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 63.2071 | 67.2858 | 93.8242 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
-| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.5007 | 1.50156 | 1.50348 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
-| Power from both supplies | tt | 44.9652 | 44.9652 | 44.9652 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
-| Model against transistors, transimpedance at 10 MHz | five corners | 0.0 | 0.0003 | 0.0004 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
-| Self-checking bench around the model, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | search RTL around the model, Icarus |
-| Reset test, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | RTL and synthesised netlist, Icarus |
-| Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249.45 | 249.45 | 249.45 | ns | at least 0 | routed logic, OpenROAD |
+| Transimpedance at 10 MHz (extracted core) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 1877 | 2506 | 3279 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.101 | 0.123 | 0.231 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.101 | 0.123 | 0.150 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 97.5 | 107 | 120 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 1877 | 2506 | 3279 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 97.5 | 107 | 120 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0406 | 0.366 | 0.499 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0304 |  | 0.557 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.62 | 7.69 | 60.2 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0026 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0004 | 0.0026 | 0.0029 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.17 | 1.35 | 1.45 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy (extracted core) | five corners | 63.2 | 67.3 | 93.8 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.50 | 1.50 | 1.50 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
+| Power from both supplies | tt | 44.8 | 44.8 | 44.8 | mW | at most 95 | extracted core, dac, output_stage, schematic elsewhere |
+| Model against transistors, transimpedance at 10 MHz | five corners | 0.0131 | 0.0146 | 0.0147 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
+| Self-checking bench around the model, failed checks | no analog corner | 0 | 0 | 0 |  | at most 0 | search RTL around the model, Icarus |
+| Reset test, outputs unknown after reset | no analog corner | 0 | 0 | 0 |  | at most 0 | RTL and synthesised netlist, Icarus |
+| Worst setup slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 249 | 249 | 249 | ns | at least 0 | routed logic, OpenROAD |
 | Worst hold slack of the routed logic, slow and fast corners | the kit's slow and fast Liberty, 5% derate | 0.12 | 0.12 | 0.12 | ns | at least 0 | routed logic, OpenROAD |
-| Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0.0 | 0.0 | 0.0 |  | at most 0 | routed logic, OpenROAD |
-| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.6527 | 0.8736 | 0.9253 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance at 10 MHz, STEP low less STEP high (extracted core) | five corners | 5.79237 | 5.88071 | 5.92285 | dB | 5.5 to 6.5 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth, STEP high (extracted core) | five corners | 2351.89 | 3053.62 | 3941.01 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance, STEP high (extracted core) | five corners | 0.11029 | 0.16458 | 0.28526 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, STEP high (extracted core) | five corners | 0.11029 | 0.13191 | 0.15879 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127, STEP high (.noise, extracted core) | five corners, code 0, 64, 127 | 120.43 | 131.952 | 148.897 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
-| Loop phase margin of the input stage and its dummy, STEP high (extracted core) | five corners | 67.3044 | 70.0168 | 95.6136 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.2437 | 0.5065 | 0.5065 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high, taken with STEP high, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0973 |  | 0.4237 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0276 |  | 0.8371 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.1496 | 0.5068 | 0.5068 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high and STEP then switched low, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0956 |  | 0.4135 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.1873 |  | 1.8336 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Ideal-plant testbench on the routed netlist of the flow, failed checks | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | routed netlist, Icarus |
-| Reset test on the routed netlist of the flow, outputs unknown after reset | no analog corner | 0.0 | 0.0 | 0.0 |  | at most 0 | routed netlist, Icarus |
-| Real-number model against the whole receiver, transimpedance at 10 MHz, STEP high | five corners | 0.0005 | 0.0007 | 0.0008 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
-| Input current for 1 dB compression, STEP high over STEP low, out of IN and into IN (core and output stage) | five corners | 1.949 | 1.975 | 1.994 |  | at least 1.8 | chain of the core and output stage, extracted core, dac, output_stage, schematic elsewhere |
+| Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0 | 0 | 0 |  | at most 0 | routed logic, OpenROAD |
+| Highest |VDS|, |VGS| or |VGD| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.651 | 0.873 | 0.925 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance at 10 MHz, STEP low less STEP high (extracted core) | five corners | 5.79 | 5.88 | 5.92 | dB | 5.5 to 6.5 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth, STEP high (extracted core) | five corners | 2334 | 3027 | 3899 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance, STEP high (extracted core) | five corners | 0.110 | 0.158 | 0.268 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, STEP high (extracted core) | five corners | 0.110 | 0.132 | 0.158 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127, STEP high (.noise, extracted core) | five corners, code 0, 64, 127 | 120 | 132 | 149 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
+| Loop phase margin of the input stage and its dummy, STEP high (extracted core) | five corners | 67.3 | 70.0 | 95.6 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.139 | 0.164 | 0.369 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0843 |  | 0.509 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0399 |  | 0.677 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.046 | 0.365 | 0.595 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.246 |  | 0.755 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0324 |  | 2.11 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Ideal-plant testbench on the routed netlist of the flow, failed checks | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
+| Reset test on the routed netlist of the flow, outputs unknown after reset | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
+| Real-number model against the whole receiver, transimpedance at 10 MHz, STEP high | five corners | 0.014 | 0.0154 | 0.0155 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
+| Input current for 1 dB compression, STEP high over STEP low, out of IN and into IN (core and output stage) | five corners | 1.95 | 1.98 | 1.99 |  | at least 1.8 | chain of the core and output stage, extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance at 10 MHz in the package testbench, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth in the package testbench (extracted core, DAC and output stage) | five corners | 1752 | 2222 | 2682 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance in the package testbench (extracted core, DAC and output stage) | five corners | 0.104 | 0.130 | 0.407 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package testbench (extracted core, DAC and output stage) | five corners | 0.104 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest impedance from the die's VCC to its VSS through the package, 1 MHz to 2 GHz, receiver biased (extracted core, DAC and output stage) | five corners | 7.85 | 8.19 | 8.85 | ohm | at most 12 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
 
 Every row is taken with STEP low, the specification's step, unless its description says STEP high. The rows of STEP high are the receiver's own, with the limits of the specification's rows where they have a counterpart, and a step of 5.5 to 6.5 dB and 1.8 times the input range for the step itself.
@@ -114,39 +119,39 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a limiter whose two sides compress where the transistors do, out of IN and into IN. It adds a seeded input noise current shaped like the receiver's (a white level, a flicker corner, a shelf near 3 MHz from the dummy stage and a term that rises with frequency), the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. STEP selects one of two sets of gain, poles, limiter, noise and offset, and the DAC and comparator are shared. The model testbench takes each parameter from short block runs at the corner in both steps (the core and output stage for gain, poles and the limiter, a .noise run from 10 kHz to 6 GHz, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated, in each step. It also compares the second and third harmonics of a 40 uA fringe at 10 MHz with a transistor transient, and the model's output noise with the .noise output density in two bands. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34 minutes of wall time and 215 CPU-minutes on eight cores), with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit 901a8da (27 minutes of wall time and 147 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner and with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz, whole receiver, STEP low | 75.280 | 75.136 | 75.989 | 75.051 | 74.239 | dBohm |
-| Transimpedance at 10 MHz, model, STEP low | 75.279 | 75.135 | 75.989 | 75.051 | 74.239 | dBohm |
-| Transimpedance at 10 MHz, whole receiver, STEP high | 69.399 | 69.343 | 70.123 | 69.128 | 68.357 | dBohm |
-| Transimpedance at 10 MHz, model, STEP high | 69.398 | 69.343 | 70.122 | 69.127 | 68.356 | dBohm |
-| Natural frequency of the two poles, STEP low | 1970.9 | 1566.8 | 1735.2 | 2466.3 | 2200.2 | MHz |
-| Natural frequency of the two poles, STEP high | 2358.5 | 1885.7 | 2073.3 | 2938.3 | 2642.5 | MHz |
-| Quality factor of the two poles, STEP low | 0.888 | 0.828 | 0.872 | 0.945 | 0.893 |  |
-| Quality factor of the two poles, STEP high | 0.887 | 0.851 | 0.863 | 0.925 | 0.909 |  |
-| White input noise density, STEP low | 3.486 | 3.744 | 3.149 | 3.381 | 3.959 | pA/rtHz |
-| White input noise density, STEP high | 4.429 | 4.704 | 3.994 | 4.321 | 5.041 | pA/rtHz |
-| Flicker corner of the input noise, STEP low | 0.117 | 0.321 | 0.149 | 0.060 | 0.088 | MHz |
-| Frequency at which the rising noise equals the white, STEP low | 1.439 | 1.225 | 1.245 | 1.719 | 1.641 | GHz |
-| Output noise, model over transistors, 1 to 800 MHz, STEP low | -0.07 | -0.13 | 0.02 | -0.10 | -0.24 | dB |
-| Output noise, model over transistors, 1 to 800 MHz, STEP high | 0.05 | -0.02 | 0.15 | -0.03 | -0.14 | dB |
-| Output noise, model over transistors, 122 kHz to 1 GHz, STEP low | -0.00 | -0.11 | -0.01 | -0.04 | -0.19 | dB |
-| Receiver offset at the input, DAC disabled, STEP low | 0.002 | -0.063 | -0.004 | 0.008 | 0.006 | uA |
-| Receiver offset at the input, DAC disabled, STEP high | 0.003 | -0.150 | -0.011 | 0.015 | 0.009 | uA |
+| Transimpedance at 10 MHz, whole receiver, STEP low | 75.3 | 75.2 | 76.0 | 75.0 | 74.2 | dBohm |
+| Transimpedance at 10 MHz, model, STEP low | 75.3 | 75.2 | 76.0 | 75.0 | 74.2 | dBohm |
+| Transimpedance at 10 MHz, whole receiver, STEP high | 69.4 | 69.4 | 70.2 | 69.1 | 68.3 | dBohm |
+| Transimpedance at 10 MHz, model, STEP high | 69.4 | 69.4 | 70.1 | 69.1 | 68.3 | dBohm |
+| Natural frequency of the two poles, STEP low | 1937 | 1541 | 1706 | 2421 | 2161 | MHz |
+| Natural frequency of the two poles, STEP high | 2308 | 1848 | 2031 | 2870 | 2585 | MHz |
+| Quality factor of the two poles, STEP low | 0.893 | 0.834 | 0.877 | 0.950 | 0.898 |  |
+| Quality factor of the two poles, STEP high | 0.892 | 0.856 | 0.869 | 0.930 | 0.914 |  |
+| White input noise density, STEP low | 3.49 | 3.74 | 3.15 | 3.38 | 3.96 | pA/rtHz |
+| White input noise density, STEP high | 4.43 | 4.70 | 3.99 | 4.32 | 5.04 | pA/rtHz |
+| Flicker corner of the input noise, STEP low | 0.117 | 0.321 | 0.149 | 0.061 | 0.088 | MHz |
+| Frequency at which the rising noise equals the white, STEP low | 1.44 | 1.23 | 1.25 | 1.72 | 1.64 | GHz |
+| Output noise, model over transistors, 1 to 800 MHz, STEP low | -0.07 | -0.10 | 0.03 | -0.10 | -0.28 | dB |
+| Output noise, model over transistors, 1 to 800 MHz, STEP high | 0.05 | 0.01 | 0.15 | -0.02 | -0.17 | dB |
+| Output noise, model over transistors, 122 kHz to 1 GHz, STEP low | 0 | -0.11 | 0.01 | -0.03 | -0.18 | dB |
+| Receiver offset at the input, DAC disabled, STEP low | 0.194 | 0.120 | 0.161 | 0.213 | 0.238 | uA |
+| Receiver offset at the input, DAC disabled, STEP high | 0.385 | 0.213 | 0.317 | 0.424 | 0.469 | uA |
 | Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
-| DAC current at CODE 0 | 65.456 | 65.097 | 65.192 | 65.698 | 65.715 | uA |
-| DAC current at CODE 127 | -64.277 | -63.995 | -64.112 | -64.446 | -64.411 | uA |
-| Input for 1 dB compression, current out of IN, STEP low | 56.85 | 56.98 | 54.91 | 57.63 | 59.14 | uA |
-| Input for 1 dB compression, current into IN, STEP low | 51.06 | 51.32 | 49.64 | 51.95 | 53.00 | uA |
-| Input for 1 dB compression, current out of IN, STEP high | 112.25 | 111.05 | 108.10 | 114.44 | 116.91 | uA |
-| Input for 1 dB compression, current into IN, STEP high | 101.45 | 100.93 | 98.58 | 103.60 | 105.28 | uA |
-| Second harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -50.5 | -53.1 | -52.4 | -50.1 | -49.8 | dBc |
-| Second harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -47.4 | -48.8 | -48.9 | -47.6 | -47.8 | dBc |
-| Third harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -37.4 | -37.0 | -36.9 | -37.9 | -38.0 | dBc |
-| Third harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -36.8 | -36.7 | -36.4 | -37.4 | -37.3 | dBc |
-| Harmonics of a 5 uA fringe at 10 MHz, model, STEP low | -95.2 | -93.1 | -103.2 | -97.6 | -89.0 | dBc |
+| DAC current at CODE 0 | 65.5 | 65.1 | 65.2 | 65.7 | 65.7 | uA |
+| DAC current at CODE 127 | -64.3 | -64.0 | -64.1 | -64.4 | -64.4 | uA |
+| Input for 1 dB compression, current out of IN, STEP low | 56.5 | 56.6 | 54.5 | 57.4 | 58.8 | uA |
+| Input for 1 dB compression, current into IN, STEP low | 51.3 | 51.4 | 49.7 | 52.2 | 53.3 | uA |
+| Input for 1 dB compression, current out of IN, STEP high | 112 | 110 | 107 | 114 | 116 | uA |
+| Input for 1 dB compression, current into IN, STEP high | 102 | 101 | 98.8 | 104 | 106 | uA |
+| Second harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -50.3 | -52.9 | -52.2 | -50.0 | -49.7 | dBc |
+| Second harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -47.6 | -49.0 | -48.7 | -48.5 | -47.7 | dBc |
+| Third harmonic of a 40 uA fringe at 10 MHz, transistors, STEP low | -37.4 | -37.0 | -36.8 | -37.9 | -38.0 | dBc |
+| Third harmonic of a 40 uA fringe at 10 MHz, model, STEP low | -36.7 | -36.6 | -36.3 | -37.4 | -37.2 | dBc |
+| Harmonics of a 5 uA fringe at 10 MHz, model, STEP low | -94.2 | -92.2 | -103 | -98.1 | -87.9 | dBc |
 <!-- model figures: end -->
 
 ## Pin description
@@ -170,52 +175,52 @@ Run: the signoff run that make check made in a fresh clone of commit 6d1af94 (34
 
 ![Transimpedance against frequency](transimpedance.png)
 
-*Transimpedance at the five corners with STEP low (solid) and STEP high (dashed), from the ac testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
+*Transimpedance at the five corners with STEP low (solid) and STEP high (dashed), from the ac testbench run by `make plots` in a fresh clone of commit 901a8da, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/transimpedance.gp`).*
 
 ![Input-referred noise current density against frequency](input-noise.png)
 
-*Input-referred noise current density at tt, STEP low, and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
+*Input-referred noise current density at tt, STEP low, and CODE 0, 64 and 127, each with the imbalance that its code cancels, from the noise testbench run by `make plots` in a fresh clone of commit 901a8da, transistors with the core, the DAC and the output stage extracted from their layouts and the other blocks on their schematics (generator `doc/plots/input-noise.gp`).*
 
 ![Calibration transient](calibration.png)
 
-*Power-up and search at tt, STEP low, under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit 6d1af94, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
+*Power-up and search at tt, STEP low, under +60 uA of imbalance, with a 5 uA fringe at 100 MHz from 11.5 us, from the calibration testbench run by `make plots` in a fresh clone of commit 901a8da, transistors with the core, the DAC and the output stage extracted from their layouts, the other blocks on their schematics and the search logic as RTL (generators `doc/plots/calibration.tcl` and `doc/plots/calibration.gp`).*
 
 ![DAC transfer](dac-transfer.png)
 
-*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 6d1af94, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
+*DAC current into IN against CODE, HALF low, from the DAC record of `make records` in a fresh clone of commit 901a8da, on the real-number model at tt (generator `doc/plots/dac-transfer.gp`).*
 
 ![Depth profile](depth-profile.png)
 
-*Depth profile of a chirped fringe from seven reflectors on bin centres, the strongest at 10 MHz the largest fringe within 1 dB of compression (61.8 uA) and the others 21 to 72 dB below it, 16384 samples at 2 GS/s under a Hann window over the whole record (bin 122.07 kHz, noise bandwidth 183.1 kHz), with the model's input noise (blue) and without it (orange), from the fringe record of `make records` in a fresh clone of commit 6d1af94, on the real-number model at tt with STEP low (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
+*Depth profile of a chirped fringe from seven reflectors on bin centres, the strongest at 10 MHz the largest fringe within 1 dB of compression (61.7 uA) and the others 21 to 72 dB below it, 16384 samples at 2 GS/s under a Hann window over the whole record (bin 122.07 kHz, noise bandwidth 183.1 kHz), with the model's input noise (blue) and without it (orange), from the fringe record of `make records` in a fresh clone of commit 901a8da, on the real-number model at tt with STEP low (generator `doc/plots/depth-profile.gp`). Depth is proportional to fringe frequency for a sweep that is linear in wavenumber.*
 
 ### Records on the model
 
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in a fresh clone of commit 6d1af94.
+Run: make records in a fresh clone of commit 901a8da.
 
 | Record | Value | Unit |
 |---|---|---|
-| DAC step, average over 127 codes | 1.0215 | uA |
+| DAC step, average over 127 codes | 1.02 | uA |
 | DAC differential nonlinearity, largest | 0.039 | LSB |
 | DAC integral nonlinearity against the end points, largest | 0.020 | LSB |
 | DAC monotonic (1 for yes) | 1 |  |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP low | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE, STEP low | 0 |  |
-| Largest residual within +-60 uA, STEP low | -0.787 | uA |
+| Largest residual within +-60 uA, STEP low | 0.735 | uA |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP high | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE, STEP high | 0 |  |
-| Largest residual within +-60 uA, STEP high | -0.786 | uA |
+| Largest residual within +-60 uA, STEP high | 0.755 | uA |
 | Tolerable drift of the imbalance from CAL to DONE, STEP low | 0.20 | uA/us |
-| Largest residual at that drift | 1.939 | uA |
-| Largest residual at the next rate of the record | -2.517 | uA |
-| Depth profile bin width | 0.1221 | MHz |
-| Noise bandwidth of a bin, Hann window over the record | 183.1 | kHz |
-| Largest fringe within 1 dB of compression, 10 MHz, STEP low | 61.82 | uA |
-| Depth profile dynamic range, that fringe over the mean noise power of a bin | 80.9 | dB |
+| Largest residual at that drift | -1.80 | uA |
+| Largest residual at the next rate of the record | 2.41 | uA |
+| Depth profile bin width | 0.122 | MHz |
+| Noise bandwidth of a bin, Hann window over the record | 183 | kHz |
+| Largest fringe within 1 dB of compression, 10 MHz, STEP low | 61.7 | uA |
+| Depth profile dynamic range, that fringe over the mean noise power of a bin | 81.0 | dB |
 | Largest spur of the noiseless record, re the strongest reflector | -26.2 | dB |
-| Frequency of that spur | 30.029 | MHz |
+| Frequency of that spur | 30.0 | MHz |
 <!-- records: end -->
 
 ## Theory of operation
@@ -314,9 +319,9 @@ RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low
 
 A rising edge of CAL then starts the search. CAL may rise at any time relative to CLK, but it must stay high for at least two CLK periods, because a pulse that falls before the next rising CLK edge never reaches the synchroniser and is lost. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. From idle, DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64, but DONE and CODE of the earlier search stand until the third rising CLK edge after CAL, and a search that was about to end may still raise DONE in that window. After raising CAL, the host must therefore wait for DONE to fall and then to rise again.
 
-The host calibrates in the step that it images with. A search made with STEP high left 0.84 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of commit 6d1af94). The same trims with STEP then switched low left up to 1.83 uA (row residual_switched_mismatch), with a spread of 1.16 uA sigma about -0.51 uA over the 8 samples, because the offsets of the two steps differ. A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a), which then stays as residual.
+The host calibrates in the step that it images with. A search made with STEP high left 0.677 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of commit 901a8da). The same trims with STEP then switched low left up to 2.11 uA (row residual_switched_mismatch, missed in 2 of the 8 samples and listed under the open items), because the offsets of the two steps differ: the change when STEP falls spread 1.06 uA sigma about -0.49 uA over the 8 samples. A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a, before the output stage's resistive extraction, which was not rerun), which then stays as residual.
 
-The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.20 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 6d1af94) leaves at most 1.94 uA at that rate over imbalances from -60 to +60 uA, and 2.52 uA at 0.25 uA/us, for a search that starts near zero and crosses the mid-scale code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
+The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.20 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 901a8da) leaves at most 1.80 uA at that rate over imbalances from -60 to +60 uA, and 2.41 uA at 0.25 uA/us, for a search that starts near zero and crosses the mid-scale code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
 The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's range is +63.5 steps at CODE 0 to -63.5 steps at CODE 127, about +/-65 uA with the designed step of 1.0254 uA.
 
@@ -334,13 +339,23 @@ IBIAS must be 100 uA into the pin from a reference current source. It feeds the 
 
 The package rows (transimpedance_package to supply_impedance_package) are taken on the package testbench, `benches/package.sp`, at the five corners. It places 1 nH in series with 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN, between the die and the board. Node 0 is the die's VSS. The supplies, the IBIAS reference, the photodiode pair with its rails and its two 150 fF pads, and the 100 ohm load with its pads are on the board and refer to the board's ground. The logic inputs come from the die's own logic and refer to node 0, with CODE at 64, HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the load on the board. The die's supply impedance is the die's VCC over an AC current from its VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. The whole-receiver transients (the calibration, order and model testbenches) carry the package's 0.2 ohm a pin with the same references, but not its inductance, which would triple their run time and which the package rows cover.
 
-@PACKAGE@
+The die's supply impedance in the signoff run of commit 901a8da (package testbench, core and DAC extracted with capacitance only, output stage with its wiring resistance, other blocks on their schematics):
+
+| Corner | 1 MHz (ohm) | 100 MHz (ohm) | 1 GHz (ohm) | Highest (ohm) | at (MHz) |
+|---|---|---|---|---|---|
+| tt | 0.40 | 1.37 | 7.60 | 8.19 | 632 |
+| ss_hot | 0.40 | 1.37 | 7.70 | 7.85 | 726 |
+| ss_cold | 0.40 | 1.37 | 7.75 | 7.87 | 743 |
+| ff_cold | 0.40 | 1.36 | 7.52 | 8.82 | 590 |
+| ff_hot | 0.40 | 1.36 | 7.51 | 8.85 | 590 |
+
+Below about 10 MHz the die sees the two bond wires' 0.4 ohm, and above it their inductance, until the bank's 7 ohm takes over near 600 MHz. The package rows of the specification table give the transimpedance, bandwidth, peaking and flatness at the load in the same testbench.
 
 ![Die supply impedance through the package](supply-impedance.png)
 
-@PACKAGE_CAPTION@
+*Impedance from the die's VCC to its VSS through the package at the five corners, receiver biased, from the package testbench run by `make plots` in a fresh clone of commit 901a8da, with the core and the DAC extracted with capacitance only, the output stage with its wiring resistance, and the other blocks on their schematics (generator `doc/plots/supply-impedance.gp`).*
 
-The decoupling's damping leaves the transimpedance alone: with each rppd of the bank shorted, the package's peaking was still 0.33 dB at ff_cold, but the supply impedance rose to 51.5 ohm at 514 MHz (the planted fault decoupling_damping_left_out, caught by supply_impedance_package). The two 150 fF pads at IN belong to the photodiodes in this testbench. Input capacitance on the die's side of the IN bond wire resonates with it: with both pads moved there, referred to the die's VSS, the package testbench peaked 5.19 dB near 8.4 GHz at ff_cold (see the design note on the package's input pads). A chip that bonds the pair should keep the IN wire short and its pad small.
+The decoupling's damping leaves the transimpedance alone: with each unit's capacitor returned past its rppd, the package's peaking was still 0.33 dB at ff_cold (`signoff sim ... package` on commit dc104c7), but the supply impedance rose to 48.2 to 51.8 ohm near 514 MHz at the five corners (the planted fault decoupling_damping_left_out in the signoff run of commit 901a8da, caught by supply_impedance_package). The two 150 fF pads at IN belong to the photodiodes in this testbench. Input capacitance on the die's side of the IN bond wire resonates with it: with both pads moved there, referred to the die's VSS, the package testbench peaked 5.19 dB near 8.4 GHz at ff_cold (see the design note on the package's input pads). A chip that bonds the pair should keep the IN wire short and its pad small.
 
 ### Simulating neebal in a chip's testbench
 
@@ -361,5 +376,5 @@ For system simulation of the calibration and of long fringe records, `model/neeb
 <!-- open items: begin -->
 | Item | Reason |
 |---|---|
-| `ci:cpu_minutes` | make check took 206 CPU-minutes in the clean-clone run of commit f291a73 and 215 in that of 6d1af94, with the same figures, against a budget of 150. The lower step's 13 calibration transients and its planted fault add about 40, and three attempts to shorten the runs are recorded under runs/ci-cpu/. |
+| `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone run of commit eb8195d; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
 <!-- open items: end -->

@@ -64,3 +64,5 @@ A lower-step run on the extracted core took longer than on the schematics: at ss
 The clean-clone run of `.ci/run` on commit 2ccf7d2, the first with every row of the lower step, took 11,270 s of user and 89 s of system CPU, about 189 CPU-minutes, and failed: the start-up testbench stalled at ff_hot (see the note on the start-up time step), and the run stopped before the output stage's configuration. Its 52 calibration transients averaged 146 s, the 13 of the lower step 140 s. The clean-clone run on commit 6d1af94, with the start-up testbench on gear and the offset testbench's coarser sweep, passed every check of the four configurations. It took 34 minutes 23 seconds of wall time and 12,799 s of user plus 108 s of system CPU, about 215 CPU-minutes, on eight cores, alone on the machine. Its 52 calibration transients averaged 172 s, so the machine ran them about 18% slower than in the run before. Spread over two cores, 215 CPU-minutes would take at least 108 minutes, close to CI's 120. The attempts to shorten the calibration runs, a larger trtol and gear among them, are recorded under `runs/ci-cpu/`.
 
 The clean-clone run on commit f291a73, which changes only documents, pictures, the document generators and the pending list after 6d1af94, passed every check of the four configurations with the same figures in every row of `signoff/neebal.toml`. It took 33 minutes 60 seconds of wall time and 12,265 s of user plus 107 s of system CPU, about 206 CPU-minutes, on eight cores, with its 52 calibration transients at 164 s each on average.
+
+The whole-receiver transients then moved to reltol 1e-3, stepping down to 5e-4 and 1e-4 when they stall (see the note on the calibration transient's reltol and the fourth attempt under `runs/ci-cpu/`). The clean-clone run of commit eb8195d, which also carries the output stage's resistive extraction, the decoupling, the package's resistance and the package testbench, took 33 minutes 7 seconds of wall time and 9,401 s of user plus 89 s of system CPU, about 158 CPU-minutes, and stopped after `signoff/neebal.toml`, whose residual_switched_mismatch row missed, so the output stage's configuration (about 40 s of CPU) did not run. Of its 52 calibration transients, 41 finished at 1e-3 in 101 s on average, 9 at 5e-4 in 152 s (the stalled attempt included) and 2 at 1e-4 in 198 s, 114 s on average against 180 s in the clean-clone run of commit f2ba1b7. Eight of its 11 stalls at 1e-3 were runs of the lower step, near the end of the VDDL ramp that raises STEP, so those runs now start at 5e-4. The planted fault of the output stage's bias, which reran the model testbench at five corners (about 650 s of CPU), is now caught by transimpedance_package, whose testbench runs the same top level in about 15 s a corner.
