@@ -233,7 +233,7 @@ The plan's section on the transimpedance step was reviewed against the cells as 
      - The step's rows with every imbalance at every corner, and the dual's three pairs at every corner, would add 15 and 15 transients (31 and about 62 CPU minutes) to the 107 CPU minutes that CI took then, past 150 and 200.
      - costs margin
      - One imbalance a corner in the lower step (+60 uA at tt, ss_hot and ff_cold, -60 uA at ss_cold and ff_hot) and 8 samples at +60 uA at tt, as separate runs (``step = 1``) with no fringe; the ac, noise and stability decks run each step from one netlist; the calibration transient's step cap rose from 10 to 50 ns, which saved about 11% of its CPU time.
-     - The clean-clone runs of commits 6d1af94 and f291a73 took 215 and 206 CPU-minutes (189 for the same work in that of commit 2ccf7d2), against 150. Missed, three attempts under ``runs/ci-cpu/``, and the item stands in ``signoff/pending``.
+     - The clean-clone runs of commits 6d1af94 and f291a73 took 215 and 206 CPU-minutes (189 for the same work in that of commit 2ccf7d2), against 150. Missed then, with three attempts under ``runs/ci-cpu/``. With the whole-receiver transients at reltol 1e-3 (the fourth attempt), the clean-clone run of commit 901a8da took 147 CPU-minutes with the package's rows added, within the 160 that CI now allows, and the item left ``signoff/pending``.
    * - 33
      - The model's noise was white at 3.62 pA/rtHz, while .noise gives 14.5 pA/rtHz at 10 kHz, 6.4 at 1 MHz, 3.9 at 800 MHz and 5.5 at 2 GHz, so the model's output noise was 4.1 dB low over all frequencies.
      - costs margin
