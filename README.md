@@ -74,6 +74,10 @@ Run: the signoff run that make check made in a fresh clone of commit 901a8da (27
 
 Every row is met at the five corners, on the extracted core, DAC and output stage, except residual_switched_mismatch, which stands in `signoff/pending`, so `signoff/neebal.toml` ends in SIGNOFF OPEN; both stretch rows are met. Every row of the specification is taken with STEP low. The rows from step to compression_low are the project's own and judge the lower transimpedance step (STEP high): the step itself, its bandwidth, peaking, flatness, noise and phase margin, its search at one imbalance a corner and in 8 mismatch samples, the same trim after STEP falls again, the model in that step and its input range. The rows from transimpedance_package to supply_impedance_package are the project's own too and judge the receiver in its package with its decoupling: the specification's transimpedance, bandwidth, peaking and flatness, and the die's supply impedance from 1 MHz to 2 GHz, which must stay under 12 ohm so that the decoupling forms no resonance with the bond wires. The rows thin_oxide, logic_routed and logic_routed_reset are the project's own as well: the highest drain-source, gate-source or gate-drain voltage of any thin-oxide MOS of the analog blocks over the whole calibration run, against 1.32 V, and the ideal-plant testbench of the logic on the netlist that the flow routed. The inverters at the up shifters' inputs run from VDDL like the kit's logic cells and are left out of thin_oxide (see the datasheet's supply section). The power figure counts VCC and VDDL, but the search logic runs as RTL, so VDDL carries only the kit buffers and level shifters. The logic's own cells draw an estimated 2.69 uW at 1 MHz, from the power report of the OpenROAD flow in the same run (fast corner).
 
+The package testbench (`benches/package.sp`) puts 1 nH in series with 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN. Node 0 is the die's VSS, because the logic's bridges refer to it, and the supplies, the IBIAS reference, the photodiode pair with its rails and pads, and the 100 ohm load are on the board side and refer to the board's ground. The receiver's decoupling (`cells/decoupling.spice`) is ten cap_cmim units of 5.05 pF, each in series with a 70 ohm rppd: 50.5 pF with 7.0 ohm at typical, 0.0336 mm2 of MIM, so that it meets the 2 nH of the supply bond wires with about their characteristic impedance and forms no resonance. In the run above the die's supply impedance stays under 8.85 ohm from 1 MHz to 2 GHz at every corner, with a broad maximum near 600 MHz:
+
+![die supply impedance through the package](doc/supply-impedance.png)
+
 In the same run the three drawn blocks signed off in their own configurations, each with no DRC error and an LVS match: `signoff/core.toml` with a phase margin of 63.2 degrees at least with STEP low and 67.3 degrees with STEP high (both ff_cold) for both input loops with the core alone, `signoff/dac.toml` with every step within 0.0258 uA of 1 uA (ff_hot, against 0.5 uA), and `signoff/output_stage.toml`, on its resistive extraction, with a differential output impedance of 87.6 to 112.4 ohm from 10 to 800 MHz (against 80 to 120 ohm). All seven planted faults were caught: a dummy feedback resistor drawn onto X in the core's layout and one bit-6 unit's emitter left off its rsil in the DAC's layout (both LVS), a back-termination ten times too long in the output stage's schematic and layout (transimpedance), the output stage biased from the DAC's line in `cells/neebal.spice` (transimpedance_package), HALF copied from DONE in the search RTL (logic_bench), the dummy input stage left at the upper step in the core's schematic and layout, which leaves 4.5 to 5.1 uA after STEP falls (residual_switched_negative), and the decoupling's damping left out, which lets the die's supply impedance reach 48.2 to 51.8 ohm (supply_impedance_package).
 
 The host calibrates in the step that it images with. A trim made with STEP high leaves 0.677 uA at most with STEP high over the corners and samples of the run, but the same trim with STEP then switched low left up to 2.11 uA in the 8 samples, two of them over the 2 uA of residual_switched_mismatch, because the two steps' offsets differ: the change when STEP falls is about the receiver's own offset with STEP low, 1.06 uA sigma about -0.49 uA over the samples. The resistive extraction of the output stage adds a nominal 0.19 uA to that offset, which the mirror-drawn stage does not have, because signoff's extraction joins each side's four follower emitters to the wiring at one follower. The analysis is in `runs/residual-switched/record.md`.
