@@ -77,30 +77,8 @@ proc wiring::between {resistors from to} {
     lset matrix $ground $ground 1.0
     lset current $ground 0.0
 
-    # Gaussian elimination; the matrix is symmetric and diagonally dominant, so no pivoting is needed
-    for {set k 0} {$k < $size} {incr k} {
-        set pivot [lindex $matrix $k $k]
-        if {$pivot <= 0} {
-            error "wiring: the network between $from and $to is singular at [lindex [dict keys $index] $k]"
-        }
-        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / $pivot}]
-            if {$factor == 0} {
-                continue
-            }
-            for {set j $k} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-            lset current $i [expr {[lindex $current $i] - $factor * [lindex $current $k]}]
-        }
-    }
-    set voltage [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $current $i]
-        for {set j [expr {$i + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $voltage $j]}]
-        }
-        lset voltage $i [expr {$sum / [lindex $matrix $i $i]}]
+    if {[catch {fit::Solve $matrix $current} voltage]} {
+        error "wiring: the network between $from and $to is singular"
     }
     return [lindex $voltage 0]
 }
