@@ -84,7 +84,7 @@ The host calibrates in the step that it images with. A trim made with STEP high 
 
 The DAC's range at +/-60 uA and its gain error are met by design in the upper step (`make mismatch` on commit 68dbf3a, tt, 30 samples, drawn blocks extracted with capacitance only: 1.48 uA left at +60 uA and 2.19 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, and a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA), recorded as the eighth attempt under `runs/dac-range-offset/`. With STEP high the receiver's own offset spreads 1.66 uA sigma against 0.84 uA, and the range is short by 0.73 uA at +60 uA and 0.15 uA at -60 uA at 3 sigma. A search in that tail ends at CODE 127 or 0 and leaves the shortfall as residual, inside the 2 uA. `make mismatch` has not been rerun with the output stage's resistive extraction, whose nominal 0.19 uA (0.39 uA with STEP high) takes as much of the range.
 
-`make check` took 147 CPU-minutes in the run above (8,754 s of user and 88 s of system CPU in 27 minutes on eight cores), within the 160 that CI allows for it, so that a machine with two cores needs at least 74 of CI's 120 minutes. The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds one row, residual_switched_mismatch, with its figures and analysis.
+`make check` took 147 CPU-minutes in the run above (8,754 s of user and 88 s of system CPU in 27 minutes on eight cores), and 139 CPU-minutes with the same figures in the clean-clone run of commit 6605108, within the 160 that CI allows for it, so that a machine with two cores needs at least 70 to 74 of CI's 120 minutes. The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds one row, residual_switched_mismatch, with its figures and analysis.
 
 The datasheet, `doc/datasheet.md`, gives the specification table with its minimum, typical and maximum, the model's figures at each corner, the records on the model and the curves.
 

@@ -66,3 +66,5 @@ The clean-clone run of `.ci/run` on commit 2ccf7d2, the first with every row of 
 The clean-clone run on commit f291a73, which changes only documents, pictures, the document generators and the pending list after 6d1af94, passed every check of the four configurations with the same figures in every row of `signoff/neebal.toml`. It took 33 minutes 60 seconds of wall time and 12,265 s of user plus 107 s of system CPU, about 206 CPU-minutes, on eight cores, with its 52 calibration transients at 164 s each on average.
 
 The whole-receiver transients then moved to reltol 1e-3, stepping down to 5e-4 and 1e-4 when they stall (see the note on the calibration transient's reltol and the fourth attempt under `runs/ci-cpu/`). The clean-clone run of commit eb8195d, which also carries the output stage's resistive extraction, the decoupling, the package's resistance and the package testbench, took 33 minutes 7 seconds of wall time and 9,401 s of user plus 89 s of system CPU, about 158 CPU-minutes, and stopped after `signoff/neebal.toml`, whose residual_switched_mismatch row missed, so the output stage's configuration (about 40 s of CPU) did not run. Of its 52 calibration transients, 41 finished at 1e-3 in 101 s on average, 9 at 5e-4 in 152 s (the stalled attempt included) and 2 at 1e-4 in 198 s, 114 s on average against 180 s in the clean-clone run of commit f2ba1b7. Eight of its 11 stalls at 1e-3 were runs of the lower step, near the end of the VDDL ramp that raises STEP, so those runs now start at 5e-4. The planted fault of the output stage's bias, which reran the model testbench at five corners (about 650 s of CPU), is now caught by transimpedance_package, whose testbench runs the same top level in about 15 s a corner.
+
+The clean-clone run of commit 901a8da, with the lower step's runs starting at 5e-4 and the output stage's bias fault aimed at transimpedance_package, passed `make check` (`signoff/neebal.toml` open on residual_switched_mismatch, which stands in `signoff/pending`). It took 26 minutes 51 seconds of wall time and 8,754 s of user plus 88 s of system CPU, about 147 CPU-minutes, on eight cores, with `make records` and `make plots` running in another clone for part of it. The clean-clone run of commit 6605108, whose changes after 901a8da are documents and the solver of the wiring measurement, alone on the machine, gave the same figures in every row in 25 minutes 48 seconds and 8,259 s of user plus 80 s of system CPU, about 139 CPU-minutes. Both are within the 160 CPU-minutes that CI allows, so a machine with two cores needs at least 70 to 74 of CI's 120 minutes.

@@ -9,3 +9,5 @@ The receiver's decks all ran at reltol 1e-4 (`benches/receiver.toml`), the whole
 | the 10 stalled decks at 5e-4 | | 9 finished, 94 to 107 s of user CPU each; 1 stalled |
 
 The figures moved by 0.0002 uA (residual) and 1.5 mV (highest thin-oxide voltage) at tt. With nine of the lower step's 13 runs stalling at 1e-3 at this netlist, a clean-clone run pays for part of a run and a second run for each, so the saving is below half. The result of the clean-clone run with this change is in the run-time note on calibration.
+
+The clean-clone runs of commits 901a8da and 6605108, with the lower step's runs starting at 5e-4, took 147 and 139 CPU-minutes, within the budget of 160 (see the run-time note on calibration).
