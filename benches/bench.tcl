@@ -44,13 +44,13 @@ proc logic_image {root} {
 # with stall_allowed, a run that stopped on 'timestep too small' returns an empty log for the caller to retry
 proc simulate {deck log {stall_allowed 0}} {
     set failed [catch {exec ngspice -b $deck >& $log} message]
-    if {$stall_allowed && [file exists $log] && [regexp -nocase {Timestep too small} [read_file $log]]} {
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    if {$stall_allowed && [regexp -nocase {Timestep too small} $text]} {
         return ""
     }
     if {$failed} {
         fail "ngspice failed on [file tail $deck]: see $log"
     }
-    set text [read_file $log]
     foreach pattern {{(?n)^\s*(Error|Fatal)\y} {Timestep too small} {simulation\(s\) aborted}
                      {(?n)^Undefined parameter} {Unable to open input file} {measure .* failed}} {
         if {[regexp -nocase -- $pattern $text line]} {

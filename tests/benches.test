@@ -78,15 +78,21 @@ proc run_calibration {root {settings {}}} {
     return [list $status $output]
 }
 
+# a stand-in ngspice that prints one line and exits with the given status
+proc stand_in_ngspice {name line status} {
+    set bin [file join $::scratch $name bin]
+    file mkdir $bin
+    write_text [file join $bin ngspice] "#!/bin/sh\necho '$line'\nexit $status\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    return $bin
+}
+
 # the same with the project's cells as the netlist and a stand-in ngspice that fails at once, so
 # the bench writes its whole transient deck and stops; returns the deck without the stress probes,
 # whose lines follow the cells, and with the folders replaced by @ROOT@ and @FOLDER@
 proc transient_deck {root settings} {
     set folder [file join $root run]
-    set bin [file join $root bin]
-    file mkdir $bin
-    write_text [file join $bin ngspice] "#!/bin/sh\necho 'Error: stand-in ngspice'\nexit 1\n"
-    file attributes [file join $bin ngspice] -permissions 0755
+    set bin [stand_in_ngspice [file tail $root] {Error: stand-in ngspice} 1]
     set cells {}
     foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling} {
         lappend cells ".include $root/cells/$cell.spice"
@@ -165,15 +171,6 @@ lappend auto_path [file join $projectRoot meas]
 package require neebal::meas 1.0
 set bench benches.test
 source [file join $projectRoot benches bench.tcl]
-
-# a stand-in ngspice that prints one line and exits with the given status
-proc stand_in_ngspice {name line status} {
-    set bin [file join $::scratch $name bin]
-    file mkdir $bin
-    write_text [file join $bin ngspice] "#!/bin/sh\necho '$line'\nexit $status\n"
-    file attributes [file join $bin ngspice] -permissions 0755
-    return $bin
-}
 
 test simulate-stall-retry {a run that stalls returns an empty log when the caller retries it} -body {
     set bin [stand_in_ngspice stall {doAnalyses: TRAN:  Timestep too small; time = 4e-06} 1]
