@@ -337,7 +337,7 @@ IBIAS must be 100 uA into the pin from a reference current source. It feeds the 
 
 ### Package
 
-The package rows (transimpedance_package to supply_impedance_package) are taken on the package testbench, `benches/package.sp`, at the five corners. It places 1 nH in series with 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN, between the die and the board. Node 0 is the die's VSS. The supplies, the IBIAS reference, the photodiode pair with its rails and its two 150 fF pads, and the 100 ohm load with its pads are on the board and refer to the board's ground. The logic inputs come from the die's own logic and refer to node 0, with CODE at 64, HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the load on the board. The die's supply impedance is the die's VCC over an AC current from its VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. The whole-receiver transients (the calibration, order and model testbenches) carry the package's 0.2 ohm a pin with the same references, but not its inductance, which would triple their run time and which the package rows cover.
+The package rows (transimpedance_package to supply_impedance_package) are taken on the package testbench, `benches/package.sp`, at the five corners. It places 1 nH in series with 0.2 ohm in each of VCC, VSS, VDDL, IN, OUTP and OUTN, between the die and the board. Node 0 is the die's VSS. The supplies, the IBIAS reference, the photodiode pair with its rails and its two 150 fF pads, and the 100 ohm load with its pads are on the board and refer to the board's ground. The logic inputs come from the die's own logic and refer to node 0, with CODE at 64, HALF and EN high, and CMPCLK and STEP low. The transimpedance is taken at the load on the board. The die's supply impedance is the die's VCC over an AC current from its VSS into its VCC, from 1 MHz to 2 GHz, with the receiver biased. The whole-receiver transients (the calibration, order and model testbenches) carry the package's 0.2 ohm a pin with the same references, but not its inductance, which the package rows cover. In the design review's two-channel copy the inductance left the searches' codes unchanged and made each transient take about 1.5 times the CPU time; this receiver's transients were not run with it.
 
 The die's supply impedance in the signoff run of commit 901a8da (package testbench, core and DAC extracted with capacitance only, output stage with its wiring resistance, other blocks on their schematics):
 

@@ -36,7 +36,7 @@ The logic inputs hold CODE at 64 with HALF and EN high, and CMPCLK and STEP low.
 
 The specification models each photodiode with its 150 fF of pad, so the pads stand with the pair on the board. Moved to the die's side of the IN wire and referred to the die's VSS, they resonate with the wire near 8.4 GHz (see the note on the package's input pads).
 
-The whole-receiver transients (`benches/bench.tcl`, used by the calibration, orders and model testbenches) carry the same references with the package's 0.2 ohm a pin but no inductance, because the inductance moved no code in a two-channel copy and would cost CPU time that the ac rows spend better.
+The whole-receiver transients (`benches/bench.tcl`, used by the calibration, orders and model testbenches) carry the same references with the package's 0.2 ohm a pin but no inductance, because in the design review's two-channel copy the searches ended at the same codes with and without it, while it made each transient take about 1.5 times the CPU time. The ac rows carry it instead. No run of this receiver's transients with the inductance was made.
 
 ## Results
 
