@@ -376,5 +376,5 @@ For system simulation of the calibration and of long fringe records, `model/neeb
 <!-- open items: begin -->
 | Item | Reason |
 |---|---|
-| `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone run of commit eb8195d; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
+| `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone runs of commits eb8195d, 901a8da, 6605108 and 710ea31; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
 <!-- open items: end -->
