@@ -1,10 +1,11 @@
 # writes the tables of doc/datasheet.md from a signoff run, the model records and the pending list
-# usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME
-if {[llength $argv] != 4} {
-    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME"
+# usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME DUAL_FOLDER
+# DUAL_FOLDER is neebal_dual's folder of the same signoff run
+if {[llength $argv] != 5} {
+    puts stderr "usage: tclsh doc/datasheet.tcl RUN_FOLDER RUN_NAME RECORDS_FOLDER RECORDS_NAME DUAL_FOLDER"
     exit 2
 }
-lassign $argv folder run records records_run
+lassign $argv folder run records records_run dual_folder
 source [file join [file dirname [info script]] values.tcl]
 set datasheet doc/datasheet.md
 set corners {tt ss_hot ss_cold ff_cold ff_hot}
@@ -14,65 +15,75 @@ proc fail {message} {
     exit 1
 }
 
-# specification table
-lassign [read_values $folder] order rows
-lassign [read_limits {signoff/neebal.limits.toml signoff/neebal.toml}] limits stretch about
-set mixed [netlist_words]
-set lines [list "Run: $run." "" \
-    "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |" \
-    "|---|---|---|---|---|---|---|---|"]
-foreach row $order {
-    if {![dict exists $limits $row] || ![dict exists $about $row]} {
-        fail "no limit or description for row $row"
-    }
-    lassign [dict get $limits $row] kind bound
-    set values [dict get $rows $row]
-    set figures [lmap entry $values {lindex $entry 0}]
+# a specification table of one configuration's run
+proc spec_table {folder run paths} {
+    global corners
+    lassign [read_values $folder] order rows
+    lassign [read_limits $paths] limits stretch about
+    set mixed [netlist_words]
+    set lines [list "Run: $run." "" \
+        "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach row $order {
+        if {![dict exists $limits $row] || ![dict exists $about $row]} {
+            fail "no limit or description for row $row"
+        }
+        lassign [dict get $limits $row] kind bound
+        set values [dict get $rows $row]
+        set figures [lmap entry $values {lindex $entry 0}]
 
-    # conditions from the places the row was run
-    set places {}
-    set settings [dict create]
-    set samples {}
-    set typical {}
-    foreach entry $values {
-        lassign $entry value where unit netlist
-        set words [split $where]
-        lappend places [lindex $words 0]
-        foreach word [lrange $words 1 end] {
-            if {[regexp {^(\w+)=(\S+)$} $word -> key setting]} {
-                dict lappend settings $key $setting
+        # conditions from the places the row was run
+        set places {}
+        set settings [dict create]
+        set samples {}
+        set typical {}
+        foreach entry $values {
+            lassign $entry value where unit netlist
+            set words [split $where]
+            lappend places [lindex $words 0]
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key setting]} {
+                    dict lappend settings $key $setting
+                }
+            }
+            if {[regexp {sample (\d+)} $where -> sample] && $sample ni $samples} {
+                lappend samples $sample
+            }
+            if {[lindex $words 0] eq "tt"} {
+                lappend typical $value
             }
         }
-        if {[regexp {sample (\d+)} $where -> sample] && $sample ni $samples} {
-            lappend samples $sample
+        set places [lsort -unique $places]
+        set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
+        switch -- $row {
+            logic_bench - logic_reset - logic_routed - logic_routed_reset -
+            logic_dual - logic_dual_reset - logic_dual_routed - logic_dual_routed_reset { set conditions "no analog corner" }
+            setup_slack - hold_slack - route - setup_slack_dual - hold_slack_dual - route_dual { set conditions "the kit's slow and fast Liberty, 5% derate" }
         }
-        if {[lindex $words 0] eq "tt"} {
-            lappend typical $value
+        dict for {key settings_list} $settings {
+            append conditions ", $key [join [lsort -unique -real $settings_list] {, }]"
         }
+        if {[llength $samples]} {
+            append conditions ", [llength $samples] mismatch samples"
+        }
+        set typ [expr {[llength $typical] && ![llength $samples] ? [lindex $typical [worst_index $typical $kind $bound]] : ""}]
+        set limit [limit_text $kind $bound]
+        if {[dict exists $stretch $row]} {
+            append limit " (stretch)"
+        }
+        set bounds [bounds_of $kind $bound]
+        lappend lines "| [dict get $about $row] | $conditions | [rounded [measure::minimum $figures] $bounds] |\
+            [rounded $typ $bounds] | [rounded [measure::maximum $figures] $bounds] | $unit | $limit |\
+            [source_of $row $netlist $mixed] |"
     }
-    set places [lsort -unique $places]
-    set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
-    switch -- $row {
-        logic_bench - logic_reset - logic_routed - logic_routed_reset { set conditions "no analog corner" }
-        setup_slack - hold_slack - route { set conditions "the kit's slow and fast Liberty, 5% derate" }
-    }
-    dict for {key settings_list} $settings {
-        append conditions ", $key [join [lsort -unique -real $settings_list] {, }]"
-    }
-    if {[llength $samples]} {
-        append conditions ", [llength $samples] mismatch samples"
-    }
-    set typ [expr {[llength $typical] && ![llength $samples] ? [lindex $typical [worst_index $typical $kind $bound]] : ""}]
-    set limit [limit_text $kind $bound]
-    if {[dict exists $stretch $row]} {
-        append limit " (stretch)"
-    }
-    set bounds [bounds_of $kind $bound]
-    lappend lines "| [dict get $about $row] | $conditions | [rounded [measure::minimum $figures] $bounds] |\
-        [rounded $typ $bounds] | [rounded [measure::maximum $figures] $bounds] | $unit | $limit |\
-        [source_of $row $netlist $mixed] |"
+    return [join $lines \n]
 }
-replace_between $datasheet "<!-- specification table: begin -->" "<!-- specification table: end -->" [join $lines \n]
+
+# specification tables of the receiver and of neebal_dual
+replace_between $datasheet "<!-- specification table: begin -->" "<!-- specification table: end -->" \
+    [spec_table $folder $run {signoff/neebal.limits.toml signoff/neebal.toml}]
+replace_between $datasheet "<!-- dual table: begin -->" "<!-- dual table: end -->" \
+    [spec_table $dual_folder $run signoff/neebal_dual.toml]
 
 # model parameters and the figures that the model carries, at each corner
 set model [bench_figures $folder model]
