@@ -1,6 +1,8 @@
 `timescale 1ns / 1ps
 
-module neebal_cal (
+module neebal_cal #(
+  parameter bit SYNCHRONISE = 1'b1
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cal,
@@ -15,12 +17,15 @@ module neebal_cal (
   logic       cal_meta;
   logic       cal_sync;
   logic       cal_last;
+  logic       armed;
   logic       start;
   logic [6:0] trial;
   logic       strobe;
 
   // cal synchroniser and edge detect
   // a cal held high through reset counts as a rising edge, so a search starts after release
+  // a top with several searches clears SYNCHRONISE and passes them the output of one shared
+  // synchroniser, because two synchronisers of one cal can resolve a cycle apart
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_meta <= 1'b0;
@@ -29,11 +34,12 @@ module neebal_cal (
     end else begin
       cal_meta <= cal;
       cal_sync <= cal_meta;
-      cal_last <= cal_sync;
+      cal_last <= armed;
     end
   end
 
-  assign start = cal_sync & ~cal_last;
+  assign armed = SYNCHRONISE ? cal_sync : cal;
+  assign start = armed & ~cal_last;
 
   // enable
   always_ff @(posedge clk or negedge rst_n) begin

@@ -20,10 +20,25 @@ module neebal_dual_cal (
   output logic       done_b
 );
 
-  neebal_cal channel_a (
+  logic cal_meta;
+  logic cal_sync;
+
+  // one cal synchroniser for both searches
+  // with one in each search, a cal edge near a clk edge could start the two searches a cycle apart
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_meta <= 1'b0;
+      cal_sync <= 1'b0;
+    end else begin
+      cal_meta <= cal;
+      cal_sync <= cal_meta;
+    end
+  end
+
+  neebal_cal #(.SYNCHRONISE(1'b0)) channel_a (
     .clk     (clk),
     .rst_n   (rst_n),
-    .cal     (cal),
+    .cal     (cal_sync),
     .cmp     (cmp_a),
     .code    (code_a),
     .half    (half_a),
@@ -32,10 +47,10 @@ module neebal_dual_cal (
     .done    (done_a)
   );
 
-  neebal_cal channel_b (
+  neebal_cal #(.SYNCHRONISE(1'b0)) channel_b (
     .clk     (clk),
     .rst_n   (rst_n),
-    .cal     (cal),
+    .cal     (cal_sync),
     .cmp     (cmp_b),
     .code    (code_b),
     .half    (half_b),
