@@ -17,7 +17,6 @@ module neebal_cal #(
   logic       cal_meta;
   logic       cal_sync;
   logic       cal_last;
-  logic       armed;
   logic       start;
   logic [6:0] trial;
   logic       strobe;
@@ -34,12 +33,11 @@ module neebal_cal #(
     end else begin
       cal_meta <= cal;
       cal_sync <= cal_meta;
-      cal_last <= armed;
+      cal_last <= SYNCHRONISE ? cal_sync : cal;
     end
   end
 
-  assign armed = SYNCHRONISE ? cal_sync : cal;
-  assign start = armed & ~cal_last;
+  assign start = (SYNCHRONISE ? cal_sync : cal) & ~cal_last;
 
   // enable
   always_ff @(posedge clk or negedge rst_n) begin
