@@ -201,5 +201,21 @@ test core-step-line {the node on the core's STEP port, through a shifter with th
         [core_step_line $header "xcore in pin vcc core\n" $folder]
 } -result {xrx.step_hv pin}
 
+test logic-dual-four-corners {the dual logic bench stops before synthesis when a corner's model parameters are missing} -setup {
+    set root [project_copy dual_logic]
+    foreach folder {rtl model} {
+        file copy [file join $projectRoot $folder] [file join $root $folder]
+    }
+    file mkdir [file join $root tests cases]
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        file copy [file join $caseDirectory model_$corner.par] [file join $root tests cases]
+    }
+} -body {
+    with_environment [list SIGNOFF_DIR [file join $root run]] {
+        set status [catch {exec [info nameofexecutable] [file join $root benches logic_dual.tcl] 2>@1} output]
+    }
+    list $status [regexp {five corners in tests/cases, found 4\M} $output] [file exists [file join $root run synthesis.ys]]
+} -result {1 1 0}
+
 file delete -force $scratch
 cleanupTests
