@@ -61,13 +61,17 @@ set unknowns_rtl [unknowns ideal_rtl $ideal_rtl_output]
 set unknowns_netlist [unknowns ideal_netlist $ideal_netlist_output]
 
 # both searches around two models at both steps: without noise over every plant with two mismatch
-# draws a channel, with noise at tt on four pairs of imbalances
+# draws a channel on the RTL and one on the netlist, with noise at tt on four pairs of imbalances
 # without noise the models step at 5 ns, because their poles are stepped exactly and settle long before
 # each decision
 set sources [concat $rtl [list $model [file join $logic model_channel.sv] [file join $logic dual_model_plant_tb.sv]]]
 lassign [run_testbench model_plant dual_model_plant_tb $sources \
     [list -Pdual_model_plant_tb.TIME_STEP=5 -Pdual_model_plant_tb.DRAWS=2] [list +plants=plants.txt]] \
     model_passed model_failed
+lassign [run_testbench model_netlist dual_model_plant_tb \
+    [concat netlist.v [list $model [file join $logic model_channel.sv] [file join $logic dual_model_plant_tb.sv]]] \
+    [list -Pdual_model_plant_tb.TIME_STEP=5 -Pdual_model_plant_tb.DRAWS=1] [list +plants=plants.txt]] \
+    netlist_model_passed netlist_model_failed
 lassign [run_testbench model_plant_noise dual_model_plant_tb $sources \
     [list -Pdual_model_plant_tb.NOISE=1 -Pdual_model_plant_tb.DRAWS=0 -Pdual_model_plant_tb.PAIRS=4] \
     [list +plants=plants_noise.txt]] noise_passed noise_failed
@@ -76,18 +80,23 @@ lassign [run_testbench model_plant_noise dual_model_plant_tb $sources \
 if {$model_passed + $model_failed != 5 * 2 * 3 * 13} {
     fail "the model testbench checked [expr {$model_passed + $model_failed}] searches, expected 390"
 }
+if {$netlist_model_passed + $netlist_model_failed != 5 * 2 * 2 * 13} {
+    fail "the model testbench on the netlist checked [expr {$netlist_model_passed + $netlist_model_failed}] searches, expected 260"
+}
 if {$noise_passed + $noise_failed != 2 * 4} {
     fail "the noise testbench checked [expr {$noise_passed + $noise_failed}] searches, expected 8"
 }
 
-set failures [expr {$ideal_rtl_failed + $ideal_netlist_failed + $model_failed + $noise_failed}]
-set checks [expr {$failures + $ideal_rtl_passed + $ideal_netlist_passed + $model_passed + $noise_passed}]
+set failures [expr {$ideal_rtl_failed + $ideal_netlist_failed + $model_failed + $netlist_model_failed + $noise_failed}]
+set checks [expr {$failures + $ideal_rtl_passed + $ideal_netlist_passed + $model_passed + $netlist_model_passed +
+                  $noise_passed}]
 puts "failures = $failures"
 puts "unknowns = [expr {$unknowns_rtl + $unknowns_netlist}]"
 puts "checks = $checks"
 puts "ideal_rtl_failures = $ideal_rtl_failed"
 puts "ideal_netlist_failures = $ideal_netlist_failed"
 puts "model_failures = $model_failed"
+puts "netlist_model_failures = $netlist_model_failed"
 puts "model_noise_failures = $noise_failed"
 puts "rtl_unknowns = $unknowns_rtl"
 puts "netlist_unknowns = $unknowns_netlist"

@@ -14,7 +14,7 @@
 
 As first drafted, each search kept its own two-flop synchroniser on CAL. CAL comes from another clock domain, so a rising CAL close to a CLK edge can be caught by one channel's first flop and missed by the other's, and the two searches then run one cycle apart. The same holds for a CAL held high through reset, since the synchroniser's first stage is one of the two registers whose recovery is not timed (see the note on the logic flow). The RTL simulations cannot show this, because they have no metastability.
 
-The dual top now has one synchroniser (`cal_meta`, `cal_sync`), and both searches take its output with their parameter `SYNCHRONISE` cleared, which leaves only their edge detectors. The latency is unchanged: a search starts on the third rising CLK edge after CAL rises and DONE rises on the tenth, as in the single channel. With `SYNCHRONISE` set, its default, `neebal_cal` synthesises to the same netlist as before the parameter was added (Yosys in the kit's typical cells, compared line by line).
+The dual top now has one synchroniser (`cal_meta`, `cal_sync`), and both searches take its output with their parameter `SYNCHRONISE` cleared, which leaves only their edge detectors. The latency is unchanged: a search starts on the third rising CLK edge after CAL rises and DONE rises on the tenth, as in the single channel. With `SYNCHRONISE` set, its default, `neebal_cal` synthesises to the same netlist as before the parameter was added (Yosys in the kit's typical cells, compared line by line), and `signoff sim signoff/neebal.toml flow --corner tt` on commit 68e8642 gave the single search's figures of the logic flow note again (249.45 ns setup and 0.12 ns hold slack, no violation, 2.69 uW, the routed testbench clean).
 
 The two EN flops are equal in every state and synthesis merges them, as it merges the two edge detectors. Were they kept apart, an untimed release of RST_N could raise one channel's EN a cycle after the other's, which only delays that channel's DAC and is harmless.
 
@@ -26,6 +26,7 @@ The two EN flops are equal in every state and synthesis merges them, as it merge
 |---|---|---|
 | `dual_ideal_plant_tb` | RTL, and a netlist synthesised with Yosys in the kit's cells | reset with the clock stopped, release, searches to different codes in each channel, ties resolved differently in each, out of range in opposite directions, restarts, reset in a search, CAL held through reset, unknown outputs, and the two channels' HALF, EN, comparator clock, DONE and strobe counts sampled every 10 ns for any difference |
 | `dual_model_plant_tb` without noise | RTL | two `neebal_model` instances, each with its own mismatch draws (DAC gain, bit weights, receiver and comparator offsets at the single channel's spreads), at the five corners' parameters and both steps, as drawn and with two draws each, 13 pairs of imbalances from -63 to +63 uA with channel B six places on from A: 390 searches, each code equal to the one its own plant calls for |
+| `dual_model_plant_tb` without noise | synthesised netlist | the same with one draw each: 260 searches |
 | `dual_model_plant_tb` with noise | RTL | the same at tt with each model's own noise seed, four pairs at both steps, the residual within 2 uA |
 
 Every search is also checked for equal first strobe times, equal DONE cycles and no difference between the two channels' control outputs. The routed netlist of the flow runs `dual_ideal_plant_tb` in `benches/flow_dual.tcl`.
