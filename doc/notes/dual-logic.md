@@ -44,11 +44,11 @@ Every search is also checked for equal first strobe times, equal DONE cycles and
 
 ## Results
 
-The figures below come from `signoff run signoff/neebal_dual.toml --only spec,faults` on commit f977b81, which ran `benches/logic_dual.tcl` and `benches/flow_dual.tcl`. Timing is from the routed logic at the kit's slow and fast Liberty corners, and the testbenches are from RTL, the synthesised netlist and the routed netlist in Icarus.
+The figures below come from `signoff run signoff/neebal_dual.toml --only spec,faults` on commit c46ecd1, which ran `benches/logic_dual.tcl` and `benches/flow_dual.tcl`. Timing is from the routed logic at the kit's slow and fast Liberty corners, and the testbenches are from RTL, the synthesised netlist and the routed netlist in Icarus.
 
 | Figure | Value | Path or source |
 |---|---|---|
-| Failed checks of `logic_dual` | 0 of 442 | RTL and synthesised netlist, ideal plants and models |
+| Failed checks of `logic_dual` | 0 of 702 | RTL and synthesised netlist, ideal plants and models |
 | Unknown outputs after reset | 0 | RTL and synthesised netlist |
 | Worst setup slack | 249.37 ns | `channel_b.code[6]` flop to its output, slow corner |
 | Worst hold slack | 0.11 ns | `cal_meta` to `cal_sync`, fast corner |
@@ -59,6 +59,6 @@ The figures below come from `signoff run signoff/neebal_dual.toml --only spec,fa
 | Standard cells | 190 | 36 flip-flops and the two clock gates among them, besides fill |
 | Cell area | 3095 um^2 | 48 % of the core |
 
-The planted fault `dual_second_synchroniser` puts channel B's search behind a synchroniser of its own after the shared one, so that it starts two cycles after A's. It was caught by `logic_dual` with 426 failed checks.
+The planted fault `dual_second_synchroniser` puts channel B's search behind a synchroniser of its own after the shared one, so that it starts two cycles after A's. It was caught by `logic_dual` with 686 failed checks.
 
-The CPU time of `signoff sim signoff/neebal_dual.toml logic_dual` was 29.1 s user and 0.4 s system, and of `signoff sim signoff/neebal_dual.toml flow_dual` 131.9 s user and 22.6 s system (2 min 28 s wall time), both on the RTL of commit 4cca45a, whose synchroniser bypass was later rewritten with the same function. The fault adds one more run of `logic_dual`, 30 s.
+The CPU time of `signoff sim signoff/neebal_dual.toml logic_dual` was 42.4 s user and 0.4 s system on the testbenches of commit c46ecd1. That of `signoff sim signoff/neebal_dual.toml flow_dual` was 131.9 s user and 22.6 s system (2 min 28 s wall time) on commit 4cca45a, whose synchroniser bypass was later rewritten with the same function, and whose flow gave the same figures as the run above. The fault adds one more run of `logic_dual`. The whole `signoff run` above took 215 s user and 25 s system.
