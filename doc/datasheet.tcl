@@ -57,7 +57,7 @@ proc spec_table {folder run paths} {
         set conditions [expr {[llength $places] == [llength $corners] ? "five corners" : [join $places {, }]}]
         switch -- $row {
             logic_bench - logic_reset - logic_routed - logic_routed_reset -
-            logic_dual - logic_dual_reset - logic_dual_routed - logic_dual_routed_reset { set conditions "no analog corner" }
+            logic_dual - logic_dual_reset - logic_routed_dual - logic_routed_dual_reset { set conditions "no analog corner" }
             setup_slack - hold_slack - route - setup_slack_dual - hold_slack_dual - route_dual { set conditions "the kit's slow and fast Liberty, 5% derate" }
         }
         dict for {key settings_list} $settings {
