@@ -32,8 +32,8 @@ proc read_file {path} {
 
 # the search logic's image for d_cosim, built by make rtl
 # ngspice only logs that it cannot open a missing image and then waits for the logic forever
-proc logic_image {root} {
-    set image [file join $root build rtl neebal_cal.vvp]
+proc logic_image {root {name neebal_cal}} {
+    set image [file join $root build rtl $name.vvp]
     if {![file exists $image]} {
         fail "$image is missing: run make rtl first"
     }
@@ -109,6 +109,30 @@ proc unknowns {name output} {
     return $count
 }
 
+# one channel's signal pins, and its photodiode pair, pads and load on the board; SUFFIX ends the name
+# of every node and device, so that two channels can stand in one deck
+proc channel_board {suffix imbalance} {
+    return [string map [list @S@ $suffix @IMBALANCE@ $imbalance] {rpin_in@S@ board_in@S@ in@S@ 0.2
+rpin_outp@S@ outp@S@ board_outp@S@ 0.2
+rpin_outn@S@ outn@S@ board_outn@S@ 0.2
+
+* photodiode pair with its pads on the board
+vpd@S@ vpd@S@ board {vdd}
+ipa@S@ vpd@S@ pa@S@ dc {200u + @IMBALANCE@ / 2} ac 1
+cpa@S@ vpd@S@ pa@S@ 50f
+rpa@S@ pa@S@ board_in@S@ 5
+ipb@S@ pb@S@ board {200u - @IMBALANCE@ / 2}
+cpb@S@ pb@S@ board 50f
+rpb@S@ board_in@S@ pb@S@ 5
+cpad1@S@ board_in@S@ board 150f
+cpad2@S@ board_in@S@ board 150f
+
+* load and its pads on the board
+rload@S@ board_outp@S@ board_outn@S@ 100
+cpadp@S@ board_outp@S@ board 150f
+cpadn@S@ board_outn@S@ board 150f}]
+}
+
 # the receiver and its surroundings: photodiodes, pads and the 100 ohm load on the board, joined to the
 # die by the package's 0.2 ohm a pin; node 0 is the die's VSS, and the caller's supplies drive
 # board_vcc and board_vddl against board
@@ -116,32 +140,14 @@ proc unknowns {name output} {
 proc circuit {root folder imbalance {step_level 0}} {
     set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim.inc]]]
     write_file [file join $folder cosim.inc] $cosim
-    return [string map [list @ROOT@ $root @FOLDER@ $folder @IMBALANCE@ $imbalance @STEP@ $step_level] {
+    return [string map [list @ROOT@ $root @CHANNEL@ [channel_board "" $imbalance] @STEP@ $step_level] {
 .include @ROOT@/cells/neebal.spice
 
 * package, 0.2 ohm a pin
 rpin_vss 0 board 0.2
 rpin_vcc board_vcc vcc 0.2
 rpin_vddl board_vddl vddl 0.2
-rpin_in board_in in 0.2
-rpin_outp outp board_outp 0.2
-rpin_outn outn board_outn 0.2
-
-* photodiode pair with its pads on the board
-vpd vpd board {vdd}
-ipa vpd pa dc {200u + @IMBALANCE@ / 2} ac 1
-cpa vpd pa 50f
-rpa pa board_in 5
-ipb pb board {200u - @IMBALANCE@ / 2}
-cpb pb board 50f
-rpb board_in pb 5
-cpad1 board_in board 150f
-cpad2 board_in board 150f
-
-* load and its pads on the board
-rload board_outp board_outn 100
-cpadp board_outp board 150f
-cpadn board_outn board 150f
+@CHANNEL@
 
 * step select
 vstep step_source 0 @STEP@
@@ -152,13 +158,66 @@ xrx in outp outn ibias code6 code5 code4 code3 code2 code1 code0 half en cmpclk 
 }]
 }
 
+# neebal_dual on the same board, each channel with its own VCC and VSS pins, photodiode pair and load;
+# channel A's nodes end in _a and B's in _b, node 0 is A's VSS on the die, and B's VSS reaches the board
+# through its own pin; the supplies drive board_vcc, board_vddl and board_ibias against board
+proc dual_circuit {root folder imbalance_a imbalance_b {step_level 0}} {
+    set cosim [string map [list {$ROOT} $root] [read_file [file join $root benches cosim_dual.inc]]]
+    write_file [file join $folder cosim_dual.inc] $cosim
+    set codes {}
+    foreach channel {_a _b} {
+        set ports {}
+        foreach bit {6 5 4 3 2 1 0} {
+            lappend ports code$bit$channel
+        }
+        lappend ports half$channel en$channel cmpclk$channel cmp$channel
+        dict set codes $channel [join $ports { }]
+    }
+    return [string map [list @ROOT@ $root @CHANNEL_A@ [channel_board _a $imbalance_a] \
+        @CHANNEL_B@ [channel_board _b $imbalance_b] @LOGIC_A@ [dict get $codes _a] @LOGIC_B@ [dict get $codes _b] \
+        @STEP@ $step_level] {
+.include @ROOT@/cells/neebal.spice
+.include @ROOT@/cells/neebal_dual.spice
+
+* package, 0.2 ohm a pin
+rpin_vss_a 0 board 0.2
+rpin_vss_b vss_b board 0.2
+rpin_vcc_a board_vcc vcc_a 0.2
+rpin_vcc_b board_vcc vcc_b 0.2
+rpin_vddl board_vddl vddl 0.2
+rpin_ibias board_ibias ibias 0.2
+
+* channel A
+@CHANNEL_A@
+
+* channel B
+@CHANNEL_B@
+
+* step select
+vstep step_source 0 @STEP@
+rstep step_source step 100
+
+* receivers
+xdual in_a outp_a outn_a in_b outp_b outn_b ibias
++ @LOGIC_A@
++ @LOGIC_B@
++ step vcc_a 0 vcc_b vss_b vddl neebal_dual
+}]
+}
+
 # the receiver's power-up and search around the circuit of circuit; the caller gives the supplies
-proc receiver_transient {common folder supplies reset_release cal_rise} {
+# LOGIC, the include file in the folder and the instance of the logic, serves the dual's circuit
+proc receiver_transient {common folder supplies reset_release cal_rise {logic {}}} {
+    if {![llength $logic]} {
+        set logic {cosim.inc
+"xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpclk done vddl 0 cal_cosim"}
+    }
+    lassign $logic include instance
     return [string map [list @COMMON@ $common @FOLDER@ $folder @SUPPLIES@ $supplies \
-        @RESET@ $reset_release @CAL@ $cal_rise \
+        @RESET@ $reset_release @CAL@ $cal_rise @INCLUDE@ $include @INSTANCE@ $instance \
         @RESET1@ [expr {$reset_release + 1e-9}] @CAL1@ [expr {$cal_rise + 1e-9}]] {
 @COMMON@
-.include @FOLDER@/cosim.inc
+.include @FOLDER@/@INCLUDE@
 
 @SUPPLIES@
 
@@ -170,8 +229,20 @@ rrst rst_source rst_n 100
 vcal cal_source 0 pwl(0 0 @CAL@ 0 @CAL1@ {vddl})
 rcal cal_source cal 100
 
-xlogic clk rst_n cal cmp code6 code5 code4 code3 code2 code1 code0 half en cmpclk done vddl 0 cal_cosim
+@INSTANCE@
 }]
+}
+
+# a fringe into a node from START to END, as lines to append to a transient deck
+# the sine sets no breakpoints and gets about 11 points a cycle, too few for the amplitude measure,
+# so a marker on a lone resistor puts a breakpoint every 0.5 ns during the fringe
+proc fringe_source {node amplitude frequency start end} {
+    set marks {}
+    set count [expr {int(round(($end - $start) / 0.5e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend marks [format %.6e [expr {$start + $i * 0.5e-9}]] [expr {$i % 2 ? "1m" : 0}]
+    }
+    return "\n* fringe\nifringe 0 $node sin(0 $amplitude $frequency $start)\nvmark mark 0 pwl(0 0 [join $marks { }])\nrmark mark 0 1k\n"
 }
 
 # ngspice expression for the voltage from node a to node b
@@ -324,35 +395,46 @@ proc core_step_line {header transient folder} {
 }
 
 # CODE at a time of a transient plot; DONE must have risen by then
-proc code_at {plot at vddl} {
+# SUFFIX names a channel of the dual's circuit
+proc code_at {plot at vddl {suffix ""}} {
     set time [raw::vector $plot time]
-    if {[measure::value_at $time [raw::vector $plot v(done)] $at] < $vddl / 2} {
-        fail "DONE had not risen by [expr {$at * 1e6}] us"
+    if {[measure::value_at $time [raw::vector $plot v(done$suffix)] $at] < $vddl / 2} {
+        fail "DONE$suffix had not risen by [expr {$at * 1e6}] us"
     }
     set code 0
     foreach bit {6 5 4 3 2 1 0} {
-        if {[measure::value_at $time [raw::vector $plot v(code$bit)] $at] > $vddl / 2} {
+        if {[measure::value_at $time [raw::vector $plot v(code$bit$suffix)] $at] > $vddl / 2} {
             incr code [expr {1 << $bit}]
         }
     }
     return $code
 }
 
+# sources that hold one channel's logic lines at a code, with HALF and EN high and the comparator's
+# clock low; SUFFIX names a channel of the dual's circuit
+proc held_logic {code {suffix ""}} {
+    set lines {}
+    foreach bit {6 5 4 3 2 1 0} {
+        set level [expr {($code >> $bit) & 1 ? "{vddl}" : 0}]
+        lappend lines "vcode$bit$suffix code$bit${suffix}_source 0 $level" \
+            "rcode$bit$suffix code$bit${suffix}_source code$bit$suffix 100"
+    }
+    lappend lines "vhalf$suffix half${suffix}_source 0 {vddl}" "rhalf$suffix half${suffix}_source half$suffix 100" \
+        "ven$suffix en${suffix}_source 0 {vddl}" "ren$suffix en${suffix}_source en$suffix 100" \
+        "vcmpclk$suffix cmpclk$suffix 0 0"
+    return [join $lines \n]
+}
+
 # the receiver held at a code: the AC response into ac.raw, and with the DAC disabled the DC
 # transfer over +-100 uA into dc.raw; given a STEP level, the AC response with STEP at that level
 # follows the first into ac_low.raw in place of the DC transfer
 proc held_code {header common folder code {low_step ""}} {
-    set sources {}
-    foreach bit {6 5 4 3 2 1 0} {
-        set level [expr {($code >> $bit) & 1 ? "{vddl}" : 0}]
-        lappend sources "vcode$bit code${bit}_source 0 $level" "rcode$bit code${bit}_source code$bit 100"
-    }
     if {$low_step eq ""} {
         set second "alter ven dc = 0\ndc inull -100u 100u 2u\nwrite $folder/dc.raw v(outp) v(outn)"
     } else {
         set second "alter vstep dc = $low_step\nac dec 10 1e3 1e9\nwrite $folder/ac_low.raw v(outp) v(outn)"
     }
-    set small [string map [list @COMMON@ $common @SOURCES@ [join $sources \n] @FOLDER@ $folder @SECOND@ $second] {
+    set small [string map [list @COMMON@ $common @SOURCES@ [held_logic $code] @FOLDER@ $folder @SECOND@ $second] {
 @COMMON@
 
 * supplies and reference
@@ -362,11 +444,6 @@ ibias board_vcc ibias 100u
 
 * logic held at the code, with HALF and EN high and the comparator idle
 @SOURCES@
-vhalf half_source 0 {vddl}
-rhalf half_source half 100
-ven en_source 0 {vddl}
-ren en_source en 100
-vcmpclk cmpclk 0 0
 inull 0 in dc 0
 
 .control
@@ -384,10 +461,11 @@ write @FOLDER@/ac.raw v(outp) v(outn)
 }
 
 # differential transimpedance magnitudes of ac.raw, or another AC raw file, at the given frequencies
-proc transimpedance {folder frequencies {name ac.raw}} {
+# SUFFIX names a channel of the dual's circuit
+proc transimpedance {folder frequencies {name ac.raw} {suffix ""}} {
     set ac [raw::plot [raw::read [file join $folder $name]] AC*]
     set axis [lmap value [raw::vector $ac frequency] {lindex $value 0}]
-    set response [lmap p [raw::vector $ac v(outp)] n [raw::vector $ac v(outn)] {
+    set response [lmap p [raw::vector $ac v(outp$suffix)] n [raw::vector $ac v(outn$suffix)] {
         list [expr {[lindex $p 0] - [lindex $n 0]}] [expr {[lindex $p 1] - [lindex $n 1]}]
     }]
     return [lmap frequency $frequencies {measure::magnitude_at $axis $response $frequency}]

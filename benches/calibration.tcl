@@ -70,16 +70,8 @@ ibias board_vcc ibias pwl(0 0 1.2u 0 1.4u 100u)
 }
 set transient [receiver_transient $common $folder $supplies $reset_release $cal_rise]
 
-# the sine sets no breakpoints and gets about 11 points a cycle, too few for the amplitude measure,
-# so a marker on a lone resistor puts a breakpoint every 0.5 ns during the fringe
 if {$with_fringe} {
-    set marks {}
-    set count [expr {int(round(($fringe_end - $fringe_start) / 0.5e-9))}]
-    for {set i 0} {$i <= $count} {incr i} {
-        lappend marks [format %.6e [expr {$fringe_start + $i * 0.5e-9}]] [expr {$i % 2 ? "1m" : 0}]
-    }
-    append transient "\n* fringe\nifringe 0 in sin(0 $fringe_amplitude $fringe_frequency $fringe_start)\n"
-    append transient "vmark mark 0 pwl(0 0 [join $marks { }])\nrmark mark 0 1k\n"
+    append transient [fringe_source in $fringe_amplitude $fringe_frequency $fringe_start $fringe_end]
 }
 
 set saved {v(outp) v(outn) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)}

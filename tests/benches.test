@@ -58,9 +58,9 @@ proc project_copy {name} {
     return $root
 }
 
-proc with_image {root} {
+proc with_image {root {name neebal_cal}} {
     file mkdir [file join $root build rtl]
-    close [open [file join $root build rtl neebal_cal.vvp] w]
+    close [open [file join $root build rtl $name.vvp] w]
     return $root
 }
 
@@ -90,11 +90,11 @@ proc stand_in_ngspice {name line status} {
 # the same with the project's cells as the netlist and a stand-in ngspice that fails at once, so
 # the bench writes its whole transient deck and stops; returns the deck without the stress probes,
 # whose lines follow the cells, and with the folders replaced by @ROOT@ and @FOLDER@
-proc transient_deck {root settings} {
+proc transient_deck {root settings {script calibration.tcl}} {
     set folder [file join $root run]
     set bin [stand_in_ngspice [file tail $root] {Error: stand-in ngspice} 1]
     set cells {}
-    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling} {
+    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling split} {
         lappend cells ".include $root/cells/$cell.spice"
     }
     lappend cells ".subckt sg13g2_buf_1 X A VDD VSS" "rbuffer A X 1" ".ends sg13g2_buf_1"
@@ -103,7 +103,7 @@ proc transient_deck {root settings} {
     set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_VDDL 1.2 PATH "$bin:$::env(PATH)"]
     with_environment [concat $environment $settings] {
-        set status [catch {exec [info nameofexecutable] [file join $root benches calibration.tcl] 2>@1} output]
+        set status [catch {exec [info nameofexecutable] [file join $root benches $script] 2>@1} output]
     }
     if {!$status || ![regexp {ngspice failed on transient\.sp} $output]} {
         return -code error "the bench did not stop at the stand-in ngspice: $output"
