@@ -166,6 +166,76 @@ test calibration-deck-step {a lower-step run raises STEP with VDDL, drops it aft
 } -result [list {vstep step_source 0 pwl(0 0 0.8u 0 1.0u {vddl} 11.5u {vddl} 11.501u 0)} \
     {tran 10n 12.5e-6 0 50n} 0 0 {vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})}]
 
+# the dual's bench as signoff starts it, with an empty header and netlist and both imbalances set
+proc run_dual {root {settings {}}} {
+    set folder [file join $root run]
+    foreach name {header.spice netlist.spice} {
+        close [open [file join $folder $name] w]
+    }
+    set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60 \
+        SIGNOFF_VDDL 1.2]
+    with_environment [concat $environment $settings] {
+        set status [catch {exec [info nameofexecutable] [file join $root benches dual_calibration.tcl] 2>@1} output]
+    }
+    return [list $status $output]
+}
+
+proc count_lines {deck pattern} {
+    llength [regexp -all -line -inline -- $pattern $deck]
+}
+
+test dual-without-image {the dual bench fails at once when the dual logic's image is missing, even beside the single one's} -body {
+    lassign [run_dual [with_image [project_copy dual_bare]]] status output
+    list $status [regexp {build/rtl/neebal_dual_cal\.vvp is missing} $output]
+} -result {1 1}
+
+test dual-with-image {with the dual logic's image present the bench goes on to read its empty netlist} -body {
+    lassign [run_dual [with_image [project_copy dual_built] neebal_dual_cal]] status output
+    list $status [regexp {is missing} $output] [regexp {^netlist: .* unknown subcircuit} $output]
+} -result {1 0 1}
+
+test dual-imbalance-missing {a run without channel B's imbalance fails and names it} -body {
+    set root [with_image [project_copy dual_no_b] neebal_dual_cal]
+    lassign [run_dual $root {SIGNOFF_IMBALANCE_B_UA {}}] status output
+    list $status [regexp {SIGNOFF_IMBALANCE_B_UA is not set} $output]
+} -result {1 1}
+
+test dual-imbalance-not-a-number {an imbalance that is not a number voids the run} -body {
+    set root [with_image [project_copy dual_nan] neebal_dual_cal]
+    lassign [run_dual $root {SIGNOFF_IMBALANCE_A_UA sixty}] status output
+    list $status [regexp {SIGNOFF_IMBALANCE_A_UA is 'sixty', not a number} $output]
+} -result {1 1}
+
+test dual-deck {the dual's deck holds one neebal_dual and one dual_cosim, each channel with its own pins and imbalance, and the fringe on A} -body {
+    set deck [transient_deck [with_image [project_copy dual] neebal_dual_cal] \
+        {SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60} dual_calibration.tcl]
+    list [count_lines $deck {^xdual }] [count_lines $deck {^\+ .* neebal_dual$}] \
+        [count_lines $deck {dual_cosim$}] [count_lines $deck {cal_cosim$}] \
+        [control_line $deck {^\.include @FOLDER@/cosim\S*$}] [count_lines $deck {^\.include @ROOT@/cells/neebal\S*\.spice$}] \
+        [control_line $deck {^rpin_vss_a .*$}] [control_line $deck {^rpin_vss_b .*$}] \
+        [control_line $deck {^\+ step .*$}] \
+        [control_line $deck {^ipa_a .*$}] [control_line $deck {^ipa_b .*$}] \
+        [control_line $deck {^ifringe .*$}] [control_line $deck {^tran .*$}]
+} -result [list 1 1 1 0 {.include @FOLDER@/cosim_dual.inc} 2 \
+    {rpin_vss_a 0 board 0.2} {rpin_vss_b vss_b board 0.2} {+ step vcc_a 0 vcc_b vss_b vddl neebal_dual} \
+    {ipa_a vpd_a pa_a dc {200u + 5.9999999999999995e-5 / 2} ac 1} {ipa_b vpd_b pa_b dc {200u + -5.9999999999999995e-5 / 2} ac 1} \
+    {ifringe 0 in_a sin(0 5e-6 100e6 11.5e-6)} {tran 10n 11.61e-6 0 50n}]
+
+test dual-deck-probes {the dual's stress probes reach both channels' HBTs and thin-oxide MOS} -body {
+    set root [with_image [project_copy dual_probes] neebal_dual_cal]
+    transient_deck $root {SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60} dual_calibration.tcl
+    set deck [read_text [file join $root run transient.sp]]
+    set counts {}
+    foreach channel {xa xb} {
+        lappend counts [count_lines $deck "^echo \"vce xdual\\.$channel\\."] \
+            [count_lines $deck "^echo \"lv analog xdual\\.$channel\\."]
+    }
+    list [expr {[lindex $counts 0] == [lindex $counts 2] && [lindex $counts 0] >= 20}] \
+        [expr {[lindex $counts 1] == [lindex $counts 3] && [lindex $counts 1] > 0}] \
+        [count_lines $deck {^echo "vce }] [expr {2 * [lindex $counts 0]}]
+} -result [list 1 1 182 182]
+
 # the procedures of the benches, in this interpreter
 lappend auto_path [file join $projectRoot meas]
 package require neebal::meas 1.0
