@@ -57,7 +57,8 @@ set summary "# Dual calibration at the other corners and pairs
 Made by `make dual-corners` on commit $commit, with $netlist.
 The residuals are signed, input-referred, and held to the specification's 2 uA;\
 VCE to 1.5 V, the thin-oxide voltage to 1.32 V and the fringe error to 1 dB.
-[expr {$missed ? "$missed figures miss their limit." : "Every figure is within its limit."}]
+[switch $missed {0 {string cat "Every figure is within its limit."} 1 {string cat "One figure misses its limit."}
+    default {string cat "$missed figures miss their limits."}}]
 
 [join $lines \n]
 "

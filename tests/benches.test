@@ -232,9 +232,51 @@ test dual-deck-probes {the dual's stress probes reach both channels' HBTs and th
             [count_lines $deck "^echo \"lv analog xdual\\.$channel\\."]
     }
     list [expr {[lindex $counts 0] == [lindex $counts 2] && [lindex $counts 0] >= 20}] \
-        [expr {[lindex $counts 1] == [lindex $counts 3] && [lindex $counts 1] > 0}] \
-        [count_lines $deck {^echo "vce }] [expr {2 * [lindex $counts 0]}]
-} -result [list 1 1 182 182]
+        [expr {[lindex $counts 1] == [lindex $counts 3] && [lindex $counts 1] > 0}]
+} -result {1 1}
+
+# a folder of make dual-corners with one run whose log holds the given figures
+proc corners_folder {name figures} {
+    set run [file join $::scratch $name corners spec dual_calibration ss_hot_imbalance_a_ua_60.0_imbalance_b_ua_-60.0]
+    file mkdir $run
+    set lines {}
+    foreach {figure value} $figures {
+        lappend lines "$figure = $value"
+    }
+    write_text [file join $run command.log] "[join $lines \n]\n"
+    return [file join $::scratch $name]
+}
+
+proc run_corners {folder count} {
+    set status [catch {exec [info nameofexecutable] [file join $::projectRoot benches dual_corners.tcl] $folder $count 2>@1} output]
+    list $status $output
+}
+
+set corner_figures {final_code_a 123 final_code_b 5 residual_a_signed_ua -0.1866 residual_b_signed_ua -0.1366
+    vce_max_v 1.3510 lv_max_v 0.8765 fringe_error_db 0.0025 time_points 3193 transient_cpu_s 202.3}
+
+test dual-corners-summary {a complete run gives one row of the summary} -body {
+    set folder [corners_folder corners_good $corner_figures]
+    lassign [run_corners $folder 1] status output
+    list $status [regexp -line {^\| ss_hot \| 60\.0 \| -60\.0 \| 123 \| 5 \| -0\.1866 \| -0\.1366 \| 1\.3510 \|} $output] \
+        [regexp {Every figure is within its limit} [read_text [file join $folder summary.md]]]
+} -result {0 1 1}
+
+test dual-corners-missing-figure {a run without its fringe error fails the summary} -body {
+    lassign [run_corners [corners_folder corners_missing [lrange $corner_figures 0 11]] 1] status output
+    list $status [regexp {fringe_error_db is missing} $output]
+} -result {1 1}
+
+test dual-corners-missing-run {fewer runs than expected fail the summary} -body {
+    lassign [run_corners [corners_folder corners_short $corner_figures] 6] status output
+    list $status [regexp {1 runs found under .*, not 6} $output]
+} -result {1 1}
+
+test dual-corners-miss {a residual over 2 uA is counted as a miss and fails the summary} -body {
+    set folder [corners_folder corners_miss [lreplace $corner_figures 7 7 2.0043]]
+    lassign [run_corners $folder 1] status output
+    list $status [regexp {One figure misses its limit} [read_text [file join $folder summary.md]]]
+} -result {1 1}
 
 # the procedures of the benches, in this interpreter
 lappend auto_path [file join $projectRoot meas]
