@@ -9,9 +9,9 @@ Every run below simulated the core, the DAC and the output stage from their extr
 | Run | Commit | Transient CPU (s) | Time points | reltol | Whole command, user + system (s) |
 |---|---|---|---|---|---|
 | dual, tt, (A, B) = (+60, -60) uA | d076383 | 202.3 | 3,193 | 1e-3 | 242.42 + 1.72 |
-| dual, ss_hot, (+60, -60) uA | a2533b2 | 194.7 | 3,089 | 1e-3 | 244.80 + 1.76 |
-| single channel, tt, +60 uA, STEP low | a2533b2 | 77.2 (wall time) | 3,005 | 1e-3 | 98.97 + 1.31 |
-| single channel, tt, -60 uA, STEP low | a2533b2 | | | 1e-3 | 101.34 + 1.37 |
+| dual, ss_hot, (+60, -60) uA | d076383 | 194.7 | 3,089 | 1e-3 | 244.80 + 1.76 |
+| single channel, tt, +60 uA, STEP low | d076383 | 77.2 (wall time) | 3,005 | 1e-3 | 98.97 + 1.31 |
+| single channel, tt, -60 uA, STEP low | d076383 | | | 1e-3 | 101.34 + 1.37 |
 
 The commands were:
 
@@ -19,7 +19,7 @@ The commands were:
     signoff sim signoff/neebal_dual.toml dual_calibration --samples 0 --corner ss_hot --at imbalance_a_ua=60 --at imbalance_b_ua=-60 -j 1 --out build/dual-corners/corners
     signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --at step=0 --samples 0 -j 1 --out /tmp/dualcal/single_tt_60
 
-each under `/usr/bin/time`, the last also at -60 uA. The single channel's testbench does not read its CPU time, so its row gives the transient's wall time that the testbench prints, and its time points were counted in its raw file. The dual testbench's small-signal deck (two AC analyses at the held codes) took 32.3 s of user and 0.2 s of system CPU when run again by hand from the run folder at tt, most of it the kit's model loading.
+each under `/usr/bin/time`, the last also at -60 uA. The last three ran with the tests and the make target of the next commit, a2533b2, uncommitted in the worktree, and no testbench or cell differed from d076383. The single channel's testbench does not read its CPU time, so its row gives the transient's wall time that the testbench prints, and its time points were counted in its raw file. The dual testbench's small-signal deck (two AC analyses at the held codes) took 32.3 s of user and 0.2 s of system CPU when run again by hand from the run folder at tt, most of it the kit's model loading.
 
 The four rows of the dual calibration were then run as CI runs them, `signoff run signoff/neebal_dual.toml --only spec -j 1` on commit 1b422c0, whose configuration then held no other row: all four passed with the same figures as the tt run above, in 268.90 s of user and 1.76 s of system CPU for the whole command, with the transient at 221.6 s of CPU and 3,193 time points. The same transient took 202.3 s in the first run, so the machine's load moves these times by about 10%.
 
