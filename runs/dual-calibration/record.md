@@ -11,7 +11,7 @@ Every run below simulated the core, the DAC and the output stage from their extr
 | dual, tt, (A, B) = (+60, -60) uA | d076383 | 202.3 | 3,193 | 1e-3 | 242.42 + 1.72 |
 | dual, ss_hot, (+60, -60) uA | d076383 | 194.7 | 3,089 | 1e-3 | 244.80 + 1.76 |
 | single channel, tt, +60 uA, STEP low | d076383 | 77.2 (wall time) | 3,005 | 1e-3 | 98.97 + 1.31 |
-| single channel, tt, -60 uA, STEP low | d076383 | | | 1e-3 | 101.34 + 1.37 |
+| single channel, tt, -60 uA, STEP low, no fringe | d076383 | 80.5 (wall time) | 2,083 | 1e-3 | 101.34 + 1.37 |
 
 The commands were:
 
@@ -19,11 +19,11 @@ The commands were:
     signoff sim signoff/neebal_dual.toml dual_calibration --samples 0 --corner ss_hot --at imbalance_a_ua=60 --at imbalance_b_ua=-60 -j 1 --out build/dual-corners/corners
     signoff sim signoff/neebal.toml calibration --corner tt --at imbalance_ua=60 --at step=0 --samples 0 -j 1 --out /tmp/dualcal/single_tt_60
 
-each under `/usr/bin/time`, the last also at -60 uA. The last three ran with the tests and the make target of the next commit, a2533b2, uncommitted in the worktree, and no testbench or cell differed from d076383. The single channel's testbench does not read its CPU time, so its row gives the transient's wall time that the testbench prints, and its time points were counted in its raw file. The dual testbench's small-signal deck (two AC analyses at the held codes) took 32.3 s of user and 0.2 s of system CPU when run again by hand from the run folder at tt, most of it the kit's model loading.
+each under `/usr/bin/time`, the last also at -60 uA. The last three ran with the tests and the make target of the next commit, a2533b2, uncommitted in the worktree, and no testbench or cell differed from d076383. The single channel's testbench does not read its CPU time, so its row gives the transient's wall time that the testbench prints, and its time points were counted in its raw file. The dual testbench's small-signal deck (two AC analyses at the held codes) took 32.3 s of user and 0.2 s of system CPU when run again by hand from the run folder at tt.
 
 The four rows of the dual calibration were then run as CI runs them, `signoff run signoff/neebal_dual.toml --only spec -j 1` on commit 1b422c0, whose configuration then held no other row: all four passed with the same figures as the tt run above, in 268.90 s of user and 1.76 s of system CPU for the whole command, with the transient at 221.6 s of CPU and 3,193 time points. The same transient took 202.3 s in the first run, so the machine's load moves these times by about 10%.
 
-One dual transient costs about 2.6 times one single transient (202 s against 77 s at tt) with about as many time points (3,193 against 3,005), so the cost lies in the size of the circuit and not in more steps. Neither dual run stalled at reltol 1e-3. The design review's copy took 614 s without the inductance and 18,087 points with it, against 167 s and 5,893 points for one channel, on a testbench whose settings are not recorded here. On the figures above, the rows add about 270 s of CPU to CI at tt (transient, small-signal deck, the testbench's own work and the extraction of the drawn blocks for this configuration), and ss_hot would add about 250 s more.
+One dual transient costs about 2.6 times one single transient (202 s against 77 s at tt) with about as many time points (3,193 against 3,005, both with the fringe, which takes about 900 of them), so the cost lies in the size of the circuit and not in more steps. Neither dual run stalled at reltol 1e-3. The design review's copy took 614 s without the inductance and 18,087 points with it, against 167 s and 5,893 points for one channel, on a testbench whose settings are not recorded here. On the figures above, the rows add about 270 s of CPU to CI at tt (transient, small-signal deck, the testbench's own work and the extraction of the drawn blocks for this configuration), and ss_hot would add about 250 s more.
 
 ## Figures
 
