@@ -23,7 +23,7 @@ each under `/usr/bin/time`, the last also at -60 uA. The last three ran with the
 
 The four rows of the dual calibration were then run as CI runs them, `signoff run signoff/neebal_dual.toml --only spec -j 1` on commit 1b422c0, whose configuration then held no other row: all four passed with the same figures as the tt run above, in 268.90 s of user and 1.76 s of system CPU for the whole command, with the transient at 221.6 s of CPU and 3,193 time points. The same transient took 202.3 s in the first run, so the machine's load moves these times by about 10%.
 
-One dual transient costs about 2.6 times one single transient (202 s against 77 s at tt) with about as many time points (3,193 against 3,005, both with the fringe, which takes about 900 of them), so the cost lies in the size of the circuit and not in more steps. Neither dual run stalled at reltol 1e-3. The design review's copy took 614 s without the inductance and 18,087 points with it, against 167 s and 5,893 points for one channel, on a testbench whose settings are not recorded here. On the figures above, the rows add about 270 s of CPU to CI at tt (transient, small-signal deck, the testbench's own work and the extraction of the drawn blocks for this configuration), and ss_hot would add about 250 s more.
+One dual transient costs about 2.6 times one single transient (202 s against 77 s at tt) with about as many time points (3,193 against 3,005, both with the fringe; the single channel's run at -60 uA, without it, took 2,083), so the cost lies in the size of the circuit and not in more steps. Neither dual run stalled at reltol 1e-3. The design review's copy took 614 s without the inductance and 18,087 points with it, against 167 s and 5,893 points for one channel, on a testbench whose settings are not recorded here. On the figures above, the rows add about 270 s of CPU to CI at tt (transient, small-signal deck, the testbench's own work and the extraction of the drawn blocks for this configuration), and ss_hot would add about 250 s more.
 
 ## Figures
 
