@@ -58,9 +58,9 @@ proc project_copy {name} {
     return $root
 }
 
-proc with_image {root} {
+proc with_image {root {name neebal_cal}} {
     file mkdir [file join $root build rtl]
-    close [open [file join $root build rtl neebal_cal.vvp] w]
+    close [open [file join $root build rtl $name.vvp] w]
     return $root
 }
 
@@ -90,11 +90,11 @@ proc stand_in_ngspice {name line status} {
 # the same with the project's cells as the netlist and a stand-in ngspice that fails at once, so
 # the bench writes its whole transient deck and stops; returns the deck without the stress probes,
 # whose lines follow the cells, and with the folders replaced by @ROOT@ and @FOLDER@
-proc transient_deck {root settings} {
+proc transient_deck {root settings {script calibration.tcl}} {
     set folder [file join $root run]
     set bin [stand_in_ngspice [file tail $root] {Error: stand-in ngspice} 1]
     set cells {}
-    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling} {
+    foreach cell {bias core input_stage gain_stage dac output_stage comparator upshift downshift decoupling split} {
         lappend cells ".include $root/cells/$cell.spice"
     }
     lappend cells ".subckt sg13g2_buf_1 X A VDD VSS" "rbuffer A X 1" ".ends sg13g2_buf_1"
@@ -103,7 +103,7 @@ proc transient_deck {root settings} {
     set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_VDDL 1.2 PATH "$bin:$::env(PATH)"]
     with_environment [concat $environment $settings] {
-        set status [catch {exec [info nameofexecutable] [file join $root benches calibration.tcl] 2>@1} output]
+        set status [catch {exec [info nameofexecutable] [file join $root benches $script] 2>@1} output]
     }
     if {!$status || ![regexp {ngspice failed on transient\.sp} $output]} {
         return -code error "the bench did not stop at the stand-in ngspice: $output"
@@ -165,6 +165,118 @@ test calibration-deck-step {a lower-step run raises STEP with VDDL, drops it aft
         [control_line $deck {^vddl .*$}]
 } -result [list {vstep step_source 0 pwl(0 0 0.8u 0 1.0u {vddl} 11.5u {vddl} 11.501u 0)} \
     {tran 10n 12.5e-6 0 50n} 0 0 {vddl board_vddl board pwl(0 0 0.8u 0 1.0u {vddl})}]
+
+# the dual's bench as signoff starts it, with an empty header and netlist and both imbalances set
+proc run_dual {root {settings {}}} {
+    set folder [file join $root run]
+    foreach name {header.spice netlist.spice} {
+        close [open [file join $folder $name] w]
+    }
+    set environment [list SIGNOFF_DIR $folder SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder netlist.spice] SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60 \
+        SIGNOFF_VDDL 1.2]
+    with_environment [concat $environment $settings] {
+        set status [catch {exec [info nameofexecutable] [file join $root benches dual_calibration.tcl] 2>@1} output]
+    }
+    return [list $status $output]
+}
+
+proc count_lines {deck pattern} {
+    llength [regexp -all -line -inline -- $pattern $deck]
+}
+
+test dual-without-image {the dual bench fails at once when the dual logic's image is missing, even beside the single one's} -body {
+    lassign [run_dual [with_image [project_copy dual_bare]]] status output
+    list $status [regexp {build/rtl/neebal_dual_cal\.vvp is missing} $output]
+} -result {1 1}
+
+test dual-with-image {with the dual logic's image present the bench goes on to read its empty netlist} -body {
+    lassign [run_dual [with_image [project_copy dual_built] neebal_dual_cal]] status output
+    list $status [regexp {is missing} $output] [regexp {^netlist: .* unknown subcircuit} $output]
+} -result {1 0 1}
+
+test dual-imbalance-missing {a run without channel B's imbalance fails and names it} -body {
+    set root [with_image [project_copy dual_no_b] neebal_dual_cal]
+    lassign [run_dual $root {SIGNOFF_IMBALANCE_B_UA {}}] status output
+    list $status [regexp {SIGNOFF_IMBALANCE_B_UA is not set} $output]
+} -result {1 1}
+
+test dual-imbalance-not-a-number {an imbalance that is not a number voids the run} -body {
+    set root [with_image [project_copy dual_nan] neebal_dual_cal]
+    lassign [run_dual $root {SIGNOFF_IMBALANCE_A_UA sixty}] status output
+    list $status [regexp {SIGNOFF_IMBALANCE_A_UA is 'sixty', not a number} $output]
+} -result {1 1}
+
+test dual-deck {the dual's deck holds one neebal_dual and one dual_cosim, each channel with its own pins and imbalance, and the fringe on A} -body {
+    set deck [transient_deck [with_image [project_copy dual] neebal_dual_cal] \
+        {SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60} dual_calibration.tcl]
+    list [count_lines $deck {^xdual }] [count_lines $deck {^\+ .* neebal_dual$}] \
+        [count_lines $deck {dual_cosim$}] [count_lines $deck {cal_cosim$}] \
+        [control_line $deck {^\.include @FOLDER@/cosim\S*$}] [count_lines $deck {^\.include @ROOT@/cells/neebal\S*\.spice$}] \
+        [control_line $deck {^rpin_vss_a .*$}] [control_line $deck {^rpin_vss_b .*$}] \
+        [control_line $deck {^\+ step .*$}] \
+        [control_line $deck {^ipa_a .*$}] [control_line $deck {^ipa_b .*$}] \
+        [control_line $deck {^ifringe .*$}] [control_line $deck {^tran .*$}]
+} -result [list 1 1 1 0 {.include @FOLDER@/cosim_dual.inc} 2 \
+    {rpin_vss_a 0 board 0.2} {rpin_vss_b vss_b board 0.2} {+ step vcc_a 0 vcc_b vss_b vddl neebal_dual} \
+    {ipa_a vpd_a pa_a dc {200u + 5.9999999999999995e-5 / 2} ac 1} {ipa_b vpd_b pa_b dc {200u + -5.9999999999999995e-5 / 2} ac 1} \
+    {ifringe 0 in_a sin(0 5e-6 100e6 11.5e-6)} {tran 10n 11.61e-6 0 50n}]
+
+test dual-deck-probes {the dual's stress probes reach both channels' HBTs and thin-oxide MOS} -body {
+    set root [with_image [project_copy dual_probes] neebal_dual_cal]
+    transient_deck $root {SIGNOFF_IMBALANCE_A_UA 60 SIGNOFF_IMBALANCE_B_UA -60} dual_calibration.tcl
+    set deck [read_text [file join $root run transient.sp]]
+    set counts {}
+    foreach channel {xa xb} {
+        lappend counts [count_lines $deck "^echo \"vce xdual\\.$channel\\."] \
+            [count_lines $deck "^echo \"lv analog xdual\\.$channel\\."]
+    }
+    list [expr {[lindex $counts 0] == [lindex $counts 2] && [lindex $counts 0] >= 20}] \
+        [expr {[lindex $counts 1] == [lindex $counts 3] && [lindex $counts 1] > 0}]
+} -result {1 1}
+
+# a folder of make dual-corners with one run whose log holds the given figures
+proc corners_folder {name figures} {
+    set run [file join $::scratch $name corners spec dual_calibration ss_hot_imbalance_a_ua_60.0_imbalance_b_ua_-60.0]
+    file mkdir $run
+    set lines {}
+    foreach {figure value} $figures {
+        lappend lines "$figure = $value"
+    }
+    write_text [file join $run command.log] "[join $lines \n]\n"
+    return [file join $::scratch $name]
+}
+
+proc run_corners {folder count} {
+    set status [catch {exec [info nameofexecutable] [file join $::projectRoot benches dual_corners.tcl] $folder $count 2>@1} output]
+    list $status $output
+}
+
+set corner_figures {final_code_a 123 final_code_b 5 residual_a_signed_ua -0.1866 residual_b_signed_ua -0.1366
+    vce_max_v 1.3510 lv_max_v 0.8765 fringe_error_db 0.0025 time_points 3193 transient_cpu_s 202.3}
+
+test dual-corners-summary {a complete run gives one row of the summary} -body {
+    set folder [corners_folder corners_good $corner_figures]
+    lassign [run_corners $folder 1] status output
+    list $status [regexp -line {^\| ss_hot \| 60\.0 \| -60\.0 \| 123 \| 5 \| -0\.1866 \| -0\.1366 \| 1\.3510 \|} $output] \
+        [regexp {Every figure is within its limit} [read_text [file join $folder summary.md]]]
+} -result {0 1 1}
+
+test dual-corners-missing-figure {a run without its fringe error fails the summary} -body {
+    lassign [run_corners [corners_folder corners_missing [lrange $corner_figures 0 11]] 1] status output
+    list $status [regexp {fringe_error_db is missing} $output]
+} -result {1 1}
+
+test dual-corners-missing-run {fewer runs than expected fail the summary} -body {
+    lassign [run_corners [corners_folder corners_short $corner_figures] 6] status output
+    list $status [regexp {1 runs found under .*, not 6} $output]
+} -result {1 1}
+
+test dual-corners-miss {a residual over 2 uA is counted as a miss and fails the summary} -body {
+    set folder [corners_folder corners_miss [lreplace $corner_figures 7 7 2.0043]]
+    lassign [run_corners $folder 1] status output
+    list $status [regexp {One figure misses its limit} [read_text [file join $folder summary.md]]]
+} -result {1 1}
 
 # the procedures of the benches, in this interpreter
 lappend auto_path [file join $projectRoot meas]
