@@ -5,8 +5,8 @@
 set num_threads=1
 save v(board_outpa) v(board_outna) v(board_outpb) v(board_outnb) v(vddl)
 
-* every analysis below repeats the operating point, whose first plain newton attempt always failed and
-* took a third of its time, so each one goes straight to gmin stepping
+* every analysis below repeats the operating point, whose plain newton attempt fails and takes about a
+* quarter of its time, so each one goes straight to gmin stepping
 option noopiter
 op
 let level = v(vddl)
@@ -36,7 +36,7 @@ echo "bw_a_mhz = $&bw"
 echo "peaking_a_db = $&pk"
 echo "flatness_a_db = $&flat"
 echo "crosstalk_ab_1nh_db = $&worst"
-set crosstalk = "$&worst"
+set highest = "$&worst"
 
 * signal on B
 alter ipaa acmag = 0
@@ -64,10 +64,10 @@ echo "bw_b_mhz = $&bw"
 echo "peaking_b_db = $&pk"
 echo "flatness_b_db = $&flat"
 echo "crosstalk_ba_1nh_db = $&worst"
-if worst > $crosstalk
-  set crosstalk = "$&worst"
+if worst > $highest
+  set highest = "$&worst"
 end
-echo "crosstalk_1nh_db = $crosstalk"
+echo "crosstalk_1nh_db = $highest"
 
 * crosstalk with 2 nH in every pin
 alter lvssa = 2n
@@ -89,7 +89,7 @@ let crosstalk = db(v(board_outpb) - v(board_outnb)) - db(v(board_outpa) - v(boar
 wrdata crosstalk_ab_2nh.dat crosstalk
 meas ac worst max crosstalk from=1e6 to=800e6
 echo "crosstalk_ab_2nh_db = $&worst"
-set crosstalk = "$&worst"
+set highest = "$&worst"
 alter ipaa acmag = 0
 alter ipab acmag = 1
 ac dec 40 1e6 800e6
@@ -97,10 +97,12 @@ let crosstalk = db(v(board_outpa) - v(board_outna)) - db(v(board_outpb) - v(boar
 wrdata crosstalk_ba_2nh.dat crosstalk
 meas ac worst max crosstalk from=1e6 to=800e6
 echo "crosstalk_ba_2nh_db = $&worst"
-if worst > $crosstalk
-  set crosstalk = "$&worst"
+if worst > $highest
+  set highest = "$&worst"
 end
-echo "crosstalk_2nh_db = $crosstalk"
+echo "crosstalk_2nh_db = $highest"
+
+* back to 1 nH for the noise
 alter lvssa = 1n
 alter lvssb = 1n
 alter lvcca = 1n
@@ -115,9 +117,9 @@ alter loutpb = 1n
 alter loutnb = 1n
 
 * input noise of each channel at CODE 64, 0 and 127, with the imbalance that the code cancels
-* noise saves nothing under the save list above
+* the save list is dropped first, because under it the noise analysis saves nothing and stops;
+* each noise run leaves its integrated plot current, and its spectrum is the plot before it
 delete all
-* each noise run leaves its integrated plot current, and its spectrum is the plot before
 set noisea = 0
 set noiseb = 0
 foreach code 64 0 127
