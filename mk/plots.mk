@@ -1,4 +1,4 @@
-.PHONY: plots plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-records
+.PHONY: plots plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-crosstalk plot-records
 
 # datasheet curves, outside CI; the runs go to build/plots and the pictures to doc/
 # each picture is drawn into build/plots first, so a failed generator leaves the committed one alone
@@ -7,7 +7,7 @@ PLOTS_JOBS ?= 2
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 RECORDS := build/records
 
-plots: plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-records
+plots: plot-transimpedance plot-noise plot-calibration plot-supply-impedance plot-crosstalk plot-records
 
 plot-transimpedance: layout
 	@mkdir -p $(PLOTS_OUT)
@@ -36,6 +36,13 @@ plot-supply-impedance: layout
 	$(SIGNOFF) sim signoff/neebal.toml package --corner $(PLOT_CORNERS) -j $(PLOTS_JOBS) --out $(PLOTS_OUT)/package
 	gnuplot -c doc/plots/supply-impedance.gp $(PLOTS_OUT)/package/spec/package $(PLOTS_OUT)/supply-impedance.png
 	mv $(PLOTS_OUT)/supply-impedance.png doc/supply-impedance.png
+
+# crosstalk between the dual's channels in the package, both directions at 1 and 2 nH a pin
+plot-crosstalk: layout
+	@mkdir -p $(PLOTS_OUT)
+	$(SIGNOFF) sim signoff/neebal_dual.toml dual_package --corner tt --out $(PLOTS_OUT)/dual_package
+	gnuplot -c doc/plots/crosstalk.gp $(PLOTS_OUT)/dual_package/spec/dual_package/tt $(PLOTS_OUT)/crosstalk.png
+	mv $(PLOTS_OUT)/crosstalk.png doc/crosstalk.png
 
 # records of the real-number model
 plot-records:
