@@ -13,6 +13,8 @@ let level = v(vddl)
 set logic = "$&level"
 
 * signal on A
+* the crosstalk rises to the top of the band, which a max over from-to can miss by a point, so the
+* value at 800 MHz itself is taken too
 ac dec 40 1k 20g
 let z = db(v(board_outpa) - v(board_outna))
 let crosstalk = db(v(board_outpb) - v(board_outnb)) - z
@@ -25,6 +27,10 @@ meas ac fhi max z from=10e3 to=100e6
 let edge = zt10 - 3
 meas ac f3db when z=edge fall=1 from=10e6
 meas ac worst max crosstalk from=1e6 to=800e6
+meas ac top find crosstalk at=800e6
+if top > worst
+  let worst = top
+end
 let bw = f3db / 1e6
 let pk = zmax - zt10
 let flat = fhi - zt10
@@ -53,6 +59,10 @@ meas ac fhi max z from=10e3 to=100e6
 let edge = zt10 - 3
 meas ac f3db when z=edge fall=1 from=10e6
 meas ac worst max crosstalk from=1e6 to=800e6
+meas ac top find crosstalk at=800e6
+if top > worst
+  let worst = top
+end
 let bw = f3db / 1e6
 let pk = zmax - zt10
 let flat = fhi - zt10
@@ -84,18 +94,26 @@ alter loutpb = 2n
 alter loutnb = 2n
 alter ipaa acmag = 1
 alter ipab acmag = 0
-ac dec 40 1e6 800e6
+ac dec 40 1e6 1e9
 let crosstalk = db(v(board_outpb) - v(board_outnb)) - db(v(board_outpa) - v(board_outna))
 wrdata crosstalk_ab_2nh.dat crosstalk
 meas ac worst max crosstalk from=1e6 to=800e6
+meas ac top find crosstalk at=800e6
+if top > worst
+  let worst = top
+end
 echo "crosstalk_ab_2nh_db = $&worst"
 set highest = "$&worst"
 alter ipaa acmag = 0
 alter ipab acmag = 1
-ac dec 40 1e6 800e6
+ac dec 40 1e6 1e9
 let crosstalk = db(v(board_outpa) - v(board_outna)) - db(v(board_outpb) - v(board_outnb))
 wrdata crosstalk_ba_2nh.dat crosstalk
 meas ac worst max crosstalk from=1e6 to=800e6
+meas ac top find crosstalk at=800e6
+if top > worst
+  let worst = top
+end
 echo "crosstalk_ba_2nh_db = $&worst"
 if worst > $highest
   set highest = "$&worst"
