@@ -6,8 +6,8 @@
 * devices' threshold, sets the ratio; a split error e moves both ends of a channel's range by 64.8 e uA
 
 * the mirrors' drains sit at the turnaround's gate and the outputs near the pin, which is 0.3 V higher at
-* tt, 0.6 V at ss and level at ff; xrd0, xrda and xrdb put each diode's drain 0.3 V from its gate, so that
-* the drains' difference, and the error it leaves, is centred over VCC's range
+* tt, 0.6 V at ss and level at ff, so xrd0, xrda and xrdb put each diode's drain 0.3 V from its gate and
+* centre the drains' difference, and the error it leaves, over VCC's range
 
 * pin diode and its two mirrors, 80/8 for the drain voltage's pull
 xrd0 IBIAS dn0 VSS rppd w=4u l=50u

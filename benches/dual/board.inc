@@ -2,7 +2,7 @@
 .include $ROOT/cells/neebal_dual.spice
 
 * 1 nH and 0.2 ohm a pin
-* node 0 stays channel A's die VSS, to which the logic's bridges refer, and board is the board's ground;
+* node 0 stays channel A's die VSS, to which the logic's bridges refer, and board is the board's ground
 * channel B's VSS pin has its own bond wire, so the two grounds meet only on the board
 lvssa board bvssa 1n
 rvssa bvssa 0 0.2

@@ -6,7 +6,7 @@ set num_threads=1
 save v(board_outpa) v(board_outna) v(board_outpb) v(board_outnb)
 
 * both channels driven in one run, because each one's share in the other's output is under -120 dB at 10 MHz
-* one operating point a sample, which goes straight to gmin stepping, because a plain newton attempt fails;
+* one operating point a sample, which goes straight to gmin stepping, because a plain newton attempt fails
 * KLU is left out, because with it the operating point of sample 24 failed at every stepping
 option noopiter
 alter ipab acmag = 1

@@ -135,7 +135,7 @@ alter loutpb = 1n
 alter loutnb = 1n
 
 * input noise of each channel at CODE 64, 0 and 127, with the imbalance that the code cancels
-* the save list is dropped first, because under it the noise analysis saves nothing and stops;
+* the save list is dropped first, because under it the noise analysis saves nothing and stops
 * each noise run leaves its integrated plot current, and its spectrum is the plot before it
 delete all
 set noisea = 0

@@ -12,7 +12,7 @@ vsenseb ibb ibiasb 0
 xbiasa ibiasa vcba vcasca ibga iboa ibda vcca 0 bias
 xbiasb ibiasb vcbb vcascb ibgb ibob ibdb vccb 0 bias
 
-* bias outputs held at 1 V; the blocks' input current does not depend on their level
+* bias outputs held at 1 V, a level that the blocks' input current does not depend on
 vibga ibga 0 1
 viboa iboa 0 1
 vibda ibda 0 1
