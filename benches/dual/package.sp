@@ -3,13 +3,13 @@
 
 .control
 set num_threads=1
-save v(board_outpa) v(board_outna) v(board_outpb) v(board_outnb) v(vddl)
+save v(board_outpa) v(board_outna) v(board_outpb) v(board_outnb)
 
 * every analysis below repeats the operating point, whose plain newton attempt fails and takes about a
-* quarter of its time, so each one goes straight to gmin stepping
+* quarter of its time, so each one goes straight to gmin stepping, and no operating point of its own
+* is run for the logic level
 option noopiter
-op
-let level = v(vddl)
+let level = @vlogic[dc]
 set logic = "$&level"
 
 * signal on A
