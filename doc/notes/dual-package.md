@@ -22,7 +22,7 @@ Channel B has the same figures with `_b`. Each run writes both channels' transim
 
 ## Figures
 
-From `signoff run signoff/neebal_dual.toml --only spec,faults -j 2` on commit b6339c1, with the core, DAC and output stage extracted (the output stage with its wiring resistance) and the other blocks on their schematics:
+From `signoff run signoff/neebal_dual.toml --only spec,faults -j 2` on commit 196fdc4, with the core, DAC and output stage extracted (the output stage with its wiring resistance) and the other blocks on their schematics:
 
 | Corner | Transimpedance, A and B | Bandwidth, A / B | Peaking, A / B | Flatness, A / B | Noise, A / B | Crosstalk, 1 nH | Crosstalk, 2 nH |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The first version of the testbench took the highest crosstalk with a max over 1 
 
 The two channels' VSS nets meet only through the board in this testbench. On the die both tap the one substrate, which joins them through the substrate's resistance, and neither the schematic nor the extraction of separate blocks carries it. The board's ground is ideal, so no coupling through the board's own return is counted either. The rows therefore judge the coupling through the shared pins (VDDL, STEP and IBIAS), the split and the logic inputs, with the two grounds apart on the die.
 
-The margin depends on that separation. A resistor from node 0 to channel B's die VSS, added to a copy of the ss_hot deck of the run above, gave these values of the crosstalk from A to B at 800 MHz:
+The margin depends on that separation. A resistor from node 0 to channel B's die VSS, added to a copy of the ss_hot deck of the same rows' run on commit b6339c1, whose circuit is the same, gave these values of the crosstalk from A to B at 800 MHz:
 
 | VSSA to VSSB on the die | 1 nH a pin | 2 nH a pin |
 |---|---|---|
@@ -60,6 +60,17 @@ The -40 dB of the crosstalk rows therefore holds only while the substrate and an
 `benches/dual/gain_match.sp` runs the same board with both channels driven at once and takes one ac point at 10 MHz, where each channel's share in the other's output is under -129 dB. In the run above its 30 fixed-seed samples at tt gave channel A 75.234 dBohm with 0.065 dB sigma and channel B 75.254 dBohm with 0.071 dB sigma. The difference spread 0.090 dB sigma about -0.020 dB, its largest magnitude was 0.156 dB (sample 20), and the two channels' values correlate by 0.11 over the samples, with no sample giving both the same value, so each channel draws its own mismatch.
 
 `benches/dual/power.sp` runs both channels from a supply ramp with the dual's logic in d_cosim, as the receiver's power testbench does for one channel, with 0.2 ohm in every pin and no inductance. It counts VCCA, VCCB and VDDL at the board, from 3 to 9 us. In the run above the dual took 90.2 mW at tt, twice the 44.8 mW of one receiver in the clean-clone run of commit 901a8da, and VDDL carried 0.12 uW, because the logic runs as RTL.
+
+## Run time
+
+The run above took 1,107 s of CPU for every row of the split and the dual and the split's planted fault (11 minutes on two cores). By testbench, from runs of the same decks:
+
+| Testbench | CPU | Runs in CI |
+|---|---|---|
+| split | under 2 s a corner | five corners, and five more with the planted fault |
+| dual_package | 90 s at tt (`signoff sim`), about 110 s a corner over the five | five corners |
+| gain_match | 11 s a sample (sample 20, ngspice alone) | 30 samples at tt |
+| dual_power | 230 s at tt (`signoff sim` on commit 1039fa6) | tt |
 
 ## Testbench pitfalls
 

@@ -16,7 +16,7 @@ The first cut had xmn0's own size (40/4) in the NMOS mirror, the same 80/2 turna
 
 The cause is the mirrors' drain voltages. The pin diode's drain is its gate, at VGS plus 0.25 V, and each PMOS output drives a bias diode of the same form, so both sit near one level. The NMOS mirrors' drains and the turnaround diodes' drains are instead the turnaround's gate, at VCC less 0.25 V and the PMOS's VSG. At ss_hot the pin stood 0.60 V above the turnaround's gate, which left -0.52% in the NMOS mirror and -0.18% in the PMOS mirror. At tt the difference is 0.30 V, and at both ff corners the two levels meet, because VCC is 0.25 V higher and both VGS are lower. A cascode does not fit under 2.375 V with the pin at 1.46 V.
 
-An rppd between each diode's gate and its drain moves the diode's drain by 0.3 V toward its mirror's, with the diodes still saturated, because 0.3 V stays under both threshold voltages. The difference that is left then runs from about +0.3 V at ss to -0.3 V at ff, centred over VCC's range, and the NMOS devices at 80/8 pull half as much for each volt. The variants below were taken at the five corners on a copy of the same testbench. The last two lines differ by little, and 160/4 turnarounds take four times their area, so the split keeps 80/2. The cell itself, in `signoff run signoff/neebal_dual.toml --only spec,faults -j 2` on commit b6339c1, gave +0.018% at tt, -0.263% at ss_hot, -0.230% at ss_cold, +0.198% at ff_cold and +0.234% at ff_hot, the same for both channels, so the row split_error reads 0.263% against 0.5%.
+An rppd between each diode's gate and its drain moves the diode's drain by 0.3 V toward its mirror's, with the diodes still saturated, because 0.3 V stays under both threshold voltages. The difference that is left then runs from about +0.3 V at ss to -0.3 V at ff, centred over VCC's range, and the NMOS devices at 80/8 pull half as much for each volt. The variants below were taken at the five corners on a copy of the same testbench. The last two lines differ by little, and 160/4 turnarounds take four times their area, so the split keeps 80/2. The cell itself, in `signoff run signoff/neebal_dual.toml --only spec,faults -j 2` on commit 196fdc4, gave +0.018% at tt, -0.263% at ss_hot, -0.230% at ss_cold, +0.198% at ff_cold and +0.234% at ff_hot, the same for both channels, so the row split_error reads 0.263% against 0.5%.
 
 | Variant | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
