@@ -258,7 +258,7 @@ The plan's section on the transimpedance step was reviewed against the cells as 
 Review of the drawn DAC and output stage, and of the second channel's plan
 --------------------------------------------------------------------------
 
-The DAC and the output stage as drawn and signed off were reviewed by reading their cells, layout scripts, testbenches and notes, and by runs of copies: the output stage extracted with its wiring resistance, a sweep of DACN at CODE 127 on the extracted DAC, and the kit's antenna deck. The second channel's plan was reviewed against the cells as built, by runs of a two-channel copy over a package of 1 nH and 0.2 ohm a pin with the photodiode rails on the board. No requirement was eased. Rows 40 to 42 belong to the second channel and stay open until it is built. Unless the last column says otherwise, the receiver's rows are from the signoff run that ``make check`` made in a fresh clone of commit 901a8da, at the five corners and with 8 mismatch samples at tt.
+The DAC and the output stage as drawn and signed off were reviewed by reading their cells, layout scripts, testbenches and notes, and by runs of copies: the output stage extracted with its wiring resistance, a sweep of DACN at CODE 127 on the extracted DAC, and the kit's antenna deck. The second channel's plan was reviewed against the cells as built, by runs of a two-channel copy over a package of 1 nH and 0.2 ohm a pin with the photodiode rails on the board. No requirement was eased. Rows 40 to 42 belong to the second channel, as does row 37, which the transimpedance step's review left to it, and the rows below give their state with the second channel built. Unless the last column says otherwise, the receiver's rows are from the signoff run that ``make check`` made in a fresh clone of commit 901a8da, at the five corners and with 8 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -279,26 +279,31 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
      - blocks
      - ``cells/decoupling.spice``: ten cap_cmim units of 5.05 pF, each in series with a 70 ohm rppd, 50.5 pF with 7.0 ohm at typical and 0.0336 mm2 of MIM, so the bank forms no resonance with the supply bond wires. The package testbench ``benches/package.sp`` and the rows transimpedance_package, bandwidth_package, peaking_package, flatness_package and supply_impedance_package (at most 12 ohm from 1 MHz to 2 GHz), at every corner. The planted fault decoupling_damping_left_out returns every unit past its rppd and is caught by supply_impedance_package.
      - Rows transimpedance_package (74.2 dBohm at least, ff_hot), bandwidth_package (1752 MHz at least, ss_hot), peaking_package (0.41 dB at most, ff_cold), flatness_package (0.15 dB at most, ff_cold) and supply_impedance_package (8.85 ohm at most, ff_hot, against 12). The fault raised the supply impedance to 48.2 to 51.8 ohm. Met.
+   * - 37
+     - One IBIAS split to two channels scales each channel's DAC by the split's error, which takes range at +/-60 uA as the DAC's own gain error does.
+     - costs margin
+     - The split's spread joins each channel's range budget at 3 sigma: ``make mismatch`` runs the split's own testbench with 30 fixed-seed samples at tt, and ``benches/dac/budget.tcl`` moves each end of a channel's range by the split error times that end's own current, one draw a channel.
+     - ``make mismatch`` on commit 9c092d9 (drawn blocks extracted, split on its schematic): in the upper step 1.25 uA left at +60 uA and 2.34 uA at -60 uA beyond 3 sigma, against 1.29 and 2.39 uA for one channel alone; in the lower step -1.15 and +0.19 uA, against -1.12 and +0.22 uA. The dual's calibration rows residual_dual at tt and ss_hot and ``make dual-corners`` at the other three corners and both pairs (commit bf68a1f) were met on the nominal draw. The dual's calibration was not run with mismatch samples. Met in the upper step; the lower step's shortfall at +60 uA is the receiver's own and is unchanged by the split.
    * - 40
      - Between two channels on one VSS pin the crosstalk depends on the bond wire, and decoupling alone puts a resonance in the band.
      - costs margin
-     - Each channel of the second-channel product gets its own VCC and VSS pins, and crosstalk is judged with 1 nH and with 2 nH a pin.
-     - Open: the second channel is not built. The package testbench that its rows will reuse is.
+     - Each channel of neebal_dual has its own VCC and VSS pins and its own decoupling, and VDDL, STEP and IBIAS are the only shared pins. The rows crosstalk_1nh and crosstalk_2nh of ``signoff/neebal_dual.toml`` take the undriven channel's differential output over the driven one's, in both directions, from 1 MHz to 800 MHz, with 1 nH and with 2 nH in every pin (``benches/dual/package.sp``).
+     - ``signoff run signoff/neebal_dual.toml --only spec,faults`` on commit 196fdc4: -85.9 dB at most with 1 nH and -76.9 dB with 2 nH (both ss_hot, from A to B at 800 MHz), against -40 dB. Met with the two VSS nets apart on the die. A copy of the ss_hot deck with a resistor from VSSA to VSSB read -40.2 dB at 3 ohm with 1 nH and -39.3 dB at 10 ohm with 2 nH, so the substrate's resistance between the channels is to be extracted when they are assembled (datasheet, "Rows of neebal_dual"). Open on that point.
    * - 41
      - A dual calibration transient costs 614 s of CPU without the package's inductance and 927 s with it, against 167 s for one channel.
      - blocks
-     - The residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. The whole-receiver transients of this receiver already do (``benches/bench.tcl``).
-     - Open for the second channel. This receiver's clean-clone run took 147 CPU-minutes.
+     - The dual's residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. CI runs (+60, -60) uA at tt and ss_hot, and ``make dual-corners`` runs the other three corners and the pairs (-60, +7.5) and (+7.5, +60) uA, with a recorded summary.
+     - ``runs/dual-calibration/record.md``: the dual transient took 202.3 s of CPU with 3,193 time points at tt on commit d076383, about 2.6 single transients, and 194.7 s at ss_hot. @CI41@
    * - 42
      - The IBIAS split of the second channel is not sized.
      - costs margin
-     - The split's fixed error within 0.5% at every corner and its spread in the dual's range budget at 3 sigma.
-     - Open: the second channel is not built.
+     - ``cells/split.spice``: an NMOS diode and two mirrors (80/8) into a PMOS turnaround (80/2) on each channel's own VCC, every device on 0.25 V of rppd, and 0.3 V of rppd between each diode's gate and drain, which centres the error that the drain voltages leave over VCC's range (see the design note on the IBIAS split). Row split_error at every corner, the spread in ``make mismatch``, and the planted fault split_output_finger (channel B's output PMOS a finger wider).
+     - ``signoff run signoff/neebal_dual.toml --only spec,faults`` on commit 196fdc4: split_error 0.263% at most (ss_hot), from -0.263% to +0.234% over the five corners, against 0.5%; the fault raised channel B's current by 3.8 to 5.2% and was caught at every corner. ``make mismatch`` on commit 9c092d9: 0.241% sigma (A) and 0.230% (B). Met.
    * - 43
      - ``benches/cosim.inc`` refers the logic's bridges to node 0, and the testbenches tied the photodiode rail and the pads to node 0, so a package testbench built on them would put the rails on the die's VSS and hide rows 39 and 40.
      - minor
-     - Node 0 is the die's VSS. In ``benches/package.sp`` and in the whole-receiver transients of ``benches/bench.tcl`` (calibration, orders and the model's receiver deck) the package stands between node 0 and a board node, to which the supplies, the IBIAS reference, the photodiode pair with its rails and pads, and the load refer. The logic's inputs refer to node 0, as the on-die logic does.
-     - The package rows above, and every calibration row of the run, which carry the package's 0.2 ohm a pin. Met.
+     - Node 0 is the die's VSS. In ``benches/package.sp`` and in the whole-receiver transients of ``benches/bench.tcl`` (calibration, orders and the model's receiver deck) the package stands between node 0 and a board node, to which the supplies, the IBIAS reference, the photodiode pair with its rails and pads, and the load refer. The logic's inputs refer to node 0, as the on-die logic does. In the dual's testbenches node 0 is channel A's die VSS, and channel B's VSS reaches the board's ground through its own pin.
+     - The package rows, every calibration row of the receiver, which carry the package's 0.2 ohm a pin, and the dual's rows on ``benches/dual/package.sp``, ``benches/dual/gain_match.sp``, ``benches/dual/power.sp`` and ``benches/dual_calibration.tcl``. Met.
    * - 44
      - Small items: the DACN and cascode notes kept the 125 mV figures; xrcas was l=180u in the schematic but drawn 34.255 um with b=4; ``layout/draw.py.orig`` was committed; ``make model-parameters`` printed an unexplained Error 2 once; the crossed corners were not rerun on the final DAC; VDDL and IBIAS both ahead of VCC were not simulated; the datasheet's tables printed six digits.
      - minor

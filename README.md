@@ -134,7 +134,8 @@ Longer runs that CI does not make:
 | Command | What it does |
 |---|---|
 | `make blocks` | the block testbenches at typical, with the DAC's DACN sweep and mismatch samples for the DAC and the comparator |
-| `make mismatch` | the receiver's offset in both steps and the DAC's range with 30 fixed-seed mismatch samples at typical, then the range budget of each step, into `build/mismatch/` |
+| `make mismatch` | the receiver's offset in both steps, the DAC's range and the IBIAS split of neebal_dual with 30 fixed-seed mismatch samples at typical, then the range budget of each step for the receiver and for a channel of neebal_dual, into `build/mismatch/` |
+| `make dual-corners` | neebal_dual's calibration at the corners that CI leaves out (ss_cold, ff_cold, ff_hot) and the pairs (-60, +7.5) and (+7.5, +60) uA at typical, with a summary in `build/dual-corners/summary.md` |
 | `make crossed` | every block's shortest testbench at the crossed corners of `benches/crossed/crossed.toml`, into `build/crossed/` |
 | `make layout-picture` | renders the pictures of the three drawn blocks into `doc/` |
 | `make orders` | the whole receiver at +60 uA under other supply orders (IBIAS first, VDDL first, VDDL and IBIAS both ahead of VCC), a 100 us VCC ramp and two VCC dips, the VCC rejection and the output's common-mode load limit, into `build/orders/` |
@@ -142,7 +143,8 @@ Longer runs that CI does not make:
 | `make records` | the long records on the real-number model at tt, into `build/records/`: the DAC over all 128 codes, the calibration from -64 to +64 uA in 1 uA steps in both steps, the search under a drifting imbalance, and the depth profile of a chirped fringe |
 | `make model-parameters` | the model's parameters of both steps at the five corners, written to `tests/cases/model_*.par` as the plants of the logic testbench |
 | `make flow` | the search logic through the stock OpenROAD flow for ihp-sg13g2, into `build/flow/` |
-| `make plots` | the datasheet's curves, from their testbenches and records, into `doc/`, the die's supply impedance in the package among them |
+| `make flow-dual` | neebal_dual's logic through the same flow, into `build/flow_dual/` |
+| `make plots` | the datasheet's curves, from their testbenches and records, into `doc/`, the die's supply impedance in the package and neebal_dual's crosstalk among them |
 
 ## Integration
 
@@ -187,14 +189,14 @@ Until RST_N is released with VDDL present, EN is low and the DAC injects nothing
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a block: `bias`, `dac`, `input_stage`, `gain_stage`, `output_stage`, `comparator`, `upshift`, `downshift`, `decoupling`, and the levels above them, `core` and `neebal` |
-| `rtl/` | the search logic and its d_cosim wrapper |
+| `cells/` | one subcircuit a block: `bias`, `dac`, `input_stage`, `gain_stage`, `output_stage`, `comparator`, `upshift`, `downshift`, `decoupling`, `split`, and the levels above them, `core`, `neebal` and `neebal_dual` |
+| `rtl/` | the search logic, neebal_dual's two searches, and their d_cosim wrappers |
 | `model/` | the real-number model of the receiver |
-| `flow/` | the search logic's configuration and constraints for the OpenROAD flow |
-| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `model.tcl` (the model's block runs and its agreement), `logic.tcl` (the logic testbenches in `logic/`), `flow.tcl` (the logic's flow), `records.tcl` (the long records on the model, with their testbenches in `model/`), `cosim.inc` (the logic in ngspice), `orders.tcl` (supply orders and dips), `package.sp` (the receiver in its package), the core-alone stability testbench in `core/`, the DAC's steps testbench in `dac/`, the output stage's impedance testbench in `output_stage/`, block testbenches in `blocks/`, and the crossed corners in `crossed/` |
+| `flow/` | the search logic's configuration and constraints for the OpenROAD flow, and neebal_dual's in `dual/` |
+| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `model.tcl` (the model's block runs and its agreement), `logic.tcl` (the logic testbenches in `logic/`), `flow.tcl` (the logic's flow), `records.tcl` (the long records on the model, with their testbenches in `model/`), `cosim.inc` (the logic in ngspice), `orders.tcl` (supply orders and dips), `package.sp` (the receiver in its package), the core-alone stability testbench in `core/`, the DAC's steps testbench in `dac/`, the output stage's impedance testbench in `output_stage/`, block testbenches in `blocks/`, the crossed corners in `crossed/`, and neebal_dual's testbenches: `dual/` (the split, the package, gain match and power), `dual_calibration.tcl`, `dual_corners.tcl`, `logic_dual.tcl`, `flow_dual.tcl` and `cosim_dual.inc` |
 | `layout/` | the drawing helpers `draw.py`, the layout scripts of the core, the DAC and the output stage, the script that renders their pictures, and `wiring.tcl`, which reads the output stage's wiring resistance |
 | `meas/` | the Tcl package that reads ngspice raw files and netlists and measures waveforms |
 | `tests/` | tcltest tests of the package, their inputs and the logic testbench's plants in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the configurations of the receiver and the three drawn blocks, their locked limits, and the pending list |
+| `signoff/` | the configurations of the receiver, neebal_dual and the three drawn blocks, the locked limits, and the pending list |
 | `runs/` | records of the attempts at rows that were open |
 | `doc/` | the datasheet with its curves and their generators in `doc/plots/`, the design review, design notes, and the document generators `results.tcl` and `datasheet.tcl` |

@@ -371,6 +371,72 @@ The logic's ports (CODE6 to CODE0, HALF, EN, CMPCLK and CMP) and STEP are 1.2 V 
 
 For system simulation of the calibration and of long fringe records, `model/neebal_model.sv` is a real-number SystemVerilog model of the whole receiver. It reads its parameters at one corner from a file that `make model-parameters` writes (`tests/cases/model_tt.par` and the other four corners), and runs in Icarus with `-g2012`. Its limits are listed under "Real-number model".
 
+## neebal_dual, the second channel
+
+neebal_dual (`cells/neebal_dual.spice`) serves polarization-diverse OCT, in which each polarization has its own balanced photodiode pair and the image is the root of the sum of both channels' powers. It holds two complete receivers, A and B, each with its own core, DAC, output stage, comparator, shifters and decoupling, and its own VCC and VSS pins, so that no signal current of one channel shares a bond wire with the other. VDDL and STEP are shared. The two VSS nets meet on the board. One IBIAS pin feeds a split (`cells/split.spice`) that gives each channel's bias block its 100 uA, and one logic block (`rtl/neebal_dual_cal.sv`) runs both searches from one CAL synchroniser, so that they start, try their bits and raise DONE on the same CLK edges while each trims its own channel.
+
+### Pins of neebal_dual
+
+| Pin | Direction | Function |
+|---|---|---|
+| INA, INB | input | each channel's photodiode pair, as IN of the receiver |
+| OUTPA, OUTNA, OUTPB, OUTNB | output | each channel's differential output for its own 100 ohm load |
+| IBIAS | input | 100 uA into the pin, split to both channels |
+| CLK, RST_N, CAL | input | shared by both searches, as for the receiver |
+| STEP | input | selects the lower step in both channels |
+| CODE_A[6:0], DONE_A, CODE_B[6:0], DONE_B | output | each channel's trimmed code and the end of its search |
+| VCCA, VSSA | supply | channel A, and the split's NMOS side and the logic |
+| VCCB, VSSB | supply | channel B |
+| VDDL | supply | both channels' shifters and the logic |
+
+Inside the dual's cell each channel keeps the receiver's logic ports (CODEA6 to CODEA0, HALFA, ENA, CMPCLKA and CMPA, and the same for B), which `benches/cosim_dual.inc` drives from the dual logic through one d_cosim instance.
+
+### IBIAS split
+
+The pin and each bias block's diode both sink current, so the split is an NMOS diode with two NMOS mirrors (80/8) that pull each channel's share through a PMOS turnaround (80/2) on that channel's own VCC. Every device stands on 0.25 V of rppd, and an rppd between each diode's gate and its drain brings the diode's drain 0.3 V nearer its mirror's, which centres the error left by the drain voltages over VCC's range (see the design note on the IBIAS split). A split error e scales that channel's DAC and moves both ends of its range by about 64.8 e uA. The row split_error holds the larger channel's error within 0.5% at every corner. A spread of 0.241% sigma (A) and 0.230% (B) came from 30 fixed-seed samples at tt (`make mismatch` on commit 9c092d9, schematic).
+
+### Rows of neebal_dual
+
+The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the specification's limits where a row of the receiver has a counterpart. The small-signal rows of each channel, the crosstalk and the gain match are taken on `benches/dual/package.sp` and `benches/dual/gain_match.sp`, which put 1 nH and 0.2 ohm in every pin of the dual (2 nH for crosstalk_2nh), with each channel's pair, pads and load on the board, both channels at CODE 64. The dual calibration (`benches/dual_calibration.tcl`) runs both channels and one simultaneous search with the package's 0.2 ohm a pin and the decoupling, without the inductance, at (A, B) = (+60, -60) uA at tt and ss_hot. The power counts VCCA, VCCB and VDDL at tt with the clock running.
+
+<!-- dual table: begin -->
+<!-- dual table: end -->
+
+The crosstalk rows hold with the two channels' VSS nets apart on the die and an ideal board ground. On a die the substrate joins the two nets, and the rows' testbench does not carry that path. In a copy of the ss_hot deck (commit b6339c1) a resistor from VSSA to VSSB gave these values of the crosstalk from A to B at 800 MHz, so the -40 dB holds only while the two channels' grounds stay more than about 3 ohm apart with 1 nH wires and about 11 ohm apart with 2 nH wires. The resistance between the channels' substrate taps is to be extracted when the channels are assembled, and this stands as an open finding.
+
+| VSSA to VSSB on the die | 1 nH a pin | 2 nH a pin |
+|---|---|---|
+| apart (the rows) | -85.9 dB | -76.9 dB |
+| 100 ohm | -61.2 dB | -55.0 dB |
+| 30 ohm | -51.5 dB | -45.6 dB |
+| 10 ohm | -44.4 dB | -39.3 dB |
+| 3 ohm | -40.2 dB | not run |
+| joined | -38.2 dB | -35.2 dB |
+
+![Crosstalk between the channels](crosstalk.png)
+
+*The undriven channel's differential output over the driven one's, both directions, with 1 nH and 2 nH a pin, at tt, from the dual package testbench run by `make plot-crosstalk` on commit 196fdc4, with the core and the DAC extracted with capacitance only, the output stage with its wiring resistance, and the other blocks on their schematics (generator `doc/plots/crosstalk.gp`).*
+
+### Other corners and pairs
+
+`make dual-corners` runs the dual calibration where CI does not: (+60, -60) uA at ss_cold, ff_cold and ff_hot, and the pairs (-60, +7.5) and (+7.5, +60) uA at tt. On commit bf68a1f, with the core, the DAC and the output stage extracted and the other blocks on their schematics, every figure was within its limit:
+
+| Corner | A (uA) | B (uA) | CODE A | CODE B | Residual A (uA) | Residual B (uA) | VCE (V) | Thin oxide (V) | Fringe error (dB) | Time points | Transient CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 60.0 | -60.0 | 122 | 5 | 0.3767 | 0.4223 | 1.3994 | 0.8496 | 0.0030 | 3977 | 297.6 |
+| ff_hot | 60.0 | -60.0 | 122 | 5 | 0.4545 | 0.4831 | 1.2982 | 0.8378 | 0.0009 | 3157 | 214.1 |
+| ss_cold | 60.0 | -60.0 | 123 | 5 | -0.0503 | -0.3963 | 1.4487 | 0.9254 | 0.0003 | 3245 | 221.5 |
+| tt | -60.0 | 7.5 | 5 | 71 | 0.0498 | 0.1626 | 1.3510 | 0.8784 | 0.0025 | 3237 | 234.0 |
+| tt | 7.5 | 60.0 | 71 | 123 | 0.1626 | -0.3745 | 1.3507 | 0.6675 | 0.0024 | 3208 | 223.0 |
+
+Residuals are signed and input-referred. The highest VCE was 1.449 V at ss_cold, in channel B at -60 uA, and every pair ended at the codes that the single receiver reaches at the same imbalance. The same commit's `make dual-corners` summary is written to `build/dual-corners/summary.md`.
+
+### Range and power
+
+`make mismatch` adds the split's spread to each channel's range budget, with one draw a channel. On commit 9c092d9 (30 fixed-seed samples at tt of the receiver's offset, the DAC's range and the split, the core, the DAC and the output stage extracted), a channel of neebal_dual had 1.25 uA left at +60 uA and 2.34 uA at -60 uA beyond 3 sigma in the upper step, against 1.29 and 2.39 uA for the receiver alone. With STEP high the range is short by 1.15 uA at +60 uA and has 0.19 uA left at -60 uA, against -1.12 and +0.22 uA for the receiver alone, so the split costs 0.04 to 0.05 uA of each end. The split's fixed error at ss_hot (-0.26%) would take another 0.17 uA, which the budget at tt does not hold. A search in the short tail ends at CODE 127 and leaves the shortfall as residual.
+
+The dual's power at tt is the row power_dual of the table above, about twice the receiver's.
+
 ## Open items
 
 <!-- open items: begin -->
