@@ -96,6 +96,11 @@ The DAC's range at +/-60 uA and its gain error are met by design in the upper st
 
 `make check` took 147 CPU-minutes in the run above (8,754 s of user and 88 s of system CPU in 27 minutes on eight cores), and 139 CPU-minutes with the same figures in the clean-clone run of commit 6605108, within the 160 that CI allows for it, so that a machine with two cores needs at least 70 to 74 of CI's 120 minutes. The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds one row, residual_switched_mismatch, with its figures and analysis.
 
+neebal_dual's rows are the project's own, in `signoff/neebal_dual.toml`, from the same run. Each channel's transimpedance, bandwidth, peaking, flatness and noise, the crosstalk with 1 nH and with 2 nH a pin and the gain match over 30 mismatch samples are taken with the package's inductance in every pin, and the dual calibration at (A, B) = (+60, -60) uA carries the package's 0.2 ohm a pin and both channels' decoupling.
+
+<!-- dual results -->
+<!-- end of dual results -->
+
 The datasheet, `doc/datasheet.md`, gives the specification table with its minimum, typical and maximum, the model's figures at each corner, the records on the model and the curves.
 
 ## Layout

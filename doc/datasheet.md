@@ -402,7 +402,7 @@ The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the s
 <!-- dual table: begin -->
 <!-- dual table: end -->
 
-The crosstalk rows hold with the two channels' VSS nets apart on the die and an ideal board ground. On a die the substrate joins the two nets, and the rows' testbench does not carry that path. In a copy of the ss_hot deck (commit b6339c1) a resistor from VSSA to VSSB gave these values of the crosstalk from A to B at 800 MHz, so the -40 dB holds only while the two channels' grounds stay more than about 3 ohm apart with 1 nH wires and about 11 ohm apart with 2 nH wires. The resistance between the channels' substrate taps is to be extracted when the channels are assembled, and this stands as an open finding.
+The crosstalk rows hold with the two channels' VSS nets apart on the die and an ideal board ground. On a die the substrate joins the two nets, and the rows' testbench does not carry that path. In a copy of the ss_hot deck (commit b6339c1) a resistor from VSSA to VSSB gave these values of the crosstalk from A to B at 800 MHz, so the -40 dB holds only while the two channels' grounds stay more than about 3 ohm apart with 1 nH wires and about 11 ohm apart with 2 nH wires. With the two nets joined, the same copy at tt read -40.4 dB with 1 nH and -36.9 dB with 2 nH (`signoff sim ... dual_package --corner tt` on commit 950766c). The resistance between the channels' substrate taps is to be extracted when the channels are assembled, and this stands in the open items.
 
 | VSSA to VSSB on the die | 1 nH a pin | 2 nH a pin |
 |---|---|---|

@@ -53,6 +53,8 @@ The margin depends on that separation. A resistor from node 0 to channel B's die
 | 1 ohm | -38.8 dB | |
 | 0.001 ohm | -38.2 dB | -35.2 dB |
 
+At tt, with the two nets joined by 1 mohm in a copy of the deck on commit 950766c, the crosstalk read -40.4 dB with 1 nH and -36.9 dB with 2 nH, both directions alike.
+
 The -40 dB of the crosstalk rows therefore holds only while the substrate and any other path between the two VSS nets stay above about 3 ohm with 1 nH wires and about 11 ohm with 2 nH wires. When the channels are drawn, the resistance between their substrate taps must be extracted or estimated and put into this testbench, because the rows as they stand cannot see it. A Magic extraction that shorts the two grounds would instead read about -38 dB and fail the rows at ss_hot.
 
 ## Gain match and power
