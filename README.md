@@ -92,7 +92,7 @@ In the same run the three drawn blocks signed off in their own configurations, e
 
 The host calibrates in the step that it images with. A trim made with STEP high leaves 0.677 uA at most with STEP high over the corners and samples of the run, but the same trim with STEP then switched low left up to 2.11 uA in the 8 samples, two of them over the 2 uA of residual_switched_mismatch, because the two steps' offsets differ: the change when STEP falls is about the receiver's own offset with STEP low, 1.06 uA sigma about -0.49 uA over the samples. The resistive extraction of the output stage adds a nominal 0.19 uA to that offset, which the mirror-drawn stage does not have, because signoff's extraction joins each side's four follower emitters to the wiring at one follower. The analysis is in `runs/residual-switched/record.md`.
 
-The DAC's range at +/-60 uA and its gain error are met by design in the upper step (`make mismatch` on commit 68dbf3a, tt, 30 samples, drawn blocks extracted with capacitance only: 1.48 uA left at +60 uA and 2.19 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, and a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA), recorded as the eighth attempt under `runs/dac-range-offset/`. With STEP high the receiver's own offset spreads 1.66 uA sigma against 0.84 uA, and the range is short by 0.73 uA at +60 uA and 0.15 uA at -60 uA at 3 sigma. A search in that tail ends at CODE 127 or 0 and leaves the shortfall as residual, inside the 2 uA. `make mismatch` has not been rerun with the output stage's resistive extraction, whose nominal 0.19 uA (0.39 uA with STEP high) takes as much of the range.
+The DAC's range at +/-60 uA and its gain error are met by design in the upper step. `make mismatch` on commit d730720 (tt, 30 samples, the core and the DAC extracted with capacitance only and the output stage with its wiring resistance) left 1.29 uA at +60 uA and 2.39 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, with a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA; the earlier run on commit 68dbf3a, with the output stage extracted with capacitance only, left 1.48 and 2.19 uA and is recorded as the eighth attempt under `runs/dac-range-offset/`. With STEP high the receiver's own offset spreads 1.66 uA sigma against 0.84 uA, and the range is short by 1.12 uA at +60 uA and has 0.22 uA left at -60 uA at 3 sigma. A search in that tail ends at CODE 127 and leaves the shortfall as residual, inside the 2 uA. The resistive extraction's nominal offset (-0.15 uA in this run's mean, +0.04 uA before) takes part of the +60 uA end. A channel of neebal_dual loses another 0.04 to 0.05 uA at each end to the IBIAS split's spread (datasheet, "Range and power").
 
 `make check` took 147 CPU-minutes in the run above (8,754 s of user and 88 s of system CPU in 27 minutes on eight cores), and 139 CPU-minutes with the same figures in the clean-clone run of commit 6605108, within the 160 that CI allows for it, so that a machine with two cores needs at least 70 to 74 of CI's 120 minutes. The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds one row, residual_switched_mismatch, with its figures and analysis.
 
