@@ -72,7 +72,8 @@ proc spec_table {folder run paths} {
             append limit " (stretch)"
         }
         set bounds [bounds_of $kind $bound]
-        lappend lines "| [dict get $about $row] | $conditions | [rounded [measure::minimum $figures] $bounds] |\
+        # a bar in a description would end its cell
+        lappend lines "| [string map {| \\|} [dict get $about $row]] | $conditions | [rounded [measure::minimum $figures] $bounds] |\
             [rounded $typ $bounds] | [rounded [measure::maximum $figures] $bounds] | $unit | $limit |\
             [source_of $row $netlist $mixed] |"
     }

@@ -150,8 +150,11 @@ proc source_of {row netlist mixed} {
     switch -- $row {
         logic_bench { return "search RTL around the model, Icarus" }
         logic_reset { return "RTL and synthesised netlist, Icarus" }
-        logic_routed - logic_routed_reset { return "routed netlist, Icarus" }
-        setup_slack - hold_slack - route { return "routed logic, OpenROAD" }
+        logic_routed - logic_routed_reset - logic_routed_dual - logic_routed_dual_reset { return "routed netlist, Icarus" }
+        setup_slack - hold_slack - route - setup_slack_dual - hold_slack_dual - route_dual { return "routed logic, OpenROAD" }
+        logic_dual { return "both searches' RTL and synthesised netlist around two models and two ideal plants, Icarus" }
+        logic_dual_reset { return "RTL and synthesised netlist, Icarus" }
+        split_error { return "split and two bias blocks, schematic" }
         model - model_low { return "model against transistors, $mixed" }
         compression_low { return "chain of the core and output stage, $mixed" }
     }

@@ -68,3 +68,5 @@ The clean-clone run on commit f291a73, which changes only documents, pictures, t
 The whole-receiver transients then moved to reltol 1e-3, stepping down to 5e-4 and 1e-4 when they stall (see the note on the calibration transient's reltol and the fourth attempt under `runs/ci-cpu/`). The clean-clone run of commit eb8195d, which also carries the output stage's resistive extraction, the decoupling, the package's resistance and the package testbench, took 33 minutes 7 seconds of wall time and 9,401 s of user plus 89 s of system CPU, about 158 CPU-minutes, and stopped after `signoff/neebal.toml`, whose residual_switched_mismatch row missed, so the output stage's configuration (about 40 s of CPU) did not run. Of its 52 calibration transients, 41 finished at 1e-3 in 101 s on average, 9 at 5e-4 in 152 s (the stalled attempt included) and 2 at 1e-4 in 198 s, 114 s on average against 180 s in the clean-clone run of commit f2ba1b7. Eight of its 11 stalls at 1e-3 were runs of the lower step, near the end of the VDDL ramp that raises STEP, so those runs now start at 5e-4. The planted fault of the output stage's bias, which reran the model testbench at five corners (about 650 s of CPU), is now caught by transimpedance_package, whose testbench runs the same top level in about 15 s a corner.
 
 The clean-clone run of commit 901a8da, with the lower step's runs starting at 5e-4 and the output stage's bias fault aimed at transimpedance_package, passed `make check` (`signoff/neebal.toml` open on residual_switched_mismatch, which stands in `signoff/pending`). It took 26 minutes 51 seconds of wall time and 8,754 s of user plus 88 s of system CPU, about 147 CPU-minutes, on eight cores, with `make records` and `make plots` running in another clone for part of it. The clean-clone run of commit 6605108, whose changes after 901a8da are documents and the solver of the wiring measurement, alone on the machine, gave the same figures in every row in 25 minutes 48 seconds and 8,259 s of user plus 80 s of system CPU, about 139 CPU-minutes. Both are within the 160 CPU-minutes that CI allows, so a machine with two cores needs at least 70 to 74 of CI's 120 minutes.
+
+neebal_dual adds its own configuration: two dual calibration transients (tt and ss_hot), the dual package testbench at five corners, 30 samples of gain match, the split at five corners, the dual's power, its logic and flow testbenches and two planted faults. `signoff run signoff/neebal_dual.toml` alone on commit ae65c29 took 7 minutes 57 seconds of wall time and 2,007 s of user plus 32 s of system CPU, about 34 CPU-minutes. One dual transient takes about 200 s of CPU with about 3,200 time points, 2.6 times a single channel's, because the circuit is twice as large (`runs/dual-calibration/record.md`). The clean-clone run of `.ci/run` on commit 69cb491, the first with neebal_dual, passed every check of the five configurations (`signoff/neebal.toml` open on residual_switched_mismatch) with the same figures in every row of `signoff/neebal.toml` as the run of 901a8da. It took 29 minutes 24 seconds of wall time and 9,400 s of user plus 107 s of system CPU, about 158 CPU-minutes, on eight cores, alone on the machine, within the 180 CPU-minutes that CI allows, so a machine with two cores needs at least 79 of CI's 120 minutes.
