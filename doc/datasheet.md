@@ -13,6 +13,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 - Differential output, back-terminated in 50 ohm on each side, for a 100 ohm differential load
 - On-die decoupling from VCC to VSS, damped so that it forms no resonance with the package's bond wires, and the receiver's rows held again in a package of 1 nH and 0.2 ohm a pin
 - 2.5 V analog supply (VCC) and 1.2 V logic supply (VDDL)
+- A second-channel version, neebal_dual, with two receivers on their own supply pins, one IBIAS pin and one logic block, for polarization-diverse OCT
 
 ## Functional block diagram
 
