@@ -102,6 +102,41 @@ proc run_testbench {name top sources {options {}} {arguments {}}} {
     return [list $passed $failed $output]
 }
 
+# the five corners' model parameters as the logic testbenches' plants, in plants.txt, and tt alone
+# in plants_noise.txt
+proc write_plants {root} {
+    set plants [lsort [glob -nocomplain -directory [file join $root tests cases] model_*.par]]
+    if {[llength $plants] != 5} {
+        fail "expected the parameter files of five corners in tests/cases, found [llength $plants]"
+    }
+    write_file plants.txt "[join $plants \n]\n"
+    set typical [file join $root tests cases model_tt.par]
+    if {$typical ni $plants} {
+        fail "tests/cases/model_tt.par is missing"
+    }
+    write_file plants_noise.txt "$typical\n"
+}
+
+# the logic synthesised by Yosys in the kit's cells, into netlist.v
+proc synthesise {liberty sources top} {
+    write_file synthesis.ys [string map [list @LIBERTY@ $liberty @RTL@ [join $sources { }] @TOP@ $top] {
+read_liberty -lib @LIBERTY@
+read_slang @RTL@ --top @TOP@
+synth -top @TOP@ -flatten
+dfflibmap -liberty @LIBERTY@
+abc -liberty @LIBERTY@
+opt_clean
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+write_verilog -noattr netlist.v
+}]
+    if {[catch {exec yosys -q -l synthesis.log synthesis.ys 2>@1} message]} {
+        fail "synthesis failed: $message"
+    }
+    if {[regexp {\\\$_\w+} [read_file netlist.v] generic]} {
+        fail "the netlist still holds the generic cell $generic"
+    }
+}
+
 proc unknowns {name output} {
     if {![regexp -line {^unknowns = (\d+)$} $output -> count]} {
         fail "$name printed no count of unknown outputs"

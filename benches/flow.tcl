@@ -1,8 +1,20 @@
 # calibration logic through the stock OpenROAD flow, in this run's own folder
+# usage: tclsh benches/flow.tcl [dual]; with dual, neebal_dual's two searches
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root meas]
 package require neebal::flow 1.0
-set bench flow
+
+# bench, make target, its folder variable, the flow's design and the routed netlist's testbench
+set designs {
+    single {flow flow FLOW_WORK neebal_cal ideal_plant_tb}
+    dual {flow_dual flow-dual FLOW_DUAL_WORK neebal_dual_cal dual_ideal_plant_tb}
+}
+set design [expr {$argc ? [lindex $argv 0] : "single"}]
+if {$argc > 1 || ![dict exists $designs $design]} {
+    puts stderr "usage: tclsh benches/flow.tcl \[dual\]"
+    exit 1
+}
+lassign [dict get $designs $design] bench target variable top testbench
 source [file join $root benches bench.tcl]
 
 require {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {make yosys openroad klayout iverilog vvp}
@@ -11,12 +23,12 @@ require {SIGNOFF_DIR FLOW_HOME PDK_ROOT} {make yosys openroad klayout iverilog v
 set work [file join [file normalize $env(SIGNOFF_DIR)] flow]
 set log [file join [file normalize $env(SIGNOFF_DIR)] flow.log]
 file delete -force $work
-if {[catch {exec make -C $root --no-print-directory flow FLOW_WORK=$work FLOW_CORES=1 >& $log}]} {
+if {[catch {exec make -C $root --no-print-directory $target $variable=$work FLOW_CORES=1 >& $log}]} {
     fail "the flow failed: see $log"
 }
 
-set reports [file join $work reports ihp-sg13g2 neebal_cal base]
-set results [file join $work results ihp-sg13g2 neebal_cal base]
+set reports [file join $work reports ihp-sg13g2 $top base]
+set results [file join $work results ihp-sg13g2 $top base]
 set finish [file join $reports 6_finish.rpt]
 
 if {[catch {
@@ -39,13 +51,13 @@ if {[catch {
     fail $message
 }
 
-# the routed netlist in the ideal-plant testbench of the logic, in Icarus with the kit's cell models
+# the routed netlist in the logic's ideal-plant testbench, in Icarus with the kit's cell models
 set routed [file join $results 6_final.v]
 if {![file exists $routed]} {
     fail "$routed is missing"
 }
 cd [file normalize $env(SIGNOFF_DIR)]
-lassign [run_testbench routed ideal_plant_tb [list $routed [file join $root benches logic ideal_plant_tb.sv]]] \
+lassign [run_testbench routed $testbench [list $routed [file join $root benches logic $testbench.sv]]] \
     routed_passed routed_failed routed_output
 
 puts "setup_slack_ns = $setup"

@@ -21,35 +21,10 @@ foreach path [list $liberty $rtl $model] {
 }
 
 # plants: the parameter files of the five corners, tt alone with noise
-set plants [lsort [glob -nocomplain -directory [file join $root tests cases] model_*.par]]
-if {[llength $plants] != 5} {
-    fail "expected the parameter files of five corners in tests/cases, found [llength $plants]"
-}
-write_file plants.txt "[join $plants \n]\n"
-set typical [file join $root tests cases model_tt.par]
-if {$typical ni $plants} {
-    fail "tests/cases/model_tt.par is missing"
-}
-write_file plants_noise.txt "$typical\n"
+write_plants $root
 
 # netlist in the kit's cells
-write_file synthesis.ys [string map [list @LIBERTY@ $liberty @RTL@ $rtl] {
-read_liberty -lib @LIBERTY@
-read_slang @RTL@ --top neebal_cal
-synth -top neebal_cal -flatten
-dfflibmap -liberty @LIBERTY@
-abc -liberty @LIBERTY@
-opt_clean
-hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-write_verilog -noattr netlist.v
-}]
-if {[catch {exec yosys -q -l synthesis.log synthesis.ys 2>@1} message]} {
-    fail "synthesis failed: $message"
-}
-set netlist [read_file netlist.v]
-if {[regexp {\\\$_\w+} $netlist generic]} {
-    fail "the netlist still holds the generic cell $generic"
-}
+synthesise $liberty $rtl neebal_cal
 
 # reset and search against an ideal plant, on the RTL and on the netlist
 lassign [run_testbench ideal_rtl ideal_plant_tb [list $rtl [file join $root benches logic ideal_plant_tb.sv]]] \

@@ -228,7 +228,7 @@ Until RST_N is released with VDDL present, EN is low and the DAC injects nothing
 | `rtl/` | the search logic, neebal_dual's two searches, and their d_cosim wrappers |
 | `model/` | the real-number model of the receiver |
 | `flow/` | the search logic's configuration and constraints for the OpenROAD flow, and neebal_dual's in `dual/` |
-| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `model.tcl` (the model's block runs and its agreement), `logic.tcl` (the logic testbenches in `logic/`), `flow.tcl` (the logic's flow), `records.tcl` (the long records on the model, with their testbenches in `model/`), `cosim.inc` (the logic in ngspice), `orders.tcl` (supply orders and dips), `package.sp` (the receiver in its package), the core-alone stability testbench in `core/`, the DAC's steps testbench in `dac/`, the output stage's impedance testbench in `output_stage/`, block testbenches in `blocks/`, the crossed corners in `crossed/`, and neebal_dual's testbenches: `dual/` (the split, the package, gain match and power), `dual_calibration.tcl`, `dual_corners.tcl`, `logic_dual.tcl`, `flow_dual.tcl` and `cosim_dual.inc` |
+| `benches/` | `receiver.toml` (the cells and testbenches that the receiver's configuration and the crossed corners share), testbenches of the rows, `calibration.tcl` (the whole receiver with its logic), `model.tcl` (the model's block runs and its agreement), `logic.tcl` (the logic testbenches in `logic/`), `flow.tcl` (the logic's flow), `records.tcl` (the long records on the model, with their testbenches in `model/`), `cosim.inc` (the logic in ngspice), `orders.tcl` (supply orders and dips), `package.sp` (the receiver in its package), the core-alone stability testbench in `core/`, the DAC's steps testbench in `dac/`, the output stage's impedance testbench in `output_stage/`, block testbenches in `blocks/`, the crossed corners in `crossed/`, and neebal_dual's testbenches: `dual/` (the split, the package, gain match and power), `dual_calibration.tcl`, `dual_corners.tcl`, `logic_dual.tcl` and `cosim_dual.inc` (the dual's flow runs in `flow.tcl dual`) |
 | `layout/` | the drawing helpers `draw.py`, the layout scripts of the core, the DAC and the output stage, the script that renders their pictures, and `wiring.tcl`, which reads the output stage's wiring resistance |
 | `meas/` | the Tcl package that reads ngspice raw files and netlists and measures waveforms |
 | `tests/` | tcltest tests of the package, their inputs and the logic testbench's plants in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -29,7 +29,7 @@ The two EN flops are equal in every state and synthesis merges them, as it merge
 | `dual_model_plant_tb` without noise | synthesised netlist | the same with one draw each: 260 searches |
 | `dual_model_plant_tb` with noise | RTL | the same at tt with each model's own noise seed, four pairs at both steps, the residual within 2 uA |
 
-Every search is also checked for equal first strobe times, equal DONE cycles and no difference between the two channels' control outputs. The routed netlist of the flow runs `dual_ideal_plant_tb` in `benches/flow_dual.tcl`.
+Every search is also checked for equal first strobe times, equal DONE cycles and no difference between the two channels' control outputs. The routed netlist of the flow runs `dual_ideal_plant_tb` in `benches/flow.tcl dual`.
 
 ## Flow
 
@@ -44,7 +44,7 @@ Every search is also checked for equal first strobe times, equal DONE cycles and
 
 ## Results
 
-The figures below come from `signoff run signoff/neebal_dual.toml --only spec,faults` on commit c46ecd1, which ran `benches/logic_dual.tcl` and `benches/flow_dual.tcl`. Timing is from the routed logic at the kit's slow and fast Liberty corners, and the testbenches are from RTL, the synthesised netlist and the routed netlist in Icarus.
+The figures below come from `signoff run signoff/neebal_dual.toml --only spec,faults` on commit c46ecd1, which ran `benches/logic_dual.tcl` and the dual flow testbench, then `benches/flow_dual.tcl` and now `benches/flow.tcl dual`. Timing is from the routed logic at the kit's slow and fast Liberty corners, and the testbenches are from RTL, the synthesised netlist and the routed netlist in Icarus.
 
 | Figure | Value | Path or source |
 |---|---|---|
