@@ -36,7 +36,7 @@ set unknowns_netlist [unknowns ideal_netlist $ideal_netlist_output]
 
 # search around the model at both steps, without noise over every plant, with noise at tt
 # without noise the model steps at 2 ns, because its poles are stepped exactly and settle long before each decision
-set sources [list $rtl $model [file join $root benches logic model_plant_tb.sv]]
+set sources [list $rtl $model [file join $root benches logic model_channel.sv] [file join $root benches logic model_plant_tb.sv]]
 lassign [run_testbench model_plant model_plant_tb $sources [list -Pmodel_plant_tb.TIME_STEP=2] [list +plants=plants.txt]] \
     model_passed model_failed
 lassign [run_testbench model_plant_noise model_plant_tb $sources [list -Pmodel_plant_tb.NOISE=1] \

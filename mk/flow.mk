@@ -17,7 +17,7 @@ $(FLOW_WORK)/flow.done: $(FLOW_SOURCES)
 
 # the two searches of neebal_dual, in a folder of their own
 FLOW_DUAL_WORK ?= $(CURDIR)/build/flow_dual
-FLOW_DUAL_SOURCES := flow/dual/config.mk flow/dual/constraint.sdc flow/tracks.tcl flow/cts.tcl \
+FLOW_DUAL_SOURCES := flow/config.mk flow/dual/config.mk flow/dual/constraint.sdc flow/tracks.tcl flow/cts.tcl \
   rtl/neebal_cal.sv rtl/neebal_dual_cal.sv
 
 .PHONY: flow-dual

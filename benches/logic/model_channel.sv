@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// one channel's plant for the dual testbench: the real-number model with its own noise seed and its
+// one channel's plant for the logic testbenches: the real-number model with its own noise seed and its
 // own mismatch draws, and the search that its own numbers call for
 module model_channel #(
   parameter bit  NOISE      = 1'b0,
@@ -18,8 +18,9 @@ module model_channel #(
   output real        differential
 );
 
-  // spreads of the tt mismatch runs of make mismatch on the drawn blocks, as in the single channel's
-  // testbench: dac gain, bit weight, receiver offset at STEP low and high, and comparator offset
+  // spreads of the tt mismatch runs of make mismatch on the drawn blocks, drawn around each corner:
+  // dac gain, bit weight, receiver offset at STEP low and high, and comparator offset; the bit weight's
+  // 0.66% gives the mid-scale step's 0.50 uA sigma of those runs
   localparam real gain_sigma = 0.0051;
   localparam real weight_sigma = 0.0066;
   localparam real offset_sigma = 0.84e-6;

@@ -24,23 +24,15 @@ module model_plant_tb #(
   int passed = 0;
   int failed = 0;
   int strobes = 0;
-  int seed = 11;
 
-  // spreads of the tt mismatch runs of make mismatch on the drawn blocks, drawn around each corner:
-  // dac gain, bit weight, receiver offset at STEP low and high, and comparator offset; the bit weight's
-  // 0.66% gives the mid-scale step's 0.50 uA sigma of those runs
-  localparam real gain_sigma = 0.0051;
-  localparam real weight_sigma = 0.0066;
-  localparam real offset_sigma = 0.84e-6;
-  localparam real offset_sigma_low = 1.66e-6;
-  localparam real comparator_sigma = 0.36e-3;
+  // draws of the plant's mismatch at each corner and step, after the corner as it stands
   localparam int  draws = 4;
 
   real imbalances [13] = '{-63.0e-6, -60.0e-6, -45.0e-6, -30.0e-6, -15.0e-6, -7.5e-6, 0.0,
                            7.5e-6, 15.0e-6, 30.0e-6, 45.0e-6, 60.0e-6, 63.0e-6};
 
   neebal_cal search (.*);
-  neebal_model #(.NOISE(NOISE), .TIME_STEP(TIME_STEP), .SEED(5)) model (.*);
+  model_channel #(.NOISE(NOISE), .TIME_STEP(TIME_STEP), .NOISE_SEED(5), .DRAW_SEED(11)) plant (.*);
 
   always #500 clk = ~clk;
   always @(posedge cmp_clk) strobes++;
@@ -54,48 +46,6 @@ module model_plant_tb #(
       $display("FAIL %s %s", name, detail);
     end
   endtask
-
-  function automatic real normal();
-    return $dist_normal(seed, 0, 1000000) / 1.0e6;
-  endfunction
-
-  // net input current at a code, before the half step
-  function automatic real net_at(input int trial);
-    real current;
-
-    current = photocurrent + model.input_offset[step] + model.fixed_source;
-    for (int bit_index = 0; bit_index < 7; bit_index++)
-      if (trial[bit_index]) current -= model.weight[bit_index];
-    return current;
-  endfunction
-
-  // input current at which the comparator flips, through the chain's static transfer, by bisection
-  function automatic real threshold();
-    real low;
-    real high;
-    real middle;
-
-    low = -1.0e-6;
-    high = 1.0e-6;
-    repeat (60) begin
-      middle = 0.5 * (low + high);
-      if (model.transfer(middle) > model.comparator_offset) high = middle;
-      else low = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
-
-  function automatic int expected_code();
-    int trial;
-    int kept;
-
-    kept = 0;
-    for (int bit_index = 6; bit_index >= 0; bit_index--) begin
-      trial = kept | (1 << bit_index);
-      if (net_at(trial) > threshold()) kept = trial;
-    end
-    return kept;
-  endfunction
 
   task automatic calibrate(input string name, input real imbalance);
     int  cycles;
@@ -123,8 +73,8 @@ module model_plant_tb #(
     repeat (2) @(posedge clk);
     #1;
 
-    expected = expected_code();
-    residual = net_at(int'(code)) - model.half_step;
+    expected = plant.expected_code();
+    residual = plant.residual();
     ok = done === 1'b1 && half === 1'b1 && en === 1'b1 && strobes == 7 && cycles <= 11;
 
     // without noise the code must be exactly the plant's own; with noise, where the noise can turn a
@@ -154,20 +104,9 @@ module model_plant_tb #(
       plants++;
       for (int selected = 0; selected < 2; selected++)
         for (int draw = 0; draw <= draws; draw++) begin
-          real gain;
-
           // draw 0 is the corner as it stands
           step = selected[0];
-          model.read_parameters(path);
-          if (draw > 0) begin
-            gain = 1.0 + gain_sigma * normal();
-            model.fixed_source *= gain;
-            for (int bit_index = 0; bit_index < 7; bit_index++)
-              model.weight[bit_index] *= gain * (1.0 + weight_sigma * normal());
-            model.input_offset[selected] += (selected ? offset_sigma_low : offset_sigma) * normal();
-            model.comparator_offset += comparator_sigma * normal();
-            -> model.plant_changed;
-          end
+          plant.load(path, selected, draw > 0);
           #1;
           foreach (imbalances[index])
             calibrate($sformatf("%s step %0d draw %0d at %.1f uA", path, selected, draw, imbalances[index] * 1e6),
