@@ -33,7 +33,7 @@ Every search is also checked for equal first strobe times, equal DONE cycles and
 
 ## Flow
 
-`make flow-dual` runs the stock OpenROAD flow on `flow/dual/config.mk` in `build/flow_dual` (`FLOW_DUAL_WORK` moves it). Its settings are those of the single search's flow, with the tracks and the post-tree script shared, except for the following.
+`make flow-dual` runs the stock OpenROAD flow on `flow/dual/config.mk` in `build/flow_dual` (`FLOW_DUAL_WORK` moves it). That file includes the single search's `flow/config.mk` and changes only the design, its sources, its constraints (`flow/dual/constraint.sdc`) and its area, so the tracks, the post-tree script and every other setting are shared.
 
 | Setting | Value | Reason |
 |---|---|---|
