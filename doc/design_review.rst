@@ -283,7 +283,7 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
      - One IBIAS split to two channels scales each channel's DAC by the split's error, which takes range at +/-60 uA as the DAC's own gain error does.
      - costs margin
      - The split's spread joins each channel's range budget at 3 sigma: ``make mismatch`` runs the split's own testbench with 30 fixed-seed samples at tt, and ``benches/dac/budget.tcl`` moves each end of a channel's range by the split error times that end's own current, one draw a channel.
-     - ``make mismatch`` on commit 9c092d9 (drawn blocks extracted, split on its schematic): in the upper step 1.25 uA left at +60 uA and 2.34 uA at -60 uA beyond 3 sigma, against 1.29 and 2.39 uA for one channel alone; in the lower step -1.15 and +0.19 uA, against -1.12 and +0.22 uA. The dual's calibration rows residual_dual at tt and ss_hot and ``make dual-corners`` at the other three corners and both pairs (commit bf68a1f) were met on the nominal draw. The dual's calibration was not run with mismatch samples. Met in the upper step; the lower step's shortfall at +60 uA is the receiver's own and is unchanged by the split.
+     - ``make mismatch`` on commit 9c092d9 (drawn blocks extracted, split on its schematic): in the upper step 1.25 uA left at +60 uA and 2.34 uA at -60 uA beyond 3 sigma, against 1.29 and 2.39 uA for one channel alone; in the lower step -1.15 and +0.19 uA, against -1.12 and +0.22 uA. The dual's calibration row residual_dual at tt, the clean-clone runs of commits 69cb491 and 0811f29 at ss_hot (0.504 uA), and ``make dual-corners`` at the other three corners and both pairs (commit bf68a1f) were met on the nominal draw. The dual's calibration was not run with mismatch samples. Met in the upper step; the lower step's shortfall at +60 uA is the receiver's own and is unchanged by the split.
    * - 40
      - Between two channels on one VSS pin the crosstalk depends on the bond wire, and decoupling alone puts a resonance in the band.
      - costs margin
@@ -292,7 +292,7 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
    * - 41
      - A dual calibration transient costs 614 s of CPU without the package's inductance and 927 s with it, against 167 s for one channel.
      - blocks
-     - The dual's residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. CI runs (+60, -60) uA at tt and ss_hot, and ``make dual-corners`` runs the other three corners and the pairs (-60, +7.5) and (+7.5, +60) uA, with a recorded summary.
+     - The dual's residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. CI runs (+60, -60) uA at tt, and ``make dual-corners`` runs the other four corners and the pairs (-60, +7.5) and (+7.5, +60) uA, with a recorded summary.
      - ``runs/dual-calibration/record.md``: the dual transient took 202.3 s of CPU with 3,193 time points at tt on commit d076383, about 2.6 single transients, and 194.7 s at ss_hot. The clean-clone run of ``.ci/run`` on commit 69cb491, the first with neebal_dual, took 158 CPU-minutes (9,400 s of user and 107 s of system CPU), within the 180 that CI allows, and ``make dual-corners`` ran the rest on commit bf68a1f, every figure within its limit. Met.
    * - 42
      - The IBIAS split of the second channel is not sized.

@@ -170,7 +170,7 @@ Longer runs that CI does not make:
 |---|---|
 | `make blocks` | the block testbenches at typical, with the DAC's DACN sweep and mismatch samples for the DAC and the comparator |
 | `make mismatch` | the receiver's offset in both steps, the DAC's range and the IBIAS split of neebal_dual with 30 fixed-seed mismatch samples at typical, then the range budget of each step for the receiver and for a channel of neebal_dual, into `build/mismatch/` |
-| `make dual-corners` | neebal_dual's calibration at the corners that CI leaves out (ss_cold, ff_cold, ff_hot) and the pairs (-60, +7.5) and (+7.5, +60) uA at typical, with a summary in `build/dual-corners/summary.md` |
+| `make dual-corners` | neebal_dual's calibration at the corners that CI leaves out (ss_hot, ss_cold, ff_cold, ff_hot) and the pairs (-60, +7.5) and (+7.5, +60) uA at typical, with a summary in `build/dual-corners/summary.md` |
 | `make crossed` | every block's shortest testbench at the crossed corners of `benches/crossed/crossed.toml`, into `build/crossed/` |
 | `make layout-picture` | renders the pictures of the three drawn blocks into `doc/` |
 | `make orders` | the whole receiver at +60 uA under other supply orders (IBIAS first, VDDL first, VDDL and IBIAS both ahead of VCC), a 100 us VCC ramp and two VCC dips, the VCC rejection and the output's common-mode load limit, into `build/orders/` |

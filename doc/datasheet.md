@@ -398,7 +398,7 @@ The pin and each bias block's diode both sink current, so the split is an NMOS d
 
 ### Rows of neebal_dual
 
-The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the specification's limits where a row of the receiver has a counterpart. The small-signal rows of each channel, the crosstalk and the gain match are taken on `benches/dual/package.sp` and `benches/dual/gain_match.sp`, which put 1 nH and 0.2 ohm in every pin of the dual (2 nH for crosstalk_2nh), with each channel's pair, pads and load on the board, both channels at CODE 64. The dual calibration (`benches/dual_calibration.tcl`) runs both channels and one simultaneous search with the package's 0.2 ohm a pin and the decoupling, without the inductance, at (A, B) = (+60, -60) uA at tt and ss_hot. The power counts VCCA, VCCB and VDDL at tt with the clock running.
+The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the specification's limits where a row of the receiver has a counterpart. The small-signal rows of each channel, the crosstalk and the gain match are taken on `benches/dual/package.sp` and `benches/dual/gain_match.sp`, which put 1 nH and 0.2 ohm in every pin of the dual (2 nH for crosstalk_2nh), with each channel's pair, pads and load on the board, both channels at CODE 64. The dual calibration (`benches/dual_calibration.tcl`) runs both channels and one simultaneous search with the package's 0.2 ohm a pin and the decoupling, without the inductance, at (A, B) = (+60, -60) uA at tt. The power counts VCCA, VCCB and VDDL at tt with the clock running.
 
 <!-- dual table: begin -->
 Run: the signoff run that make check made in a fresh clone of commit 69cb491 (29 minutes of wall time and 158 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
@@ -450,10 +450,11 @@ The crosstalk rows hold with the two channels' VSS nets apart on the die and an 
 
 ### Other corners and pairs
 
-`make dual-corners` runs the dual calibration where CI does not: (+60, -60) uA at ss_cold, ff_cold and ff_hot, and the pairs (-60, +7.5) and (+7.5, +60) uA at tt. On commit bf68a1f, with the core, the DAC and the output stage extracted and the other blocks on their schematics, every figure was within its limit:
+`make dual-corners` runs the dual calibration where CI does not: (+60, -60) uA at ss_hot, ss_cold, ff_cold and ff_hot, and the pairs (-60, +7.5) and (+7.5, +60) uA at tt. It ran on commit bf68a1f, when CI still took ss_hot, so its ss_hot row below comes from the clean-clone CI run of commit 0811f29, whose dual testbench and cells are those of the target's commit. The core, the DAC and the output stage were extracted and the other blocks on their schematics, and every figure was within its limit:
 
 | Corner | A (uA) | B (uA) | CODE A | CODE B | Residual A (uA) | Residual B (uA) | VCE (V) | Thin oxide (V) | Fringe error (dB) | Time points | Transient CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 60.0 | -60.0 | 123 | 4 | 0.2115 | 0.5044 | 1.2496 | 0.9112 | 0.0021 | 3104 | 213.5 |
 | ff_cold | 60.0 | -60.0 | 122 | 5 | 0.3767 | 0.4223 | 1.3994 | 0.8496 | 0.0030 | 3977 | 297.6 |
 | ff_hot | 60.0 | -60.0 | 122 | 5 | 0.4545 | 0.4831 | 1.2982 | 0.8378 | 0.0009 | 3157 | 214.1 |
 | ss_cold | 60.0 | -60.0 | 123 | 5 | -0.0503 | -0.3963 | 1.4487 | 0.9254 | 0.0003 | 3245 | 221.5 |
