@@ -293,7 +293,7 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
      - A dual calibration transient costs 614 s of CPU without the package's inductance and 927 s with it, against 167 s for one channel.
      - blocks
      - The dual's residual transients carry the package's resistance and the decoupling but not its inductance, which the ac rows cover. CI runs (+60, -60) uA at tt, and ``make dual-corners`` runs the other four corners and the pairs (-60, +7.5) and (+7.5, +60) uA, with a recorded summary.
-     - ``runs/dual-calibration/record.md``: the dual transient took 202.3 s of CPU with 3,193 time points at tt on commit d076383, about 2.6 single transients, and 194.7 s at ss_hot. The clean-clone run of ``.ci/run`` on commit 69cb491, the first with neebal_dual, took 158 CPU-minutes (9,400 s of user and 107 s of system CPU), within the 180 that CI allows, and ``make dual-corners`` ran the rest on commit bf68a1f, every figure within its limit. Met.
+     - ``runs/dual-calibration/record.md``: the dual transient took 202.3 s of CPU with 3,193 time points at tt on commit d076383, about 2.6 single transients, and 194.7 s at ss_hot. The clean-clone run of ``.ci/run`` on commit 69cb491, the first with neebal_dual and with its calibration at tt and ss_hot, took 158 CPU-minutes (9,400 s of user and 107 s of system CPU), within the 180 that CI allows. The runs of commits 0811f29 (the same work) and aff3845 (without ss_hot) took 180.4 and 190.5 CPU-minutes with the same figures, on a machine that ran the single-channel transients 20% and 33% slower (see the design note on the calibration run time), so the budget stands in ``signoff/pending``. ``make dual-corners`` ran the other corners on commit bf68a1f, every figure within its limit. Open on the CPU budget.
    * - 42
      - The IBIAS split of the second channel is not sized.
      - costs margin

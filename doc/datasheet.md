@@ -49,7 +49,7 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 69cb491 (29 minutes of wall time and 158 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
+Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a limiter whose two sides compress where the transistors do, out of IN and into IN. It adds a seeded input noise current shaped like the receiver's (a white level, a flicker corner, a shelf near 3 MHz from the dummy stage and a term that rises with frequency), the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. STEP selects one of two sets of gain, poles, limiter, noise and offset, and the DAC and comparator are shared. The model testbench takes each parameter from short block runs at the corner in both steps (the core and output stage for gain, poles and the limiter, a .noise run from 10 kHz to 6 GHz, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated, in each step. It also compares the second and third harmonics of a 40 uA fringe at 10 MHz with a transistor transient, and the model's output noise with the .noise output density in two bands. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 69cb491 (29 minutes of wall time and 158 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -401,7 +401,7 @@ The pin and each bias block's diode both sink current, so the split is an NMOS d
 The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the specification's limits where a row of the receiver has a counterpart. The small-signal rows of each channel, the crosstalk and the gain match are taken on `benches/dual/package.sp` and `benches/dual/gain_match.sp`, which put 1 nH and 0.2 ohm in every pin of the dual (2 nH for crosstalk_2nh), with each channel's pair, pads and load on the board, both channels at CODE 64. The dual calibration (`benches/dual_calibration.tcl`) runs both channels and one simultaneous search with the package's 0.2 ohm a pin and the decoupling, without the inductance, at (A, B) = (+60, -60) uA at tt. The power counts VCCA, VCCB and VDDL at tt with the clock running.
 
 <!-- dual table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit 69cb491 (29 minutes of wall time and 158 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
+Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
@@ -412,10 +412,10 @@ Run: the signoff run that make check made in a fresh clone of commit 69cb491 (29
 | Violations left in the routed dual logic | the kit's slow and fast Liberty, 5% derate | 0 | 0 | 0 |  | at most 0 | routed logic, OpenROAD |
 | Two-ideal-plant testbench on the routed netlist of the dual's flow, failed checks | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
 | Reset test on the routed netlist of the dual's flow, outputs unknown after reset | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
-| Input-referred DC imbalance after one search of both channels, the larger of A's and B's, A at +60 uA and B at -60 uA | ss_hot, tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.374 | 0.374 | 0.504 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Highest VCE of any HBT in either channel over the whole dual calibration run | ss_hot, tt, imbalance_a_ua 60, imbalance_b_ua -60 | 1.25 | 1.35 | 1.35 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Highest \|VDS\|, \|VGS\| or \|VGD\| of any thin-oxide MOS in either channel's analog blocks and the split over the whole dual calibration run | ss_hot, tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.878 | 0.878 | 0.911 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz on A after the search, A's output amplitude against A's transimpedance | ss_hot, tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.0021 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after one search of both channels, the larger of A's and B's, A at +60 uA and B at -60 uA | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.374 | 0.374 | 0.374 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest VCE of any HBT in either channel over the whole dual calibration run | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 1.35 | 1.35 | 1.35 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest \|VDS\|, \|VGS\| or \|VGD\| of any thin-oxide MOS in either channel's analog blocks and the split over the whole dual calibration run | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.878 | 0.878 | 0.878 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz on A after the search, A's output amplitude against A's transimpedance | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.0026 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | Each channel's bias current against the IBIAS pin's 100 uA through the split, the larger of the two | five corners | 0.0181 | 0.0181 | 0.263 | % | at most 0.5 | split and two bias blocks, schematic |
 | Channel A's transimpedance at 10 MHz in the package, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
 | Channel B's transimpedance at 10 MHz in the package, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
@@ -476,4 +476,5 @@ The dual's power at tt is the row power_dual of the table above, about twice the
 |---|---|
 | `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone runs of commits eb8195d, 901a8da, 6605108 and 710ea31; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
 | `assembly:crosstalk_substrate` | neebal_dual's crosstalk rows hold with its two VSS nets apart on the die, and the substrate joins them once the channels are assembled. With VSSA and VSSB joined on the die in a copy of the dual package testbench, the crosstalk read -40.4 dB with 1 nH and -36.9 dB with 2 nH at tt (commit 950766c) and -38.2 and -35.2 dB at ss_hot (commit b6339c1), against -40 dB; it holds at -40.2 dB with 3 ohm between them with 1 nH and needs about 11 ohm with 2 nH. The resistance between the channels' substrate taps waits for the assembled layout, and no design attempt has been made. See the design note on the dual in its package. |
+| `ci:cpu_minutes` | The clean-clone run of .ci/run on commit aff3845 took 190.5 CPU-minutes (11,284 s user, 144 s system, 41 minutes 31 seconds) against the 180 that CI allows. The same work ran 33% slower than in the clean-clone run of 69cb491 (158 CPU-minutes with one more dual transient): identical values.csv, the same 5 stalls, and the 52 single-channel calibration transients averaged 116 s against 87 s; the run of 0811f29 between them took 180.4 with transients at 104 s. At the speed of the run of 69cb491 the work of aff3845 comes to about 153 CPU-minutes. No further reduction has been attempted; the dual's power transient (about 230 s) and the dual package testbench's three noise codes are the candidates. See the design note on the calibration run time. |
 <!-- open items: end -->

@@ -70,3 +70,5 @@ The whole-receiver transients then moved to reltol 1e-3, stepping down to 5e-4 a
 The clean-clone run of commit 901a8da, with the lower step's runs starting at 5e-4 and the output stage's bias fault aimed at transimpedance_package, passed `make check` (`signoff/neebal.toml` open on residual_switched_mismatch, which stands in `signoff/pending`). It took 26 minutes 51 seconds of wall time and 8,754 s of user plus 88 s of system CPU, about 147 CPU-minutes, on eight cores, with `make records` and `make plots` running in another clone for part of it. The clean-clone run of commit 6605108, whose changes after 901a8da are documents and the solver of the wiring measurement, alone on the machine, gave the same figures in every row in 25 minutes 48 seconds and 8,259 s of user plus 80 s of system CPU, about 139 CPU-minutes. Both are within the 160 CPU-minutes that CI allows, so a machine with two cores needs at least 70 to 74 of CI's 120 minutes.
 
 neebal_dual adds its own configuration: two dual calibration transients (tt and ss_hot), the dual package testbench at five corners, 30 samples of gain match, the split at five corners, the dual's power, its logic and flow testbenches and two planted faults. `signoff run signoff/neebal_dual.toml` alone on commit ae65c29 took 7 minutes 57 seconds of wall time and 2,007 s of user plus 32 s of system CPU, about 34 CPU-minutes. One dual transient takes about 200 s of CPU with about 3,200 time points, 2.6 times a single channel's, because the circuit is twice as large (`runs/dual-calibration/record.md`). The clean-clone run of `.ci/run` on commit 69cb491, the first with neebal_dual, passed every check of the five configurations (`signoff/neebal.toml` open on residual_switched_mismatch) with the same figures in every row of `signoff/neebal.toml` as the run of 901a8da. It took 29 minutes 24 seconds of wall time and 9,400 s of user plus 107 s of system CPU, about 158 CPU-minutes, on eight cores, alone on the machine, within the 180 CPU-minutes that CI allows, so a machine with two cores needs at least 79 of CI's 120 minutes.
+
+Two later clean-clone runs did the same work more slowly. The run of commit 0811f29, whose only changes after 69cb491 share the flow testbench, the synthesis and the model plant between the receiver and neebal_dual, gave the same values.csv for both configurations, but took 34 minutes 22 seconds and 10,701 s of user plus 125 s of system CPU, about 180.4 CPU-minutes, with the 52 single-channel calibration transients at 104 s each on average against 87 s. neebal_dual's calibration at ss_hot then left CI for `make dual-corners`. The run of commit aff3845, without it, took 41 minutes 31 seconds and 11,284 s of user plus 144 s of system CPU, about 190.5 CPU-minutes, with the same figures in every row and the single-channel transients at 116 s on average, a third slower than in the run of 69cb491 with the same stalls. At the speed of that run its work would come to about 153 CPU-minutes, but the run itself is over the 180 that CI allows, so the budget stands in `signoff/pending`.
