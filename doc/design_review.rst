@@ -309,3 +309,8 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
      - minor
      - The DAC's notes give the 188 mV units' figures from a DACN sweep testbench (``benches/blocks/dac_dacn.sp``), which ``make blocks`` now runs. ``cells/dac.spice`` gives xrcas the bent PCell's own l=34.255u and b=4. ``layout/draw.py.orig`` was removed and patch leftovers are ignored by git. The Error 2 came from parallel KLayout runs that share TMPDIR, where the kit's PCell library writes and deletes fixed file names, so each KLayout run of ``mk/layout.mk`` gets its own (see the note on parallel KLayout runs). ``benches/orders.tcl`` has a case with VDDL and then IBIAS ahead of VCC. The document generators round to three significant figures and keep a digit of the margin to a bound.
      - ``signoff sim signoff/neebal.toml dac_dacn`` at the five corners on commit 871e245 (DAC extracted): at ss_hot 0.052, 0.153 and 0.265 uA lost at 0.46, 0.42 and 0.40 V of DACN, the copy's base-collector bias +0.084 V, and the cascode keeps 0.344 V at ss_cold. ``signoff run signoff/dac.toml`` after the xrcas change: LVS matched, every step within 0.0258 uA. Two side-by-side ``make -B -j3 layout`` in scratch copies, five rounds each: 2 of 10 failed before the fix and 0 of 10 after, and ``make -j5 model-parameters`` exited 0 on commit f869cbf and again for the plants committed in 79e6d36. ``make crossed`` and ``make orders ORDERS_CORNERS=tt,ff_hot`` on commit f997d6b: every copied row met at the four crossings (closest, VCE 1.489 V at ss_cold_high), and every order, the new one included, ends at CODE 122 (datasheet and crossed-corner note). ``tests/doc.test`` covers the rounding. Met.
+   * - 45
+     - VCC's rise time was unstated; faster than the testbenches' 0.5 us can exceed 1.5 V VCE. Dip recovery times predated the decoupling.
+     - minor
+     - Datasheet and README require at least 0.5 us; recovery column removed.
+     - Documents only; no new run.

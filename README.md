@@ -212,7 +212,7 @@ A chip team simulates neebal in its own ngspice deck from the kit's corner libra
 | CAL | input | a rising edge starts the search |
 | STEP | input | 1.2 V, high for the lower transimpedance step, about 5.9 dB down, held low while VDDL is absent |
 | CODE[6:0], DONE | output | the trimmed code, and the end of the search |
-| VCC | supply | 2.375 to 2.625 V |
+| VCC | supply | 2.375 to 2.625 V, rising from 0 V in 0.5 us or longer |
 | VDDL | supply | 1.08 to 1.32 V |
 | VSS | supply | ground |
 

@@ -284,7 +284,7 @@ The core, the DAC and the output stage are drawn from the kit's PCells by the sc
 
 ### Supply sequencing and supply rejection
 
-Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, VDDL and then IBIAS both ahead of VCC, and a VCC ramp of 100 us. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit f997d6b, with the core, the DAC and the output stage extracted with capacitance only and without the package's resistance or the decoupling, which came later. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit 2da5b2b), as the kit's own cells on VDDL do.
+VCC must take at least 0.5 us to rise from 0 V to its full value, at power-up and when it returns after a dip. A faster rise can take HBTs of the gain and input stages above the specification's 1.5 V collector-emitter limit. Every supply order simulated so far brings the receiver up and ends the search at the same code: VCC first or together with the others (the calibration, start-up and power testbenches), IBIAS first, VDDL first, VDDL and then IBIAS both ahead of VCC, and a VCC ramp of 100 us. While VDDL is absent the up shifters hold every DAC bit, HALF, EN and the comparator clock low, and both cascode lines are fed from VCC alone, so they stand before IBIAS starts. RST_N must still be held low until all three are present (see below). The calibration testbench brings up VCC, then VDDL, then IBIAS, and its vce and thin_oxide rows cover the windows in which VDDL or IBIAS is still missing. The other orders, and dips of VCC after DONE, were run by `make orders ORDERS_CORNERS=tt,ff_hot` at +60 uA of imbalance on commit f997d6b, with the core, the DAC and the output stage extracted with capacitance only and without the package's resistance or the decoupling, which came later. The thin-oxide column covers the thin-oxide MOS of the analog blocks, but not the inverters at the up shifters' inputs, which switch between VSS and VDDL like the logic. On the edges of the code lines they see up to 1.359 V (ff_cold, with VDDL at its 1.32 V maximum, in the signoff run of commit 2da5b2b), as the kit's own cells on VDDL do.
 
 | Case | Corner | Final CODE | Highest VCE (V) | Highest thin-oxide voltage (V) |
 |---|---|---|---|---|
@@ -297,14 +297,14 @@ Every supply order simulated so far brings the receiver up and ends the search a
 | VCC ramped over 100 us, then VDDL, then IBIAS | tt | 122 | 1.205 | 0.747 |
 | VCC ramped over 100 us, then VDDL, then IBIAS | ff_hot | 122 | 1.306 | 0.663 |
 
-After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip in the time given below, counted from the moment VCC was back at its full value.
+After DONE, VCC was taken down to 2.0 V, or to 0 V, for 0.5 us while VDDL and IBIAS stayed. In every case CODE held, and the output came back to within 1 uA, input-referred, of its level before the dip.
 
-| Dip of VCC | Corner | CODE held | Output back within 1 uA (us) | Highest VCE (V) | Highest thin-oxide voltage (V) |
-|---|---|---|---|---|---|
-| to 2.0 V | tt | yes | 0.063 | 1.351 | 0.653 |
-| to 2.0 V | ff_hot | yes | 0.051 | 1.300 | 0.655 |
-| to 0 V, back in 0.5 us | tt | yes | 0.064 | 1.351 | 0.653 |
-| to 0 V, back in 0.5 us | ff_hot | yes | 0.069 | 1.300 | 0.655 |
+| Dip of VCC | Corner | CODE held | Highest VCE (V) | Highest thin-oxide voltage (V) |
+|---|---|---|---|---|
+| to 2.0 V | tt | yes | 1.351 | 0.653 |
+| to 2.0 V | ff_hot | yes | 1.300 | 0.655 |
+| to 0 V for 0.5 us, back over 0.5 us | tt | yes | 1.351 | 0.653 |
+| to 0 V for 0.5 us, back over 0.5 us | ff_hot | yes | 1.300 | 0.655 |
 
 Ripple on VCC reaches the differential output as below, at CODE 64 with no imbalance (the supply-rejection testbench of `make orders`, run at the five corners by `signoff sim` on commit 50b7391, drawn blocks extracted). The input-referred figure is the output ripple over the transimpedance at the same frequency. At low frequency the dummy input stage carries the same ripple as the signal stage, and the gain stage rejects it as common mode. Above the corner of R_ref and C_ref, about 3 MHz, the dummy's ripple no longer reaches XF, so about 20 nA appears at the input for every mV of ripple.
 
@@ -386,8 +386,8 @@ neebal_dual (`cells/neebal_dual.spice`) serves polarization-diverse OCT, in whic
 | CLK, RST_N, CAL | input | shared by both searches, as for the receiver |
 | STEP | input | selects the lower step in both channels |
 | CODE_A[6:0], DONE_A, CODE_B[6:0], DONE_B | output | each channel's trimmed code and the end of its search |
-| VCCA, VSSA | supply | channel A, and the split's NMOS side and the logic |
-| VCCB, VSSB | supply | channel B |
+| VCCA, VSSA | supply | channel A, and the split's NMOS side and the logic; VCCA rises from 0 V in 0.5 us or longer |
+| VCCB, VSSB | supply | channel B; VCCB rises from 0 V in 0.5 us or longer |
 | VDDL | supply | both channels' shifters and the logic |
 
 Inside the dual's cell each channel keeps the receiver's logic ports (CODEA6 to CODEA0, HALFA, ENA, CMPCLKA and CMPA, and the same for B), which `benches/cosim_dual.inc` drives from the dual logic through one d_cosim instance.
