@@ -476,5 +476,4 @@ The dual's power at tt is the row power_dual of the table above, about twice the
 |---|---|
 | `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone runs of commits eb8195d, 901a8da, 6605108 and 710ea31; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
 | `assembly:crosstalk_substrate` | neebal_dual's crosstalk rows hold with its two VSS nets apart on the die, and the substrate joins them once the channels are assembled. With VSSA and VSSB joined on the die in a copy of the dual package testbench, the crosstalk read -40.4 dB with 1 nH and -36.9 dB with 2 nH at tt (commit 950766c) and -38.2 and -35.2 dB at ss_hot (commit b6339c1), against -40 dB; it holds at -40.2 dB with 3 ohm between them with 1 nH and needs about 11 ohm with 2 nH. The resistance between the channels' substrate taps waits for the assembled layout, and no design attempt has been made. See the design note on the dual in its package. |
-| `ci:cpu_minutes` | The clean-clone run of .ci/run on commit aff3845 took 190.5 CPU-minutes (11,284 s user, 144 s system, 41 minutes 31 seconds) against the 180 that CI allows. The same work ran 33% slower than in the clean-clone run of 69cb491 (158 CPU-minutes with one more dual transient): identical values.csv, the same 5 stalls, and the 52 single-channel calibration transients averaged 116 s against 87 s; the run of 0811f29 between them took 180.4 with transients at 104 s. At the speed of the run of 69cb491 the work of aff3845 comes to about 153 CPU-minutes. No further reduction has been attempted; the dual's power transient (about 230 s) and the dual package testbench's three noise codes are the candidates. See the design note on the calibration run time. |
 <!-- open items: end -->
