@@ -94,7 +94,7 @@ The host calibrates in the step that it images with. A trim made with STEP high 
 
 The DAC's range at +/-60 uA and its gain error are met by design in the upper step. `make mismatch` on commit d730720 (tt, 30 samples, the core and the DAC extracted with capacitance only and the output stage with its wiring resistance) left 1.29 uA at +60 uA and 2.39 uA at -60 uA beyond 3 sigma of the receiver's offset and the DAC's error together, with a gain error of -2.08% to +1.01% at 3 sigma about the designed step of 1.0254 uA; the earlier run on commit 68dbf3a, with the output stage extracted with capacitance only, left 1.48 and 2.19 uA and is recorded as the eighth attempt under `runs/dac-range-offset/`. With STEP high the receiver's own offset spreads 1.66 uA sigma against 0.84 uA, and the range is short by 1.12 uA at +60 uA and has 0.22 uA left at -60 uA at 3 sigma. A search in that tail ends at CODE 127 and leaves the shortfall as residual, inside the 2 uA. The resistive extraction's nominal offset (-0.15 uA in this run's mean, +0.04 uA before) takes part of the +60 uA end. A channel of neebal_dual loses another 0.04 to 0.05 uA at each end to the IBIAS split's spread (datasheet, "Range and power").
 
-`make check` took 190 CPU-minutes in the run above (11,284 s of user and 144 s of system CPU in 41 minutes 31 seconds on eight cores, alone on the machine), over the 180 that CI allows. The clean-clone run of commit b33db24, whose changes after aff3845 are documents, did the same work in 83 CPU-minutes (4,917 s of user and 45 s of system CPU in 15 minutes 24 seconds on eight cores, alone on the machine), and `doc/results.tcl` wrote the same tables from it as above, but for their Run lines. Its single-channel calibration transients averaged 47 s against 116 s, so the machine, not the work, set the difference, and the budget, met in that last run, has left `signoff/pending`. The clean-clone run of commit 69cb491, which also ran neebal_dual's calibration at ss_hot, took 158 CPU-minutes. `signoff run signoff/neebal_dual.toml` alone on commit ae65c29 took 34 CPU-minutes, of which each dual calibration transient takes about 200 s (`runs/dual-calibration/record.md`). The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds two rows: residual_switched_mismatch, with its figures and analysis, and neebal_dual's crosstalk with its two grounds joined by the substrate, which waits for the assembled layout.
+`make check` took 190 CPU-minutes in the run above (11,284 s of user and 144 s of system CPU in 41 minutes 31 seconds on eight cores, alone on the machine), over the 180 that CI allows, and 83 CPU-minutes in the clean-clone run of commit b33db24, whose changes after aff3845 are documents and the pending list, with the same tables. The machine's speed made the difference, and the budget, met in that last run, is no longer pending (see the design note on the calibration run time). `signoff run signoff/neebal_dual.toml` alone on commit ae65c29 took 34 CPU-minutes, of which each dual calibration transient takes about 200 s (`runs/dual-calibration/record.md`). The whole-receiver transients run at reltol 1e-3 and step down to 5e-4 and 1e-4 where they stall (see the design note on the calibration transient's reltol and `runs/ci-cpu/`). `signoff/pending` holds two rows: residual_switched_mismatch, with its figures and analysis, and neebal_dual's crosstalk with its two grounds joined by the substrate, which waits for the assembled layout.
 
 neebal_dual's rows are the project's own, in `signoff/neebal_dual.toml`, from the same run. Each channel's transimpedance, bandwidth, peaking, flatness and noise, the crosstalk with 1 nH and with 2 nH a pin and the gain match over 30 mismatch samples are taken with the package's inductance in every pin, and the dual calibration at (A, B) = (+60, -60) uA carries the package's 0.2 ohm a pin and both channels' decoupling.
 
