@@ -2,8 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (PITCH, Channel, Device, box, clear_x, connect, mos, npn, riser, riser_x, rppd, stack, start,  # noqa: E402
-                  strap_x, tap, tracks, via)
+from draw import (PITCH, Channel, Device, box, check_ties, clear_x, connect, mos, npn, riser, riser_x, rppd, stack,  # noqa: E402
+                  start, strap_x, tap, tracks, via)
 
 output = "build/gds/core.gds"
 layout, top = start("core")
@@ -51,7 +51,9 @@ for top_net, bottom_net in (("X", "fs"), ("XR", "fsr")):
     advance(device, 1.5)
 
 # the lower step's four switches side by side in one orientation, R_F's with FB on their drains,
-# which reach the lower channel, and R_B's with their drains in the upper channel, clear of FB
+# which reach the lower channel, and R_B's with their drains in the upper channel, clear of FB;
+# a tie at each end of the four, since the one after them is over 20 um from the first switch's far end (LU.b)
+advance(tap(cursor, "ptap1", "VSS"), 1.0)
 advance(mos(cursor, "nmosHV", 40, 0.45, 8, "FB", "STEP", "fs", drain_side="b"), 1.0)
 advance(mos(cursor, "nmosHV", 40, 0.45, 8, "FBR", "STEP", "fsr", drain_side="b"), 1.0)
 advance(mos(cursor, "nmosHV", 10, 0.45, 2, "bs", "STEP", "VSS"), 1.0)
@@ -67,8 +69,12 @@ for side in "abba" * 4:
 advance(tap(cursor, "ptap1", "VSS"), 1.0)
 advance(rppd(cursor, 4, 1.3, "ep", "en", rotate=True, sides="tt"), 1.5)
 
+# the tails are 26.7 um long each, too long for a tie beyond R_E or beyond the mirror to reach all of one
+# within 20 um (LU.b), so a tie stands between them and one after them
 advance(mos(cursor, "nmos", 150, 0.5, 30, "ep", "IBG", "VSS"), 1.0)
+advance(tap(cursor, "ptap1", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 150, 0.5, 30, "en", "IBG", "VSS"), 1.0)
+advance(tap(cursor, "ptap1", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 10, 0.5, 2, "IBG", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmos", 18.75, 0.5, 3, "tr", "IBG", "VSS"), 1.0)
 advance(mos(cursor, "nmosHV", 20, 0.5, 4, "er", "XF", "tr"), 1.0)
@@ -162,6 +168,7 @@ for plate, size, count in (("INR", 16.3, 1), ("DACN", 60, 3), ("XF", 70, 7)):
 
 # tracks and port labels
 tracks((below, above), ["IN", "FB", "INR", "FBR", "DACN", "GP", "GN", "VCB", "VCASC", "IBG", "STEP", "VCC", "VSS"])
+check_ties()
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 print(f"core: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")

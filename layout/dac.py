@@ -4,8 +4,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (PITCH, Channel, Device, box, clear_x, connect, grid, mos, npn, riser, rppd, start, strap,  # noqa: E402
-                  strap_x, straps, tap, tracks, via)
+from draw import (PITCH, Channel, Device, box, check_ties, clear_x, connect, grid, mos, npn, riser, rppd, start,  # noqa: E402
+                  strap, strap_x, straps, tap, tracks, via)
 
 output = "build/gds/dac.gds"
 layout, top = start("dac")
@@ -117,14 +117,15 @@ place(mos(x, "nmosHV", 0.5, 0.45, 1, "enb", "EN", "VSS", True, mos_y))
 place(mos(x, "nmosHV", 2, 0.45, 1, "IBD", "enb", "VSS", True, mos_y))
 BITS = [("6", "B6"), ("5", "B5"), ("4", "B4"), ("3", "B3"), ("2", "B2"), ("1", "B1"), ("0", "B0"), ("h", "HALF")]
 
-# each bit's switch passes its units' base current, so its width follows the bit's current
+# each bit's switch passes its units' base current, so its width follows the bit's current;
+# a tie after bits 5, 3 and 0 keeps every part of each switch within 20 um of one (LU.b)
 SWITCHES = {"6": (32, 4), "5": (16, 2), "4": (8, 1), "3": (4, 1), "2": (2, 1), "1": (2, 1), "0": (2, 1), "h": (2, 1)}
 for bit, pin in BITS:
     width, fingers = SWITCHES[bit]
     place(mos(x, "nmosHV", 0.5, 0.45, 1, f"b{bit}n", pin, "VSS", True, mos_y))
     place(mos(x, "nmosHV", width, 0.45, fingers, "IBD", pin, f"vb{bit}", fingers == 1, mos_y))
     place(mos(x, "nmosHV", 1, 0.45, 1, f"vb{bit}", f"b{bit}n", "VSS", True, mos_y))
-    if bit in "30":
+    if bit in "530":
         place(tap(x, "ptap1", "VSS", "b", mos_y))
 place(mos(x, "nmosHV", 20, 0.45, 4, "dfix", "vcas", "cfix", False, mos_y))
 place(mos(x, "nmosHV", 4, 0.45, 1, "vcas", "vcas", "vcasm", True, mos_y))
@@ -229,6 +230,7 @@ for x_riser in (2.0, 200.0, 400.0):
 tracks([channels[name] for name in channels],
        ["B6", "B5", "B4", "B3", "B2", "B1", "B0", "HALF", "EN", "DACN", "IBD", "VCC", "VSS"])
 
+check_ties()
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 print(f"dac: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")

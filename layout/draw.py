@@ -1,3 +1,5 @@
+import math
+
 import pya
 
 LAYERS = {
@@ -266,3 +268,30 @@ def tracks(channels, ports):
     missing = set(ports) - labelled
     if missing:
         raise RuntimeError(f"ports without a track: {sorted(missing)}")
+
+
+# latch-up: the kit's LU.b allows 20 um from any part of N+Activ outside NWell to a substrate tie
+TIE_REACH = 20.0
+
+
+def check_ties():
+    """Every part of N+Activ outside NWell within TIE_REACH of a ptap, measured as a true distance.
+
+    The kit's deck, which signoff runs, flags an N+Activ shape only when no tie lies within reach of
+    any of it, so a long device with a tie near one end passes there. This measures every part of each
+    shape against discs of the reach drawn inside the circle, and raises if any part is farther.
+    """
+    def region(name):
+        return pya.Region(top.begin_shapes_rec(layout.layer(*name)))
+
+    activ, psd, nsd_block = region((1, 0)), region((14, 0)), region((7, 21))
+    outside = activ - region((31, 0)) - region((46, 21))
+    ties = outside & psd
+    reach = round(TIE_REACH / layout.dbu)
+    disc = pya.Polygon([pya.Point(round(reach * math.cos(2 * math.pi * k / 64)),
+                                  round(reach * math.sin(2 * math.pi * k / 64))) for k in range(64)])
+    far = (outside - psd - nsd_block) - ties.minkowski_sum(disc)
+    if not far.is_empty():
+        places = ", ".join(f"({(p.bbox().center().x * layout.dbu):.2f}, {(p.bbox().center().y * layout.dbu):.2f})"
+                           for p in far.each())
+        raise RuntimeError(f"{top.name}: N+Activ farther than {TIE_REACH} um from a substrate tie at {places}")

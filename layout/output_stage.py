@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Device, box, label, plate, start  # noqa: E402
+from draw import Device, box, check_ties, label, plate, start  # noqa: E402
 
 output = "build/gds/output_stage.gds"
 layout, top = start("output_stage")
@@ -225,6 +225,7 @@ box("TopMetal1", left_edge, VSS[0], right_edge, VSS[1])
 label("TopMetal1.text", "VCC", middle, sum(VCC) / 2)
 label("TopMetal1.text", "VSS", middle, sum(VSS) / 2)
 
+check_ties()
 os.makedirs(os.path.dirname(output), exist_ok=True)
 layout.write(output)
 print(f"output_stage: {top.dbbox().width():.1f} by {top.dbbox().height():.1f} um")

@@ -135,7 +135,7 @@ The datasheet, `doc/datasheet.md`, gives the specification table with its minimu
 
 ## Layout
 
-Three blocks are drawn, each by one short KLayout script from the kit's PCells with the helpers of `layout/draw.py`, and each is signed off in a configuration of its own with the kit's DRC deck, LVS against its schematic and one row on the block alone.
+Three blocks are drawn, each by one short KLayout script from the kit's PCells with the helpers of `layout/draw.py`, and each is signed off in a configuration of its own with the kit's DRC deck, LVS against its schematic and one row on the block alone. Each script also measures the distance from every part of the N+Activ outside NWell to the nearest substrate tie and writes no GDS when a part is farther than 20 um (the kit's LU.b), because the kit's deck, which signoff runs, flags only an N+Activ shape with no tie within 20 um of any of it.
 
 | Block | Script | Configuration and row | Size |
 |---|---|---|---|

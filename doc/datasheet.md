@@ -266,7 +266,7 @@ The comparator's clock is the inverted CLK, passed by the kit's latch-based cloc
 
 ### Layout
 
-The core, the DAC and the output stage are drawn from the kit's PCells by the scripts in `layout/`, and every row of the specification table simulates them from their extracted layouts. The core and the DAC are extracted with capacitance only. The output stage is extracted with its wiring resistance too, because its output impedance is a sum of resistances of a few ohms, of which the metal and vias from the emitters to each pad are about 3.7 ohm. The bias block, the comparator, the level shifters and the decoupling are simulated from their schematics with estimated wire loads.
+The core, the DAC and the output stage are drawn from the kit's PCells by the scripts in `layout/`, and every row of the specification table simulates them from their extracted layouts. The core and the DAC are extracted with capacitance only. The output stage is extracted with its wiring resistance too, because its output impedance is a sum of resistances of a few ohms, of which the metal and vias from the emitters to each pad are about 3.7 ohm. The bias block, the comparator, the level shifters and the decoupling are simulated from their schematics with estimated wire loads. In all three drawn blocks every part of the N+Activ outside NWell lies within 20 um of a substrate tie (the kit's LU.b), which each layout script measures before it writes its GDS.
 
 | Block | Size | Matching |
 |---|---|---|

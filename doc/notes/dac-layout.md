@@ -6,13 +6,15 @@
 
 | Row, top to bottom | Contents |
 |---|---|
-| switches | the enable inverter and IBD's pull-down, each bit's inverter, base switch and base pull-down, the fixed source's cascode with its replica and resistors, and every PMOS (the enable and bit inverters' PMOS and the fixed source's 96 um mirror) in one NWell with four ties |
+| switches | the enable inverter and IBD's pull-down, each bit's inverter, base switch and base pull-down, with a substrate tie at the left end and after bits 5, 3 and 0, the fixed source's cascode with its replica and resistors, and every PMOS (the enable and bit inverters' PMOS and the fixed source's 96 um mirror) in one NWell with four ties |
 | unit array, two rows | 42 units of npn13G2 Nx=8 over 1740 um of rsil each: 16 of the reference, 8 of the fixed-source copy, 8 of bit 6, 4 of bit 5, 2 of bit 4 and 1 of bit 3, with a dummy unit at each end of each row and one in the middle of the second |
 | low bits | bits 2, 1 and 0 and the half step, each one npn13G2 over its own rsil |
 
 Every unit stands in the same orientation. The second array row is the first turned about the array's centre, so the centroid of every group is the centre of the array, and bit 3, the only group of one, faces a dummy. Each row has one Metal4 channel above it for the collectors and bases and one below it for the resistors' ground ends, and Metal5 risers join a net's tracks in different channels. Every port is labelled on its Metal4 track.
 
 The drawn DAC is 436 by 618 um (0.27 mm2), most of it rsil. Its area in a signoff run is the figure dac.area_um2.
+
+Every part of the N+Activ outside NWell, the NMOS diffusions of the switch row, lies within 20 um of a substrate tie (ptap1), as the kit's LU.b asks. `check_ties` in `layout/draw.py` measures every part and the script writes no GDS when one is farther, since the kit's deck, which signoff runs, flags an N+Activ shape only when no tie lies within 20 um of any of it.
 
 ## rsil drawn as one serpentine
 
@@ -26,4 +28,10 @@ Each rsil is therefore one serpentine, drawn by the script with the PCell's own 
 
 ## Runs
 
-`signoff extract signoff/dac.toml dac` matches the layout to `cells/dac.spice`, and `signoff run signoff/dac.toml --only drc` finds no violation. With the 1160 um units, `signoff sim signoff/dac.toml dac_steps --corner tt` on the extracted DAC gave a worst step error of 0.023 uA (code 1) and a mean step of 1.0203 uA. The full sign-off of the DAC's configuration, on the final sizing, is in the README's run.
+`signoff extract signoff/dac.toml dac` matches the layout to `cells/dac.spice`, and `signoff run signoff/dac.toml --only drc` finds no violation. With the 1160 um units, `signoff sim signoff/dac.toml dac_steps --corner tt` on the extracted DAC gave a worst step error of 0.023 uA (code 1) and a mean step of 1.0203 uA. The full sign-off of the DAC's configuration, on the final sizing, is in the README's run. With the tie after bit 5, `signoff run signoff/dac.toml --only drc,lvs` found no DRC violation and matched LVS, and `signoff sim signoff/neebal.toml dac_range --corner tt` printed the same figures, to the last digit, as on the layout without that tie.
+
+## Faults met while drawing
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LU.b, found outside signoff, at (21.91, 0): bit 5's base switch had parts farther than 20 um from a substrate tie | The ties of the switch row stood at its left end and after bits 3 and 0, 41.7 um apart around bits 6 to 3, and the kit's deck in signoff checks whole shapes, not each part | A ptap1 after bit 5 too; `check_ties` now measures every part at each `make layout` |
