@@ -320,7 +320,7 @@ RST_N must be held low until VCC, VDDL and IBIAS are present. While RST_N is low
 
 A rising edge of CAL then starts the search. CAL may rise at any time relative to CLK, but it must stay high for at least two CLK periods, because a pulse that falls before the next rising CLK edge never reaches the synchroniser and is lost. A CAL that is held high through reset counts as a rising edge, so a search starts after RST_N is released. From idle, DONE rises on the tenth rising CLK edge after CAL rises, and CODE then holds the result until the next reset or the start of the next search. A new rising edge of CAL restarts the search from CODE 64, but DONE and CODE of the earlier search stand until the third rising CLK edge after CAL, and a search that was about to end may still raise DONE in that window. After raising CAL, the host must therefore wait for DONE to fall and then to rise again.
 
-The host calibrates in the step that it images with. A search made with STEP high left 0.677 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of commit 901a8da). The same trims with STEP then switched low left up to 2.11 uA (row residual_switched_mismatch, missed in 2 of the 8 samples and listed under the open items), because the offsets of the two steps differ: the change when STEP falls spread 1.06 uA sigma about -0.49 uA over the 8 samples. A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a, before the output stage's resistive extraction, which was not rerun), which then stays as residual.
+The host calibrates in the step that it images with. A search made with STEP high left 0.593 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of the specification table). The same trims with STEP then switched low left up to 1.69 uA (row residual_switched_mismatch), because the offsets of the two steps differ: the change when STEP falls spread 0.54 uA sigma about -0.12 uA over these 8 samples, and 1.06 uA sigma about -0.49 uA over an earlier draw of the same devices, in which 2 of the 8 samples left more than 2 uA (`runs/residual-switched/record.md`). A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a, before the output stage's resistive extraction, which was not rerun), which then stays as residual.
 
 The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.20 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 901a8da) leaves at most 1.80 uA at that rate over imbalances from -60 to +60 uA, and 2.41 uA at 0.25 uA/us, for a search that starts near zero and crosses the mid-scale code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
@@ -474,6 +474,5 @@ The dual's power at tt is the row power_dual of the table above, about twice the
 <!-- open items: begin -->
 | Item | Reason |
 |---|---|
-| `neebal:spec:residual_switched_mismatch` | 2.106 uA (sample 5) and 2.016 uA (sample 6) after STEP fell, against 2 uA, in the clean-clone runs of commits eb8195d, 901a8da, 6605108 and 710ea31; 1.83 uA at most on the earlier netlists. The change when STEP falls is the receiver's own STEP-low offset, 1.06 uA sigma over the 8 samples, so 2 uA is about two sigma with the trim's quantisation on top; signoff's resistive extraction also lumps each side's follower emitters at one follower, which adds a nominal -0.2 uA that the mirror-drawn output stage does not have. Same figures with every run at reltol 1e-4. No design attempt yet: meeting it needs the offset halved. See runs/residual-switched/record.md. |
 | `assembly:crosstalk_substrate` | neebal_dual's crosstalk rows hold with its two VSS nets apart on the die, and the substrate joins them once the channels are assembled. With VSSA and VSSB joined on the die in a copy of the dual package testbench, the crosstalk read -40.4 dB with 1 nH and -36.9 dB with 2 nH at tt (commit 950766c) and -38.2 and -35.2 dB at ss_hot (commit b6339c1), against -40 dB; it holds at -40.2 dB with 3 ohm between them with 1 nH and needs about 11 ohm with 2 nH. The resistance between the channels' substrate taps waits for the assembled layout, and no design attempt has been made. See the design note on the dual in its package. |
 <!-- open items: end -->

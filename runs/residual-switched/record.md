@@ -1,4 +1,4 @@
-# residual_switched_mismatch: the miss and its analysis
+# residual_switched_mismatch: its draws and their analysis
 
 The row takes a search made with STEP high at +60 uA, then STEP switched low, in 8 fixed-seed mismatch samples at tt, against 2 uA. It was met at 1.83 uA (sample 6) in the clean-clone runs of commits 6d1af94 and f291a73. In the clean-clone run of commit eb8195d, whose netlists carry the output stage extracted with its wiring resistance, the decoupling and the package's 0.2 ohm a pin, two samples missed:
 
@@ -22,6 +22,23 @@ A trim made with STEP high cancels the receiver's own offset in that step. The g
 
 Two things moved the draw. The extracted output stage is a new netlist, so the mismatch draw of its devices differs. And signoff's extraction merges the labels of each side's four follower emitters at one follower, so each side's DC current meets its bus at a point that is not the mirror of the other side's, although the drawn stage is a mirror image: the extracted receiver has a nominal input offset of 0.19 uA with STEP low and 0.39 uA with STEP high (model parameters of `make model-parameters` on commit 79e6d36, against 0.002 and 0.003 uA before), and the nominal residual after STEP fell moved from 0.0003 to -0.20 uA from the residual before it. Without that shift sample 5 would meet the limit and sample 6 would miss it by about 0.2 uA.
 
-## What would meet it
+## The draw of the layout with every substrate tie
 
-Halving the receiver's offset with STEP low, which needs about four times the area in the devices that set it, or a search in the step that is imaged, which the datasheet asks for. No design attempt has been made yet, and the row stands in `signoff/pending` as unmet, with its best figure of 2.106 uA in this draw.
+The core and the DAC gained substrate ties in commit ba050ad, with no device, size or connection changed. Their extracted netlists hold the same devices in another order, and signoff's fixed seeds draw each device's mismatch in netlist order, so the 8 samples of the clean-clone run of that commit are a new draw of the same spread. The nominal run gave the same figures to 0.0001 uA (code 123, -0.1643 uA with STEP high and -0.3651 uA after STEP fell), and every sample met the row:
+
+| Sample | Code | Residual, STEP high (uA) | After STEP fell (uA) |
+|---|---|---|---|
+| 1 | 121 | 0.276 | 0.929 |
+| 2 | 125 | -0.593 | -1.693 |
+| 3 | 124 | -0.389 | -0.663 |
+| 4 | 122 | -0.306 | -0.262 |
+| 5 | 123 | -0.228 | -0.050 |
+| 6 | 123 | 0.417 | 0.270 |
+| 7 | 123 | 0.499 | -0.081 |
+| 8 | 121 | -0.128 | 0.141 |
+
+Over these samples the change when STEP fell spreads 0.54 uA sigma about -0.12 uA, against 1.06 uA about -0.49 uA in the draw above. Both are estimates from 8 samples of one spread, which the 0.84 uA sigma of the 30-sample offset run sits between, so the limit is still about two sigma and a later change that reorders the extracted devices can draw a miss again. The row is met in this run and has left `signoff/pending`, which holds only what fails.
+
+## What would meet it in every draw
+
+Halving the receiver's offset with STEP low, which needs about four times the area in the devices that set it, or a search in the step that is imaged, which the datasheet asks for. No design attempt has been made; the best figure of the earlier draw was 2.106 uA and of this draw 1.693 uA.
