@@ -273,12 +273,12 @@ The DAC and the output stage as drawn and signed off were reviewed by reading th
      - The output impedance row was judged on a capacitance-only extraction, so the 33 ohm back-termination was seen without the metal and vias between the emitters and the pad. Extracted with resistance, the earlier layout had 4.873 ohm of path on OUTP and 6.257 ohm on OUTN, and the differential output impedance read 122.4 ohm at ss_hot against 120 ohm (110.1 ohm at tt).
      - blocks
      - The output stage is extracted with its resistance (``parasitics = "rc"``) in ``signoff/output_stage.toml`` and in the receiver's listing in ``benches/receiver.toml``; the core and the DAC stay capacitance-only. The followers are interleaved ABBA BAAB, so both sides' buses, back-terminations and straps are mirror images and extract 3.668 and 3.676 ohm (``make wiring``), and the back-termination is 31 ohm (l = 0.92 um). See the design notes on the output stage's layout and wiring resistance.
-     - Row back_termination of ``signoff/output_stage.toml`` on the resistive extraction: 87.6 to 112.4 ohm over the five corners (ff_cold lowest, ss_hot highest), against 80 to 120 ohm. Rows transimpedance and bandwidth of the receiver with it: 74.2 dBohm at least (ff_hot) and 1877 MHz at least (ss_hot). Met.
+     - Row back_termination of ``signoff/output_stage.toml`` on the resistive extraction: 87.6 to 112.4 ohm over the five corners (ff_cold lowest, ss_hot highest), against 80 to 120 ohm. Rows transimpedance and bandwidth of the receiver with it: 74.2 dBohm at least (ff_hot) and 1875 MHz at least (ss_hot), in the clean-clone run of commit 5a391af. Met.
    * - 39
      - Every testbench shared one ideal ground and supply, and the cells had no on-die decoupling. Over a package of 1 nH and 0.2 ohm a pin, the signal current returns through the VSS bond wire to the photodiodes' rails, and IN moves against them.
      - blocks
      - ``cells/decoupling.spice``: ten cap_cmim units of 5.05 pF, each in series with a 70 ohm rppd, 50.5 pF with 7.0 ohm at typical and 0.0336 mm2 of MIM, so the bank forms no resonance with the supply bond wires. The package testbench ``benches/package.sp`` and the rows transimpedance_package, bandwidth_package, peaking_package, flatness_package and supply_impedance_package (at most 12 ohm from 1 MHz to 2 GHz), at every corner. The planted fault decoupling_damping_left_out returns every unit past its rppd and is caught by supply_impedance_package.
-     - Rows transimpedance_package (74.2 dBohm at least, ff_hot), bandwidth_package (1752 MHz at least, ss_hot), peaking_package (0.41 dB at most, ff_cold), flatness_package (0.15 dB at most, ff_cold) and supply_impedance_package (8.85 ohm at most, ff_hot, against 12). The fault raised the supply impedance to 48.2 to 51.8 ohm. Met.
+     - Rows transimpedance_package (74.2 dBohm at least, ff_hot), bandwidth_package (1751 MHz at least, ss_hot), peaking_package (0.41 dB at most, ff_cold), flatness_package (0.15 dB at most, ff_cold) and supply_impedance_package (8.85 ohm at most, ff_hot, against 12), in the clean-clone run of commit 5a391af. The fault raised the supply impedance to 48.2 to 51.8 ohm. Met.
    * - 37
      - One IBIAS split to two channels scales each channel's DAC by the split's error, which takes range at +/-60 uA as the DAC's own gain error does.
      - costs margin

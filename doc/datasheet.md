@@ -49,22 +49,22 @@ neebal converts the difference current of a balanced photodiode pair into a diff
 ## Specifications
 
 <!-- specification table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
+Run: the signoff run that make check made in a fresh clone of commit 5a391af (13 minutes of wall time and 70 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
 | Transimpedance at 10 MHz (extracted core) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth (extracted core) | five corners | 1877 | 2506 | 3279 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.101 | 0.123 | 0.231 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth (extracted core) | five corners | 1875 | 2504 | 3276 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance (extracted core) | five corners | 0.101 | 0.123 | 0.234 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value | five corners | 0.101 | 0.123 | 0.150 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127 (.noise, extracted core) | five corners, code 0, 64, 127 | 97.5 | 107 | 120 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth at the worst corner (stretch) | five corners | 1877 | 2506 | 3279 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth at the worst corner (stretch) | five corners | 1875 | 2504 | 3276 | MHz | at least 1100 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
 | Integrated input-referred noise current (stretch) | five corners, code 0, 64, 127 | 97.5 | 107 | 120 | nA | at most 140 (stretch) | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance after calibration | five corners, imbalance_ua -60, 7.5, 60 | 0.0406 | 0.366 | 0.499 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0304 |  | 0.557 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after calibration, fixed-seed mismatch at typical | tt, imbalance_ua -60, 7.5, 60, 8 mismatch samples | 0.0415 |  | 0.502 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance before calibration, which is the whole imbalance | five corners, imbalance_ua -60, 7.5, 60 | 7.62 | 7.69 | 60.2 | uA | at least 6 | extracted core, dac, output_stage, schematic elsewhere |
 | 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance, typical | tt, imbalance_ua 60 | 0.0026 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0004 | 0.0026 | 0.0029 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz after calibration, output against the measured transimpedance | five corners, imbalance_ua 60 | 0.0004 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | Highest collector-emitter voltage of any HBT over the whole run | five corners, imbalance_ua -60, 7.5, 60 | 1.17 | 1.35 | 1.45 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Loop phase margin of the input stage and its dummy (extracted core) | five corners | 63.2 | 67.3 | 93.8 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
 | Time from a supply ramp until every supply current and the output common mode are within 1% of their final values | five corners | 1.50 | 1.50 | 1.50 | us | at most 10 | extracted core, dac, output_stage, schematic elsewhere |
@@ -77,25 +77,25 @@ Run: the signoff run that make check made in a fresh clone of commit aff3845 (41
 | Violations left in the routed logic | the kit's slow and fast Liberty, 5% derate | 0 | 0 | 0 |  | at most 0 | routed logic, OpenROAD |
 | Highest \|VDS\|, \|VGS\| or \|VGD\| of any thin-oxide MOS in the analog blocks over the whole calibration run, 1.2 V rating plus 10% | five corners, imbalance_ua -60, 7.5, 60 | 0.651 | 0.873 | 0.925 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
 | Transimpedance at 10 MHz, STEP low less STEP high (extracted core) | five corners | 5.79 | 5.88 | 5.92 | dB | 5.5 to 6.5 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth, STEP high (extracted core) | five corners | 2334 | 3027 | 3899 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance, STEP high (extracted core) | five corners | 0.110 | 0.158 | 0.268 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, STEP high (extracted core) | five corners | 0.110 | 0.132 | 0.158 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth, STEP high (extracted core) | five corners | 2332 | 3024 | 3896 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance, STEP high (extracted core) | five corners | 0.111 | 0.159 | 0.270 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, STEP high (extracted core) | five corners | 0.111 | 0.132 | 0.158 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred noise current, 1 MHz to 800 MHz, at DAC codes 0, 64 and 127, STEP high (.noise, extracted core) | five corners, code 0, 64, 127 | 120 | 132 | 149 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
 | Loop phase margin of the input stage and its dummy, STEP high (extracted core) | five corners | 67.3 | 70.0 | 95.6 | deg | at least 45 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.139 | 0.164 | 0.369 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high, taken with STEP high, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0843 |  | 0.509 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0399 |  | 0.677 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.0843 |  | 0.510 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high, taken with STEP high, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.128 |  | 0.593 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA | ff_cold, ss_hot, tt, imbalance_ua 60, step 1 | 0.046 | 0.365 | 0.595 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Input-referred DC imbalance after a search with STEP high and STEP then switched low, -60 uA | ff_hot, ss_cold, imbalance_ua -60, step 1 | 0.246 |  | 0.755 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
-| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0324 |  | 2.11 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
+| Input-referred DC imbalance after a search with STEP high and STEP then switched low, +60 uA, fixed-seed mismatch at typical | tt, imbalance_ua 60, step 1, 8 mismatch samples | 0.0497 |  | 1.69 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Ideal-plant testbench on the routed netlist of the flow, failed checks | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
 | Reset test on the routed netlist of the flow, outputs unknown after reset | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
 | Real-number model against the whole receiver, transimpedance at 10 MHz, STEP high | five corners | 0.014 | 0.0154 | 0.0155 | dB | at most 0.5 | model against transistors, extracted core, dac, output_stage, schematic elsewhere |
 | Input current for 1 dB compression, STEP high over STEP low, out of IN and into IN (core and output stage) | five corners | 1.95 | 1.98 | 1.99 |  | at least 1.8 | chain of the core and output stage, extracted core, dac, output_stage, schematic elsewhere |
 | Transimpedance at 10 MHz in the package testbench, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| -3 dB bandwidth in the package testbench (extracted core, DAC and output stage) | five corners | 1752 | 2222 | 2682 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Peaking above the 10 MHz transimpedance in the package testbench (extracted core, DAC and output stage) | five corners | 0.104 | 0.130 | 0.407 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package testbench (extracted core, DAC and output stage) | five corners | 0.104 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| -3 dB bandwidth in the package testbench (extracted core, DAC and output stage) | five corners | 1751 | 2221 | 2681 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Peaking above the 10 MHz transimpedance in the package testbench (extracted core, DAC and output stage) | five corners | 0.103 | 0.131 | 0.410 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package testbench (extracted core, DAC and output stage) | five corners | 0.103 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Highest impedance from the die's VCC to its VSS through the package, 1 MHz to 2 GHz, receiver biased (extracted core, DAC and output stage) | five corners | 7.85 | 8.19 | 8.85 | ohm | at most 12 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- specification table: end -->
 
@@ -120,7 +120,7 @@ The search logic itself draws an estimated 2.69 uW from VDDL at 1 MHz, from the 
 The model (`model/neebal_model.sv`) gives the differential output as a two-pole response to the net input current, after a limiter whose two sides compress where the transistors do, out of IN and into IN. It adds a seeded input noise current shaped like the receiver's (a white level, a flicker corner, a shelf near 3 MHz from the dummy stage and a term that rises with frequency), the receiver's input offset, the DAC's fixed source, seven weights and half step, and the comparator's offset at the output pins. STEP selects one of two sets of gain, poles, limiter, noise and offset, and the DAC and comparator are shared. The model testbench takes each parameter from short block runs at the corner in both steps (the core and output stage for gain, poles and the limiter, a .noise run from 10 kHz to 6 GHz, the offset testbench with the DAC disabled, each DAC bit alone, and the comparator's offset testbench), then compares the model's transimpedance at 10 MHz with that of the whole receiver as integrated, in each step. It also compares the second and third harmonics of a 40 uA fringe at 10 MHz with a transistor transient, and the model's output noise with the .noise output density in two bands. The natural frequency is where the chain's phase has fallen 90 degrees below its value at 10 MHz, and the quality factor is the magnitude there over the 10 MHz value.
 
 <!-- model figures: begin -->
-Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match, model testbench.
+Run: the signoff run that make check made in a fresh clone of commit 5a391af (13 minutes of wall time and 70 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match, model testbench.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Unit |
 |---|---|---|---|---|---|---|
@@ -128,17 +128,17 @@ Run: the signoff run that make check made in a fresh clone of commit aff3845 (41
 | Transimpedance at 10 MHz, model, STEP low | 75.3 | 75.2 | 76.0 | 75.0 | 74.2 | dBohm |
 | Transimpedance at 10 MHz, whole receiver, STEP high | 69.4 | 69.4 | 70.2 | 69.1 | 68.3 | dBohm |
 | Transimpedance at 10 MHz, model, STEP high | 69.4 | 69.4 | 70.1 | 69.1 | 68.3 | dBohm |
-| Natural frequency of the two poles, STEP low | 1937 | 1541 | 1706 | 2421 | 2161 | MHz |
-| Natural frequency of the two poles, STEP high | 2308 | 1848 | 2031 | 2870 | 2585 | MHz |
-| Quality factor of the two poles, STEP low | 0.893 | 0.834 | 0.877 | 0.950 | 0.898 |  |
-| Quality factor of the two poles, STEP high | 0.892 | 0.856 | 0.869 | 0.930 | 0.914 |  |
+| Natural frequency of the two poles, STEP low | 1934 | 1540 | 1704 | 2418 | 2158 | MHz |
+| Natural frequency of the two poles, STEP high | 2305 | 1846 | 2028 | 2867 | 2582 | MHz |
+| Quality factor of the two poles, STEP low | 0.893 | 0.834 | 0.877 | 0.951 | 0.898 |  |
+| Quality factor of the two poles, STEP high | 0.892 | 0.856 | 0.869 | 0.931 | 0.915 |  |
 | White input noise density, STEP low | 3.49 | 3.74 | 3.15 | 3.38 | 3.96 | pA/rtHz |
 | White input noise density, STEP high | 4.43 | 4.70 | 3.99 | 4.32 | 5.04 | pA/rtHz |
 | Flicker corner of the input noise, STEP low | 0.117 | 0.321 | 0.149 | 0.061 | 0.088 | MHz |
-| Frequency at which the rising noise equals the white, STEP low | 1.44 | 1.23 | 1.25 | 1.72 | 1.64 | GHz |
-| Output noise, model over transistors, 1 to 800 MHz, STEP low | -0.07 | -0.10 | 0.03 | -0.10 | -0.28 | dB |
-| Output noise, model over transistors, 1 to 800 MHz, STEP high | 0.05 | 0.01 | 0.15 | -0.02 | -0.17 | dB |
-| Output noise, model over transistors, 122 kHz to 1 GHz, STEP low | 0 | -0.11 | 0.01 | -0.03 | -0.18 | dB |
+| Frequency at which the rising noise equals the white, STEP low | 1.44 | 1.22 | 1.24 | 1.72 | 1.64 | GHz |
+| Output noise, model over transistors, 1 to 800 MHz, STEP low | -0.07 | -0.12 | 0.03 | -0.09 | -0.24 | dB |
+| Output noise, model over transistors, 1 to 800 MHz, STEP high | 0.05 | -0.02 | 0.15 | -0.01 | -0.13 | dB |
+| Output noise, model over transistors, 122 kHz to 1 GHz, STEP low | -0.02 | -0.10 | 0.02 | -0.03 | -0.18 | dB |
 | Receiver offset at the input, DAC disabled, STEP low | 0.194 | 0.120 | 0.161 | 0.213 | 0.238 | uA |
 | Receiver offset at the input, DAC disabled, STEP high | 0.385 | 0.213 | 0.317 | 0.424 | 0.469 | uA |
 | Comparator offset at the output pins | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | mV |
@@ -199,7 +199,7 @@ Run: the signoff run that make check made in a fresh clone of commit aff3845 (41
 The records below are too long for CI and run on the real-number model with its parameters from a model testbench run at tt. The calibration record runs the search RTL against the model, with the model's noise, at every imbalance from -64 to +64 uA in 1 uA steps.
 
 <!-- records: begin -->
-Run: make records in a fresh clone of commit 901a8da.
+Run: make records in a fresh clone of commit 5a391af.
 
 | Record | Value | Unit |
 |---|---|---|
@@ -209,13 +209,13 @@ Run: make records in a fresh clone of commit 901a8da.
 | DAC monotonic (1 for yes) | 1 |  |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP low | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE, STEP low | 0 |  |
-| Largest residual within +-60 uA, STEP low | 0.735 | uA |
+| Largest residual within +-60 uA, STEP low | 0.797 | uA |
 | Imbalances calibrated, -64 to +64 uA in 1 uA steps, STEP high | 129 |  |
 | Imbalances left with more than 2 uA or with no DONE, STEP high | 0 |  |
-| Largest residual within +-60 uA, STEP high | 0.755 | uA |
-| Tolerable drift of the imbalance from CAL to DONE, STEP low | 0.20 | uA/us |
-| Largest residual at that drift | -1.80 | uA |
-| Largest residual at the next rate of the record | 2.41 | uA |
+| Largest residual within +-60 uA, STEP high | 0.988 | uA |
+| Tolerable drift of the imbalance from CAL to DONE, STEP low | 0.15 | uA/us |
+| Largest residual at that drift | 1.61 | uA |
+| Largest residual at the next rate of the record | -2.05 | uA |
 | Depth profile bin width | 0.122 | MHz |
 | Noise bandwidth of a bin, Hann window over the record | 183 | kHz |
 | Largest fringe within 1 dB of compression, 10 MHz, STEP low | 61.7 | uA |
@@ -322,7 +322,7 @@ A rising edge of CAL then starts the search. CAL may rise at any time relative t
 
 The host calibrates in the step that it images with. A search made with STEP high left 0.593 uA at most with STEP high, over the five corners' runs and 8 mismatch samples at +60 uA (rows residual_low, residual_low_negative and residual_low_mismatch in the signoff run of the specification table). The same trims with STEP then switched low left up to 1.69 uA (row residual_switched_mismatch), because the offsets of the two steps differ: the change when STEP falls spread 0.54 uA sigma about -0.12 uA over these 8 samples, and 1.06 uA sigma about -0.49 uA over an earlier draw of the same devices, in which 2 of the 8 samples left more than 2 uA (`runs/residual-switched/record.md`). A trim carried from one step to the other can therefore leave more than the 2 uA of the specification, and the host searches again after it switches STEP. In the lower step the DAC's range at +/-60 uA is short of 3 sigma of the receiver's offset and the DAC's error by up to 0.73 uA (`make mismatch`, attempt 8 under `runs/dac-range-offset/`, on commit 68dbf3a, before the output stage's resistive extraction, which was not rerun), which then stays as residual.
 
-The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.20 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 901a8da) leaves at most 1.80 uA at that rate over imbalances from -60 to +60 uA, and 2.41 uA at 0.25 uA/us, for a search that starts near zero and crosses the mid-scale code. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
+The photocurrents must be still during the search. The comparator decides on the DC output, so a fringe or a change of the pair's imbalance between the third rising CLK edge after CAL and DONE enters its decisions, and the search may then end at a wrong code. The imbalance may drift by 0.15 uA/us at most from CAL to DONE: the drift record of `make records` (real-number model at tt, STEP low, on commit 5a391af) leaves at most 1.61 uA at that rate over imbalances from -60 to +60 uA, and 2.05 uA at 0.20 uA/us, for a search that starts near zero and crosses the mid-scale code. The same record on commit 9c73de2, whose model parameters differ from these by 0.11% at most, left 1.80 uA at 0.20 uA/us, so the worst search at 0.20 uA/us lies within a few tenths of a microamp of the limit and a small change of the receiver moves it across. In the calibration testbench the fringe starts 1 us after DONE. During the search the output steps with every trial, by up to the untrimmed imbalance times the transimpedance.
 
 The search is tested at imbalances of -60, +7.5 and +60 uA into IN. With HALF set after a search, the DAC's range is +63.5 steps at CODE 0 to -63.5 steps at CODE 127, about +/-65 uA with the designed step of 1.0254 uA.
 
@@ -401,7 +401,7 @@ The pin and each bias block's diode both sink current, so the split is an NMOS d
 The dual's rows are the project's own, in `signoff/neebal_dual.toml`, with the specification's limits where a row of the receiver has a counterpart. The small-signal rows of each channel, the crosstalk and the gain match are taken on `benches/dual/package.sp` and `benches/dual/gain_match.sp`, which put 1 nH and 0.2 ohm in every pin of the dual (2 nH for crosstalk_2nh), with each channel's pair, pads and load on the board, both channels at CODE 64. The dual calibration (`benches/dual_calibration.tcl`) runs both channels and one simultaneous search with the package's 0.2 ohm a pin and the decoupling, without the inductance, at (A, B) = (+60, -60) uA at tt. The power counts VCCA, VCCB and VDDL at tt with the clock running.
 
 <!-- dual table: begin -->
-Run: the signoff run that make check made in a fresh clone of commit aff3845 (41 minutes of wall time and 190 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
+Run: the signoff run that make check made in a fresh clone of commit 5a391af (13 minutes of wall time and 70 CPU-minutes on eight cores), with the core and the DAC extracted from their layouts with capacitance only, the output stage extracted with its wiring resistance and the other blocks on their schematics, at every corner unless a row names fewer, with 8 mismatch samples for residual_mismatch, residual_low_mismatch and residual_switched_mismatch and 30 for gain_match.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Simulated on |
 |---|---|---|---|---|---|---|---|
@@ -414,22 +414,22 @@ Run: the signoff run that make check made in a fresh clone of commit aff3845 (41
 | Reset test on the routed netlist of the dual's flow, outputs unknown after reset | no analog corner | 0 | 0 | 0 |  | at most 0 | routed netlist, Icarus |
 | Input-referred DC imbalance after one search of both channels, the larger of A's and B's, A at +60 uA and B at -60 uA | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.374 | 0.374 | 0.374 | uA | at most 2 | extracted core, dac, output_stage, schematic elsewhere |
 | Highest VCE of any HBT in either channel over the whole dual calibration run | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 1.35 | 1.35 | 1.35 | V | at most 1.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Highest \|VDS\|, \|VGS\| or \|VGD\| of any thin-oxide MOS in either channel's analog blocks and the split over the whole dual calibration run | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.878 | 0.878 | 0.878 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
-| 5 uA fringe at 100 MHz on A after the search, A's output amplitude against A's transimpedance | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.0026 | 0.0026 | 0.0026 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Highest \|VDS\|, \|VGS\| or \|VGD\| of any thin-oxide MOS in either channel's analog blocks and the split over the whole dual calibration run | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.879 | 0.879 | 0.879 | V | at most 1.32 | extracted core, dac, output_stage, schematic elsewhere |
+| 5 uA fringe at 100 MHz on A after the search, A's output amplitude against A's transimpedance | tt, imbalance_a_ua 60, imbalance_b_ua -60 | 0.0011 | 0.0011 | 0.0011 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
 | Each channel's bias current against the IBIAS pin's 100 uA through the split, the larger of the two | five corners | 0.0181 | 0.0181 | 0.263 | % | at most 0.5 | split and two bias blocks, schematic |
 | Channel A's transimpedance at 10 MHz in the package, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
 | Channel B's transimpedance at 10 MHz in the package, at the 100 ohm load on the board (extracted core, DAC and output stage) | five corners | 74.2 | 75.3 | 76.0 | dBohm | at least 70 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel A's -3 dB bandwidth in the package (extracted core, DAC and output stage) | five corners | 1750 | 2217 | 2670 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel B's -3 dB bandwidth in the package (extracted core, DAC and output stage) | five corners | 1751 | 2219 | 2674 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel A's peaking above its 10 MHz transimpedance in the package (extracted core, DAC and output stage) | five corners | 0.104 | 0.129 | 0.405 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel B's peaking above its 10 MHz transimpedance in the package (extracted core, DAC and output stage) | five corners | 0.104 | 0.130 | 0.407 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel A's transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package (extracted core, DAC and output stage) | five corners | 0.104 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
-| Channel B's transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package (extracted core, DAC and output stage) | five corners | 0.104 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel A's -3 dB bandwidth in the package (extracted core, DAC and output stage) | five corners | 1749 | 2215 | 2669 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel B's -3 dB bandwidth in the package (extracted core, DAC and output stage) | five corners | 1750 | 2217 | 2673 | MHz | at least 800 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel A's peaking above its 10 MHz transimpedance in the package (extracted core, DAC and output stage) | five corners | 0.103 | 0.130 | 0.408 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel B's peaking above its 10 MHz transimpedance in the package (extracted core, DAC and output stage) | five corners | 0.103 | 0.131 | 0.409 | dB | at most 1 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel A's transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package (extracted core, DAC and output stage) | five corners | 0.103 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Channel B's transimpedance from 10 kHz to 100 MHz, deviation from its 10 MHz value, in the package (extracted core, DAC and output stage) | five corners | 0.103 | 0.126 | 0.153 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Channel A's input-referred noise current, 1 MHz to 800 MHz, in the package, the highest of DAC codes 0, 64 and 127 (.noise, extracted core, DAC and output stage) | five corners | 97.4 | 106 | 120 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
 | Channel B's input-referred noise current, 1 MHz to 800 MHz, in the package, the highest of DAC codes 0, 64 and 127 (.noise, extracted core, DAC and output stage) | five corners | 97.4 | 106 | 120 | nA | at most 200 | extracted core, dac, output_stage, schematic elsewhere |
 | B's output over A's for a signal on A, and the reverse, highest from 1 MHz to 800 MHz, 1 nH and 0.2 ohm a pin (extracted core, DAC and output stage) | five corners | -89.6 | -88.5 | -85.9 | dB | at most -40 | extracted core, dac, output_stage, schematic elsewhere |
 | B's output over A's for a signal on A, and the reverse, highest from 1 MHz to 800 MHz, 2 nH and 0.2 ohm a pin (extracted core, DAC and output stage) | five corners | -80.3 | -79.1 | -76.9 | dB | at most -40 | extracted core, dac, output_stage, schematic elsewhere |
-| Transimpedance of channel A against channel B at 10 MHz in the package, fixed-seed mismatch at typical (extracted core, DAC and output stage) | tt, 30 mismatch samples | 0.00747 |  | 0.156 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
+| Transimpedance of channel A against channel B at 10 MHz in the package, fixed-seed mismatch at typical (extracted core, DAC and output stage) | tt, 30 mismatch samples | 0.00371 |  | 0.173 | dB | at most 0.5 | extracted core, dac, output_stage, schematic elsewhere |
 | Power of both channels from VCCA, VCCB and VDDL, clocks running after reset, logic as RTL | tt | 90.2 | 90.2 | 90.2 | mW | at most 190 | extracted core, dac, output_stage, schematic elsewhere |
 <!-- dual table: end -->
 

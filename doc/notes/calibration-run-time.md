@@ -74,3 +74,5 @@ neebal_dual adds its own configuration: two dual calibration transients (tt and 
 Two later clean-clone runs did the same work more slowly. The run of commit 0811f29, whose only changes after 69cb491 share the flow testbench, the synthesis and the model plant between the receiver and neebal_dual, gave the same values.csv for both configurations, but took 34 minutes 22 seconds and 10,701 s of user plus 125 s of system CPU, about 180.4 CPU-minutes, with the 52 single-channel calibration transients at 104 s each on average against 87 s. neebal_dual's calibration at ss_hot then left CI for `make dual-corners`. The run of commit aff3845, without it, took 41 minutes 31 seconds and 11,284 s of user plus 144 s of system CPU, about 190.5 CPU-minutes, with the same figures in every row and the single-channel transients at 116 s on average, a third slower than in the run of 69cb491 with the same stalls. At the speed of that run its work would come to about 153 CPU-minutes, but the run itself is over the 180 that CI allows, so the budget stands in `signoff/pending`.
 
 The clean-clone run of commit b33db24, whose changes after aff3845 are documents and the pending list, passed `.ci/run` with the same verdicts as the run of aff3845, and `doc/results.tcl` wrote the same README tables from it but for their Run lines. It took 15 minutes 24 seconds of wall time and 4,917 s of user plus 45 s of system CPU, about 83 CPU-minutes, on eight cores, alone on the machine, with the 52 single-channel calibration transients at 47 s each on average (36 finished at reltol 1e-3, 14 at 5e-4, 2 at 1e-4). The same work has therefore taken 83 to 190.5 CPU-minutes on this machine as its speed changed, and the budget, met in that run, has left `signoff/pending`. At the speed of the run of aff3845 it would again be over 180; no reduction of the work has been made, and the dual's power transient and the dual package testbench's three noise codes remain the candidates.
+
+The clean-clone run of commit 5a391af, whose core and DAC carry more substrate ties, passed `.ci/run` with SIGNOFF PASS in all five configurations. It took 12 minutes 55 seconds of wall time and 4,116 s of user plus 67 s of system CPU, about 70 CPU-minutes, on eight cores, alone on the machine, with the 52 single-channel calibration transients at 37 s each on average (33 finished at reltol 1e-3 and 19 at 5e-4).

@@ -35,15 +35,15 @@ X and XR have no capacitance to FB or FBR above 0.02 fF, and 0.3 fF to fs or fsr
 
 ## Results
 
-`signoff run signoff/core.toml` ends in SIGNOFF PASS: DRC clean, LVS match, the planted fault caught by LVS, and the phase margins of both input loops with the core alone (signal and dummy, degrees):
+`signoff run signoff/core.toml` in the clean-clone run of `.ci/run` on commit 5a391af ends in SIGNOFF PASS: DRC clean, LVS match, the planted fault caught by LVS, and the phase margins of both input loops with the core alone (signal and dummy, degrees):
 
 | Corner | Upper step | Lower step |
 |---|---|---|
 | tt | 67.3, 89.6 | 70.0, 93.5 |
 | ss_hot | 72.8, 93.8 | 73.3, 95.6 |
-| ss_cold | 68.3, 91.0 | 71.4, 94.8 |
+| ss_cold | 68.3, 91.0 | 71.3, 94.8 |
 | ff_cold | 63.2, 85.9 | 67.3, 91.3 |
-| ff_hot | 67.2, 88.5 | 68.8, 92.0 |
+| ff_hot | 67.1, 88.5 | 68.8, 91.9 |
 
 The receiver's figures with the core, the DAC and the output stage extracted are in the note on the lower step's damping, from `signoff sim signoff/neebal.toml ac stability noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`.
 
