@@ -3,6 +3,7 @@ import math
 import pya
 
 LAYERS = {
+    "Activ": (1, 0), "pSD": (14, 0), "nSD.block": (7, 21), "PWell.block": (46, 21),
     "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -279,13 +280,14 @@ def check_ties():
 
     The kit's deck, which signoff runs, flags an N+Activ shape only when no tie lies within reach of
     any of it, so a long device with a tie near one end passes there. This measures every part of each
-    shape against discs of the reach drawn inside the circle, and raises if any part is farther.
+    shape against 64-sided discs inscribed in a circle of the reach around every tie, so a part that
+    passes is within reach, and raises if any part is farther.
     """
     def region(name):
-        return pya.Region(top.begin_shapes_rec(layout.layer(*name)))
+        return pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
 
-    activ, psd, nsd_block = region((1, 0)), region((14, 0)), region((7, 21))
-    outside = activ - region((31, 0)) - region((46, 21))
+    activ, psd, nsd_block = region("Activ"), region("pSD"), region("nSD.block")
+    outside = activ - region("NWell") - region("PWell.block")
     ties = outside & psd
     reach = round(TIE_REACH / layout.dbu)
     disc = pya.Polygon([pya.Point(round(reach * math.cos(2 * math.pi * k / 64)),
